@@ -1,0 +1,121 @@
+"""ngspice runs through spicelib"""
+
+import os
+import shutil
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from spicelib import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from hyatherm import BuildError
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+# Plain ngspice, as sign-off runs it; spicelib would add an ngbehavior mode that changes model checks
+NGspiceSimulator.set_compatibility_mode(None)
+_folder_lock = threading.Lock()
+_folder_count = 0
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BuildError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def model_library(kit="sky130A"):
+    path = pdk_root() / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise BuildError(f"no model library for kit {kit} at {path}")
+    return path
+
+
+def header(corner, temp, kit="sky130A"):
+    if corner not in CORNERS:
+        raise BuildError(f"unknown corner {corner}")
+    return f".lib {model_library(kit)} {corner}\n.temp {temp}\n"
+
+
+def _new_folder(base):
+    global _folder_count
+    with _folder_lock:
+        _folder_count += 1
+        folder = Path(base) / f"run{_folder_count:05d}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+class Result:
+    def __init__(self, folder, raw, log):
+        self.folder = folder
+        self.raw = raw
+        self.log = log
+
+    def trace(self, name):
+        return self.raw.get_trace(name).get_wave(0)
+
+    def value(self, name):
+        return float(self.trace(name)[0])
+
+
+def run(deck, base="build/sim", name="deck"):
+    """Run one deck in a fresh folder; one thread a run."""
+    if shutil.which("ngspice") is None:
+        raise BuildError("ngspice is not on PATH")
+    folder = _new_folder(base)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    netlist = folder / f"{name}.cir"
+    netlist.write_text(deck)
+
+    # Run in the folder so that .spiceinit is read
+    NGspiceSimulator.run(netlist.name, cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    log_path = folder / f"{name}.log"
+    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
+    raw_path = folder / f"{name}.raw"
+    fatal = [line for line in log.splitlines() if "Fatal" in line or "could not find a valid modelname" in line
+             or line.startswith("Error")]
+    if fatal or not raw_path.is_file() or raw_path.stat().st_size == 0:
+        reason = fatal[0].strip() if fatal else "no raw file"
+        raise SimulationError(f"{netlist}: {reason}")
+    return Result(folder, RawRead(str(raw_path), verbose=False), log)
+
+
+def run_many(decks, base="build/sim", workers=2):
+    """Run decks in parallel, each in its own folder; results in the same order."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(_guarded, deck, base) for deck in decks]
+        return [future.result() for future in futures]
+
+
+def _guarded(deck, base):
+    try:
+        return run(deck, base)
+    except SimulationError as error:
+        return error
+
+
+class SimulationError(BuildError):
+    pass
+
+
+def run_control(deck, base="build/sim", name="deck"):
+    """Run a deck whose .control block writes its own files; return the run folder."""
+    if shutil.which("ngspice") is None:
+        raise BuildError("ngspice is not on PATH")
+    folder = _new_folder(base)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    netlist = folder / f"{name}.cir"
+    netlist.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", netlist.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if "Fatal" in line or "could not find a valid modelname" in line or line.startswith("Error")]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{netlist}: {bad[0].strip() if bad else 'ngspice exit ' + str(done.returncode)}")
+    return folder

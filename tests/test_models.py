@@ -1,0 +1,34 @@
+"""Model refusal at corners"""
+
+import pytest
+
+from hyatherm import BuildError, sim
+from hyatherm.sizing import reference
+
+
+def test_segment_that_fails_at_ss_is_refused():
+    print("nfet_01v8 W 0.42 um, L 20 um stops ngspice at ss")
+    bad = reference.failing_corners("nfet_01v8", 0.42, 20.0, cache=None)
+    assert "ss" in bad
+    assert "tt" not in bad
+
+
+def test_chosen_segment_runs_at_every_corner():
+    print("the chosen segment runs at all five corners")
+    assert reference.failing_corners("nfet_01v8", 0.5, 20.0, cache=None) == []
+
+
+def test_kit_not_on_this_machine_stops():
+    with pytest.raises(BuildError, match="nokit"):
+        reference.failing_corners("nfet_01v8", 0.5, 20.0, kit="nokit", cache=None)
+
+
+def test_missing_pdk_root_stops(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BuildError, match="PDK_ROOT"):
+        sim.header("tt", 27)
+
+
+def test_unknown_corner_stops():
+    with pytest.raises(BuildError, match="corner"):
+        sim.header("xx", 27)

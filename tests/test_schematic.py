@@ -1,0 +1,59 @@
+"""Stamping sizes into the schematic"""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from hyatherm import BuildError, schematic
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "blocks/tsense/tsense_ref.sch"
+SIZING = ROOT / "blocks/tsense/sizing.json"
+
+
+def sizing():
+    return json.loads(SIZING.read_text())
+
+
+def test_committed_schematic_is_stamped():
+    print("the committed schematic holds the committed sizes")
+    text = SCHEMATIC.read_text()
+    assert schematic.stamp_text(text, sizing()) == text
+
+
+def test_wrong_segment_count_is_refused():
+    wrong = sizing()
+    wrong["devices"]["Mn3"]["segments"] -= 1
+    with pytest.raises(BuildError, match="Mn3: sizing has 7 segments, the schematic draws 8"):
+        schematic.stamp_text(SCHEMATIC.read_text(), wrong)
+
+
+def test_extra_segment_is_refused():
+    wrong = sizing()
+    wrong["devices"]["Mn4"]["segments"] += 1
+    with pytest.raises(BuildError, match="Mn4"):
+        schematic.stamp_text(SCHEMATIC.read_text(), wrong)
+
+
+def test_unsized_instance_is_refused():
+    wrong = sizing()
+    del wrong["devices"]["Mc"]
+    with pytest.raises(BuildError, match="without a size: Mc"):
+        schematic.stamp_text(SCHEMATIC.read_text(), wrong)
+
+
+def test_new_size_reaches_every_segment():
+    changed = sizing()
+    changed["devices"]["Mn4"]["l"] = 12.5
+    text = schematic.stamp_text(SCHEMATIC.read_text(), changed)
+    assert text.count("L=12.5\n") == changed["devices"]["Mn4"]["segments"]
+
+
+def test_missing_and_garbled_sizing_fail(tmp_path):
+    with pytest.raises(BuildError, match="missing"):
+        schematic.load_sizing(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"devices": {')
+    with pytest.raises(BuildError, match="not JSON"):
+        schematic.load_sizing(garbled)
