@@ -44,7 +44,7 @@ def _new_folder(base):
     global _folder_count
     with _folder_lock:
         _folder_count += 1
-        folder = Path(base) / f"run{_folder_count:05d}"
+        folder = Path(base) / f"run{os.getpid()}-{_folder_count:05d}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
