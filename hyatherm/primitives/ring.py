@@ -1,0 +1,79 @@
+"""Tap rings: n-tap in nwell, p-tap in the substrate"""
+
+from hyatherm import BuildError
+from hyatherm import draw as shapes
+from hyatherm import kit
+
+WIDTH = kit.snap(kit.RULES["licon.size"] + 2 * kit.RULES["tap.licon_enclosure"])
+PITCH = 0.5
+KINDS = {"n": "nsdm", "p": "psdm"}
+
+
+def sides(x1, y1, x2, y2, width):
+    """Four rectangles that close a ring of the given width around the box."""
+    return [
+        (x1 - width, y1 - width, x2 + width, y1),
+        (x1 - width, y2, x2 + width, y2 + width),
+        (x1 - width, y1, x1, y2),
+        (x2, y1, x2 + width, y2),
+    ]
+
+
+def draw(layout, params):
+    kind = params["kind"]
+    if kind not in KINDS:
+        raise BuildError(f"ring {params['name']}: kind must be n or p, not {kind}")
+    x1, y1, x2, y2 = params["box"]
+    width = params.get("width", WIDTH)
+    if x2 - x1 < 1 or y2 - y1 < 1:
+        raise BuildError(f"ring {params['name']}: the box inside is under 1 um")
+    cell = layout.create_cell(params["name"])
+
+    # Draw tap, li and met1 on one outline
+    for name in ("tap", "li", "met1"):
+        for piece in sides(x1, y1, x2, y2, width):
+            shapes.rect(cell, name, *piece)
+
+    # Cover the tap with its implant, and an n-ring with nwell
+    margin = kit.RULES["implant.tap_enclosure"]
+    for piece in sides(x1 + margin, y1 + margin, x2 - margin, y2 - margin, width + 2 * margin):
+        shapes.rect(cell, KINDS[kind], *piece)
+    if kind == "n":
+        grow = width + kit.RULES["nwell.tap_enclosure"]
+        shapes.rect(cell, "nwell", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+
+    # Set the contacts on the centre line, each mcon between two licons
+    middle = width / 2
+    for offset, cut in ((0.0, "licon"), (PITCH / 2, "mcon")):
+        size = kit.RULES[f"{cut}.size"]
+        for x, y in centre_points(x1 - middle, y1 - middle, x2 + middle, y2 + middle, offset):
+            shapes.rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    # Label the bottom side
+    bottom = sides(x1, y1, x2, y2, width)[0]
+    shapes.label(cell, "met1", params["net"], (x1 + x2) / 2, (bottom[1] + bottom[3]) / 2)
+    return cell
+
+
+def centre_points(left, bottom, right, top, offset):
+    """Cut centres around a rectangle's outline, PITCH apart and shifted by offset."""
+    points = []
+    for start, stop, fixed, horizontal in ((left, right, bottom, True), (left, right, top, True),
+                                           (bottom, top, left, False), (bottom, top, right, False)):
+        position = start + offset + (0.0 if horizontal else PITCH)
+        last = stop if horizontal else stop - 0.75 * PITCH
+        while position <= last + 1e-9:
+            points.append((kit.snap(position), kit.snap(fixed)) if horizontal else (kit.snap(fixed), kit.snap(position)))
+            position += PITCH
+    return sorted(set(points))
+
+
+def inside(params):
+    """The edge of the ring's implant on the inside, where a fill of the other implant can start."""
+    x1, y1, x2, y2 = params["box"]
+    margin = kit.RULES["implant.tap_enclosure"]
+    return x1 + margin, y1 + margin, x2 - margin, y2 - margin
+
+
+def netlist(params):
+    return f".subckt {params['name']} {params['net']}\n.ends\n"

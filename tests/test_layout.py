@@ -1,0 +1,151 @@
+"""Layout primitives and the tsense_ref cell"""
+
+import importlib.util
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from hyatherm import BuildError, draw, kit, magic
+from hyatherm.primitives import mirror, ring, stack
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def ref_layout():
+    spec = importlib.util.spec_from_file_location("ref_layout", ROOT / "blocks/tsense/ref_layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_missing_pdk_root_fails_in_one_line(monkeypatch):
+    print("a missing PDK_ROOT stops with one line")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BuildError, match="PDK_ROOT is not set") as error:
+        kit.magicrc()
+    assert "\n" not in str(error.value)
+
+
+def test_wrong_kit_is_refused():
+    print("a kit that is not installed is refused")
+    with pytest.raises(BuildError, match="no kit nokit") as error:
+        kit.kit_folder("nokit")
+    assert "\n" not in str(error.value)
+
+
+def test_missing_tool_is_refused(monkeypatch):
+    print("Magic off the PATH is refused")
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(BuildError, match="magic is not on PATH"):
+        kit.tool("magic")
+
+
+def test_magic_cache_reuses_a_hash(tmp_path, monkeypatch):
+    print("a device is generated once for each parameter set")
+    first = magic.device("nfet_01v8", 0.42, 1.0, folder=tmp_path)
+    assert first.is_file()
+    assert magic.name_of(magic.parameters("nfet_01v8", 0.42, 1.0)) == first.stem
+    assert magic.name_of(magic.parameters("nfet_01v8", 0.42, 1.5)) != first.stem
+
+    print("the second request is served from the cache without Magic")
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("Magic ran again for a cached device")
+
+    monkeypatch.setattr(subprocess, "run", refuse)
+    assert magic.device("nfet_01v8", 0.42, 1.0, folder=tmp_path) == first
+
+
+def test_device_outline_has_three_contacts():
+    print("a generated device has metal on source, drain and gate")
+    layout = draw.new_layout()
+    shape = magic.outline(magic.place(layout, "pfet_01v8", 1.0, 10.0))
+    assert shape.left.right < shape.right.left
+    assert shape.gate.top < shape.diff.bottom
+
+
+def test_via_stack_lands_on_every_metal():
+    print("a via stack from li to met3 has a cut and pads at each level")
+    layout = draw.new_layout()
+    cell = layout.create_cell("stack")
+    draw.stack(cell, 1.0, 1.0, "li", "met3")
+    for name in ("mcon", "via1", "via2", "li", "met1", "met2", "met3"):
+        assert draw.region(cell, name).count() == 1, name
+    assert draw.region(cell, "met3").area() * 1e-6 >= kit.RULES["met3.area"]
+    with pytest.raises(BuildError, match="must go up"):
+        draw.stack(cell, 0.0, 0.0, "met2", "met1")
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_ring_is_closed(kind):
+    print(f"the {kind}-tap ring closes around its box")
+    layout = draw.new_layout()
+    cell = ring.draw(layout, {"name": f"ring_{kind}", "kind": kind, "box": [0, 0, 10, 5], "net": "tie"})
+    for name in ("tap", "li", "met1"):
+        drawn = draw.region(cell, name)
+        assert drawn.count() == 1 and drawn.holes().count() == 1, name
+        assert drawn.holes().bbox() == db.Box(0, 0, 10000, 5000), name
+    contacts = draw.region(cell, "licon")
+    assert contacts.count() > 40 and (contacts - draw.region(cell, "tap")).is_empty()
+    assert draw.region(cell, "nwell").is_empty() == (kind == "p")
+    assert "tie" in draw.ports(cell)
+
+
+def test_mirror_spreads_the_units():
+    print("the mirror spreads the one-unit devices among the eight")
+    units = [{"name": "Mn1", "count": 1}, {"name": "Mn2", "count": 8}, {"name": "Mout", "count": 1}]
+    sequence = mirror.order(units)
+    assert sequence.count("Mn2") == 8 and len(sequence) == 10
+    assert 2 <= sequence.index("Mn1") <= 7 and 2 <= sequence.index("Mout") <= 7
+
+
+def test_mirror_netlist_has_dummies_and_own_sources():
+    print("the mirror netlist keeps a source of its own for each device")
+    params = {"name": "nmirror", "model": "nfet_01v8", "w": 1.0, "l": 1.0, "gate": "vng", "rail": "vss",
+              "units": [{"name": "Mn1", "count": 1, "drain": "vng", "source": "vss"},
+                        {"name": "Mn2", "count": 2, "drain": "vpg", "source": "s"}]}
+    lines = mirror.netlist(params).splitlines()
+    assert lines[0].split()[1] == "nmirror"
+    assert sum(line.startswith("Xdummy") for line in lines) == 2
+    assert sum(" vpg vng s vss " in line for line in lines) == 2
+
+
+def test_stack_netlist_is_one_chain():
+    print("a diode stack is one chain from its gate to the bottom")
+    params = {"name": "mn4", "model": "nfet_01v8", "w": 0.5, "l": 20.0, "count": 5, "per_row": 2,
+              "top": "vg", "gate": "vg", "bottom": "vss", "diode": True}
+    devices = [line.split() for line in stack.netlist(params).splitlines() if line.startswith("X")]
+    assert len(devices) == 5 and devices[0][1] == "vg" and devices[-1][3] == "vss"
+    assert all(before[3] == after[1] for before, after in zip(devices, devices[1:]))
+    assert stack.rows(params) == [2, 2, 1]
+
+
+def test_sizing_is_read_back_from_a_netlist():
+    print("the sizes are read back from a schematic netlist")
+    text = ("XMp1 vng vpg vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=1 nf=1 m=1\n"
+            "XMn2 vpg vng s vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1\n+ mult=8 m=8\n"
+            "XMn3_1 s vg n3_1 vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 m=1\n"
+            "XMn3_2 n3_1 vg vss vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 m=1\n")
+    devices = ref_layout().sizing_from_netlist(text)
+    assert devices["Mp"]["instances"] == ["Mp1"]
+    assert devices["Mn2"]["mult"] == 8
+    assert devices["Mn3"] == {"model": "nfet_01v8", "w": 0.5, "l": 20.0, "segments": 2}
+
+
+def test_cell_has_its_ports(tmp_path):
+    print("tsense_ref is built and labels vdd, vss and iout on metal in its top cell")
+    module = ref_layout()
+    output = tmp_path / "tsense_ref.gds"
+    module.build(module.load_sizing(), output)
+    layout = db.Layout()
+    layout.read(str(output))
+    top = layout.cell("tsense_ref")
+    labels = draw.ports(top, deep=True)
+    assert set(labels) == {"vdd", "vss", "iout"}
+    assert {metal for pieces in labels.values() for metal, _ in pieces} <= {"met1", "met2"}
+
+    print("its area is well under the 30000 um2 limit")
+    box = top.dbbox()
+    assert box.width() * box.height() < 10000

@@ -1,0 +1,47 @@
+# Hyatherm
+
+Hyatherm is a sky130 library of matched layout primitives and the all-MOS subthreshold temperature sensor of
+"A 40 nW CMOS-Based Temperature Sensor with Calibration Free Inaccuracy within ±0.6 °C" (Chouhan and Halonen,
+Sensors, 2019), built from them. Sizes are written by code, schematics are drawn in xschem and stamped from the
+sizes, device cells come from Magic's sky130 generators, and blocks are placed and wired with klayout.db.
+
+The block built so far is the reference tsense_ref: a resistorless beta multiplier (Mn1 and Mn2 at 1:8 in weak
+inversion, Mn3 a triode stack of 8 segments, Mn4 its diode-connected driver of 16 segments, a PMOS mirror) with a
+start-up branch and an nfet copy of the reference current on iout.
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | 1.8 V |
+| vss | supply | ground and substrate |
+| iout | output | sinks a copy of the reference current (about 10 nA) |
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool that must be installed on the machine (`signoff help` describes it).
+It judges DRC, LVS, extraction and the specification on the extracted netlist. A run is signed off only when its
+last line is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failure stands in `signoff/pending`,
+the list of what is not built or not met yet.
+
+## Set-up and use
+
+You need Magic, netgen, KLayout, xschem, ngspice, the sky130A PDK under `$PDK_ROOT`, and Python 3.10 or later.
+
+```
+python3 -m pip install -e '.[test]'
+make         # build every netlist and layout, then sign off tsense
+make test    # unit tests, then every signoff run
+```
+
+`make sizing` sizes the reference again and rewrites `blocks/tsense/sizing.json` and its report. It takes about
+five minutes and is not part of `make`. Every package the project imports was served by PyPI, so nothing stands in
+for a missing one.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `hyatherm/` | the Python library: simulation, schematic stamp, sizing, primitives, drawing |
+| `blocks/tsense/` | schematic, sizing, layout script and benches of the sensor block |
+| `signoff/` | sign-off configurations, the locked limits and the open list |
+| `tests/` | unit tests, their inputs (`cases/`) and the planted faults (`faults/`) |
+| `doc/` | design review and run records |
