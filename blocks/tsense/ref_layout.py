@@ -22,7 +22,7 @@ TOP = "tsense_ref"
 PMOS_MIRROR = ("Mp1", "Mp2", "Mp3", "Mpx")
 PMOS_DRAINS = {"Mp1": "vng", "Mp2": "vpg", "Mp3": "vg", "Mpx": "x"}
 PMOS_TRACKS = ["vpg", "vng", "vg", "x"]
-NMOS_TRACKS = ["vng", "vpg", "s", "iout", "x"]
+NMOS_TRACKS = ["vng", "vpg", "s", "iout", "x", "vg"]
 KNOWN = {"Mp", "Mn1", "Mn2", "Mout", "Mn3", "Mn4", "Mnl", "Mk1", "Mk2", "Mc"}
 
 MARGIN = 0.6
@@ -135,8 +135,8 @@ def plan(devices):
                               "units": [unit("Mk1", "vng", "vdd"), unit("Mk2", "vg", "vdd")]},
         "nmirror": size(nmos) | {"gate": "vng", "rail": "vss", "tracks": NMOS_TRACKS,
                                  "units": [unit("Mn1", "vng", "vss"), unit("Mn2", "vpg", "s"), unit("Mout", "iout", "vss")]},
-        "load": size(load) | {"gate": "vss", "rail": "vss", "tracks": NMOS_TRACKS, "dummies": 0,
-                              "units": [unit("Mnl", "x", "vss")]},
+        "load": size(load) | {"gate": "vpg", "rail": "vss", "tracks": NMOS_TRACKS, "dummies": 1,
+                              "units": [unit("Mnl", "x", "vg")]},
         "mn3": size(devices["Mn3"]) | {"count": devices["Mn3"]["segments"], "top": "s", "gate": "vg", "bottom": "vss"},
         "mn4": size(devices["Mn4"]) | {"count": devices["Mn4"]["segments"], "top": "vg", "gate": "vg", "bottom": "vss", "diode": True},
     }
@@ -283,11 +283,12 @@ def build(devices, output=OUTPUT):
     # Join the tracks of each row and run the trunks between rows on met3
     pmos_tracks = join_tracks(top, pieces(pmos_keys), {"vng": [vng_x], "vpg": [vpg_x], "x": [x_x], "vg": [spine_x]})
     nmos_tracks = join_tracks(top, pieces(nmos_keys), {"vng": [vng_x], "vpg": [vpg_x], "x": [x_x],
-                                                       "s": [s_tab.center().x], "iout": [cell_left + 0.3]})
+                                                       "s": [s_tab.center().x], "iout": [cell_left + 0.3],
+                                                       "vg": [spine_x]})
     for net, x in (("vng", vng_x), ("vpg", vpg_x), ("x", x_x)):
         trunk(top, x, [nmos_tracks[net].center().y, pmos_tracks[net].center().y])
     spines = [draw.port(cells[key], "vg", trans[key], "met2").center().y for key in ("mn4", "mn3")]
-    trunk(top, spine_x, spines + [pmos_tracks["vg"].center().y])
+    trunk(top, spine_x, spines + [nmos_tracks["vg"].center().y, pmos_tracks["vg"].center().y])
 
     # Rise from the top of Mn3 to the s track
     s_x, s_y = s_tab.center().x, nmos_tracks["s"].center().y

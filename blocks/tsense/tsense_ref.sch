@@ -86,7 +86,7 @@ C {lab_pin.sym} 840 -400 0 0 {name=p22 sig_type=std_logic lab=x}
 C {lab_pin.sym} 880 -430 0 1 {name=p23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 -400 0 1 {name=p24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -160 0 0 {name=Mnl
-L=1
+L=16
 W=0.42
 nf=1
 mult=1
@@ -94,8 +94,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 720 -190 0 1 {name=p25 sig_type=std_logic lab=x}
-C {lab_pin.sym} 680 -160 0 0 {name=p26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 -130 0 1 {name=p27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 -160 0 0 {name=p26 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 720 -130 0 1 {name=p27 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 720 -160 0 1 {name=p28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 860 -160 0 0 {name=Mc
 L=4

@@ -34,7 +34,7 @@ BASE = {
     "Mout": {"model": "nfet_01v8", "w": 1.0, "l": 1.0},
     "Mn3": {"model": "nfet_01v8", "segments": 8},
     "Mn4": {"model": "nfet_01v8", "segments": 16},
-    "Mnl": {"model": "nfet_01v8", "w": 0.42, "l": 1.0},
+    "Mnl": {"model": "nfet_01v8", "w": 0.42, "l": 16.0},
     "Mc": {"model": "nfet_01v8", "w": 4.0, "l": 4.0},
     "Mk1": {"model": "pfet_01v8", "w": 0.42, "l": 4.0},
     "Mk2": {"model": "pfet_01v8", "w": 0.42, "l": 4.0},
