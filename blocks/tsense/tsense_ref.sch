@@ -148,8 +148,8 @@ C {lab_pin.sym} 340 30 0 1 {name=p39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 0 0 1 {name=p40 sig_type=std_logic lab=vss}
 T {Mn3: 8 segments} 1080 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=Mn3_1
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -160,8 +160,8 @@ C {lab_pin.sym} 1080 0 0 0 {name=p42 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1120 30 0 1 {name=p43 sig_type=std_logic lab=n3_1}
 C {lab_pin.sym} 1120 0 0 1 {name=p44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=Mn3_2
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -172,8 +172,8 @@ C {lab_pin.sym} 1080 100 0 0 {name=p46 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1120 130 0 1 {name=p47 sig_type=std_logic lab=n3_2}
 C {lab_pin.sym} 1120 100 0 1 {name=p48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=Mn3_3
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -184,8 +184,8 @@ C {lab_pin.sym} 1080 200 0 0 {name=p50 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1120 230 0 1 {name=p51 sig_type=std_logic lab=n3_3}
 C {lab_pin.sym} 1120 200 0 1 {name=p52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=Mn3_4
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -196,8 +196,8 @@ C {lab_pin.sym} 1080 300 0 0 {name=p54 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1120 330 0 1 {name=p55 sig_type=std_logic lab=n3_4}
 C {lab_pin.sym} 1120 300 0 1 {name=p56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=Mn3_5
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -208,8 +208,8 @@ C {lab_pin.sym} 1080 400 0 0 {name=p58 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1120 430 0 1 {name=p59 sig_type=std_logic lab=n3_5}
 C {lab_pin.sym} 1120 400 0 1 {name=p60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=Mn3_6
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -220,8 +220,8 @@ C {lab_pin.sym} 1080 500 0 0 {name=p62 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1120 530 0 1 {name=p63 sig_type=std_logic lab=n3_6}
 C {lab_pin.sym} 1120 500 0 1 {name=p64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=Mn3_7
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -232,8 +232,8 @@ C {lab_pin.sym} 1080 600 0 0 {name=p66 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1120 630 0 1 {name=p67 sig_type=std_logic lab=n3_7}
 C {lab_pin.sym} 1120 600 0 1 {name=p68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 700 0 0 {name=Mn3_8
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -245,8 +245,8 @@ C {lab_pin.sym} 1120 730 0 1 {name=p71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 700 0 1 {name=p72 sig_type=std_logic lab=vss}
 T {Mn4: 16 segments} 1380 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=Mn4_1
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -257,8 +257,8 @@ C {lab_pin.sym} 1380 0 0 0 {name=p74 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1420 30 0 1 {name=p75 sig_type=std_logic lab=n4_1}
 C {lab_pin.sym} 1420 0 0 1 {name=p76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=Mn4_2
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -269,8 +269,8 @@ C {lab_pin.sym} 1380 100 0 0 {name=p78 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1420 130 0 1 {name=p79 sig_type=std_logic lab=n4_2}
 C {lab_pin.sym} 1420 100 0 1 {name=p80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=Mn4_3
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -281,8 +281,8 @@ C {lab_pin.sym} 1380 200 0 0 {name=p82 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1420 230 0 1 {name=p83 sig_type=std_logic lab=n4_3}
 C {lab_pin.sym} 1420 200 0 1 {name=p84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=Mn4_4
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -293,8 +293,8 @@ C {lab_pin.sym} 1380 300 0 0 {name=p86 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1420 330 0 1 {name=p87 sig_type=std_logic lab=n4_4}
 C {lab_pin.sym} 1420 300 0 1 {name=p88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=Mn4_5
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -305,8 +305,8 @@ C {lab_pin.sym} 1380 400 0 0 {name=p90 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1420 430 0 1 {name=p91 sig_type=std_logic lab=n4_5}
 C {lab_pin.sym} 1420 400 0 1 {name=p92 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=Mn4_6
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -317,8 +317,8 @@ C {lab_pin.sym} 1380 500 0 0 {name=p94 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1420 530 0 1 {name=p95 sig_type=std_logic lab=n4_6}
 C {lab_pin.sym} 1420 500 0 1 {name=p96 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=Mn4_7
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -329,8 +329,8 @@ C {lab_pin.sym} 1380 600 0 0 {name=p98 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1420 630 0 1 {name=p99 sig_type=std_logic lab=n4_7}
 C {lab_pin.sym} 1420 600 0 1 {name=p100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=Mn4_8
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -341,8 +341,8 @@ C {lab_pin.sym} 1380 700 0 0 {name=p102 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1420 730 0 1 {name=p103 sig_type=std_logic lab=n4_8}
 C {lab_pin.sym} 1420 700 0 1 {name=p104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=Mn4_9
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -353,8 +353,8 @@ C {lab_pin.sym} 1540 0 0 0 {name=p106 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1580 30 0 1 {name=p107 sig_type=std_logic lab=n4_9}
 C {lab_pin.sym} 1580 0 0 1 {name=p108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 100 0 0 {name=Mn4_10
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -365,8 +365,8 @@ C {lab_pin.sym} 1540 100 0 0 {name=p110 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1580 130 0 1 {name=p111 sig_type=std_logic lab=n4_10}
 C {lab_pin.sym} 1580 100 0 1 {name=p112 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 200 0 0 {name=Mn4_11
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -377,8 +377,8 @@ C {lab_pin.sym} 1540 200 0 0 {name=p114 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1580 230 0 1 {name=p115 sig_type=std_logic lab=n4_11}
 C {lab_pin.sym} 1580 200 0 1 {name=p116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 300 0 0 {name=Mn4_12
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -389,8 +389,8 @@ C {lab_pin.sym} 1540 300 0 0 {name=p118 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1580 330 0 1 {name=p119 sig_type=std_logic lab=n4_12}
 C {lab_pin.sym} 1580 300 0 1 {name=p120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=Mn4_13
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -401,8 +401,8 @@ C {lab_pin.sym} 1540 400 0 0 {name=p122 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1580 430 0 1 {name=p123 sig_type=std_logic lab=n4_13}
 C {lab_pin.sym} 1580 400 0 1 {name=p124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 500 0 0 {name=Mn4_14
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -413,8 +413,8 @@ C {lab_pin.sym} 1540 500 0 0 {name=p126 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1580 530 0 1 {name=p127 sig_type=std_logic lab=n4_14}
 C {lab_pin.sym} 1580 500 0 1 {name=p128 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=Mn4_15
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -425,8 +425,8 @@ C {lab_pin.sym} 1540 600 0 0 {name=p130 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1580 630 0 1 {name=p131 sig_type=std_logic lab=n4_15}
 C {lab_pin.sym} 1580 600 0 1 {name=p132 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 700 0 0 {name=Mn4_16
-L=16
-W=0.42
+L=20
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
