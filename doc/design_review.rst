@@ -112,15 +112,22 @@ Second review
      - high
      - No run starts the reference hot, where leakage can stop a sub-nanoampere start-up branch.
      - The start-up branch does not depend on a leakage ratio (see below). Both start-up runs are held at 85 C at
-       every corner and at 1.6 V, -40 C and 85 C, as rows of the project's own configuration.
-     - Rows startup_hot, startup_on_hot, startup_low_supply and startup_on_low_supply in ``signoff/tsense.toml``.
+       every corner, and at 1.6 V and 2.0 V at -40 C and 85 C, as rows of the project's own configuration.
+     - Rows startup_hot, startup_on_hot, startup_supply and startup_on_supply in ``signoff/tsense.toml``.
 
 Start-up branch
 ---------------
 
 The injectors Mk1 and Mk2 pull vng and vg up while node x is low. Mpx, a unit of the PMOS mirror, charges x only
-when the reference carries current, and Mc holds x low while the supply ramps. Mnl, an off nfet, pulls x low in
-the zero-current state, where the only pull-up is the leakage of the long Mpx, which is several decades smaller.
-Once x reaches vdd, the branch carries no current but leakage. A first version that sensed vng against a leaking
-pfet failed, because the loop's own low-current state (about 15 pA) is a copy of the same currents, so that no
-ratio of devices separates it from the ON state at every corner and temperature.
+when the reference carries current. Mnl pulls x towards vg with its gate on vpg, so it conducts while the mirror is
+off (vpg near vdd, vg near 0) and is cut off in the ON state, where vpg lies below vg plus a threshold. Mc holds x
+low while the supply ramps. Once x reaches vdd, the branch carries only leakage (24 pA at ff, 85 C and 2.0 V on the
+schematic).
+
+Two earlier versions failed, and are kept here because the failures are easy to repeat:
+
+- Sensing vng against a leaking pfet fails, because the loop's own low-current state (about 15 pA) is a copy of
+  the same currents, so no ratio of devices separates it from the ON state at every corner and temperature.
+- Pulling x down with an nfet whose gate is on vss leaves x at a leakage balance in the zero-current state. At
+  1.6 V and -40 C that was 0.8 V, the injectors were barely on, and the extracted reference started only after
+  2.3 ms (settle_err 77 % to 99 % at four corners). The row startup_supply caught it.

@@ -16,6 +16,10 @@ xc vddc 0 ic tsense_ref
 .ic v(xb.vng)=0 v(xb.vpg)={vdd} v(xb.vg)=0
 .nodeset v(xc.vng)=0.45 v(xc.vpg)={vdd-0.95} v(xc.vg)=0.8 v(xc.x)={vdd}
 
+* Use Gear integration, because the trapezoidal rule leaves the iout current of xa ringing by a few percent
+* from step to step after the ramp's corner, while every node voltage has settled.
+.option method=gear
+
 .control
 set num_threads=1
 op
