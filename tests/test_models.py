@@ -32,3 +32,18 @@ def test_missing_pdk_root_stops(monkeypatch):
 def test_unknown_corner_stops():
     with pytest.raises(BuildError, match="corner"):
         sim.header("xx", 27)
+
+
+def test_cost_penalties_start_just_past_each_limit():
+    base = {"iout": reference.TARGET, "settle": 0.999e-3, "branch": 0.999e-9}
+    assert reference.cost(base) == pytest.approx(0.0)
+    assert reference.cost(dict(base, settle=1.001e-3)) > 0.0
+    assert reference.cost(dict(base, branch=1.001e-9)) > 0.0
+    assert reference.cost(dict(base, settle=float("inf"))) >= 100
+
+
+def test_cost_is_symmetric_in_current_ratio():
+    low = reference.cost({"iout": reference.TARGET / 2, "settle": 0.0, "branch": 0.0})
+    high = reference.cost({"iout": reference.TARGET * 2, "settle": 0.0, "branch": 0.0})
+    assert low == pytest.approx(high)
+    assert low > reference.cost({"iout": reference.TARGET * 1.1, "settle": 0.0, "branch": 0.0})

@@ -38,11 +38,12 @@ def test_worse_run_is_taken_in_either_order(case):
     assert result["settle_err"] == pytest.approx(100 * (1e-8 - 1e-12) / 1e-8)
 
 
-def test_final_current_is_the_lesser():
-    time = np.array([0.0, 2e-3, 1e-2])
-    assert settle.settle_error(time, [0, 1e-8, 1e-8], 1e-8) == 0.0
-    result = settle.figures(CASES / "inside")
-    assert result["iout_final"] == pytest.approx(10.0)
+@pytest.mark.parametrize("case", ["final_ramp_low", "final_held_low"])
+def test_final_current_is_the_lesser_in_either_order(case):
+    print(f"{case}: one run ends 0.5 % low")
+    result = settle.figures(CASES / case)
+    assert result["iout_final"] == pytest.approx(9.95)
+    assert result["settle_err"] == pytest.approx(0.5)
 
 
 def test_window_starts_at_two_milliseconds():

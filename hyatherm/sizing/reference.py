@@ -101,6 +101,17 @@ def startup_time(netlist, corner="ss", temp=-40.0, vdd=1.8):
     return max(settle.settle_time(time, tran[:, 1], on), settle.settle_time(time, tran[:, 3], on))
 
 
+EXTREMES = [("tt", 27.0, 1.8), ("ss", -40.0, 1.6), ("ss", -40.0, 2.0), ("ff", 85.0, 1.6), ("ff", 85.0, 2.0),
+            ("sf", 85.0, 2.0), ("fs", 85.0, 2.0)]
+
+
+def extremes(sizing):
+    """Reference copy and start-up branch current of a sizing at the corners of the operating range."""
+    with tempfile.TemporaryDirectory(prefix="sizing-") as work:
+        netlist = netlist_for(sizing, work)
+        return [(corner, temp, vdd, operating_point(netlist, corner, temp, vdd)) for corner, temp, vdd in EXTREMES]
+
+
 def cost(figures):
     value = abs(math.log(max(figures["iout"], 1e-15) / TARGET))
     value += 10 * max(0.0, figures["settle"] / SETTLE_LIMIT - 1) if math.isfinite(figures["settle"]) else 100
@@ -145,6 +156,7 @@ def size(maxfev=MAXFEV, kit="sky130A", log=print):
         log(f"eval {len(evaluations)}: W={w} L={l} eq7 {predicted * 1e9:.2f} nA, ngspice {figures['iout'] * 1e9:.2f} nA,"
             f" settle {figures['settle'] * 1e3:.3f} ms, branch {figures['branch'] * 1e12:.2f} pA, cost {figures['cost']:.4f}")
     best = min(evaluations, key=lambda e: e["cost"])
+    best["extremes"] = extremes(candidate(best["w"], best["l"]))
     return candidate(best["w"], best["l"]), best, evaluations, refused
 
 
@@ -168,6 +180,10 @@ def write(sizing, best, evaluations, refused, command):
     for e in evaluations:
         rows.append(f"| {e['w']} | {e['l']} | {e['predicted'] * 1e9:.2f} | {e['iout'] * 1e9:.2f} | "
                     f"{e['settle'] * 1e3:.3f} | {e['branch'] * 1e12:.2f} | {e['cost']:.4f} |")
+    spread = ["| corner | temperature (C) | vdd (V) | iout (nA) | idd (nA) | start-up branch (pA) |", "|---|---|---|---|---|---|"]
+    for corner, temp, vdd, point in best["extremes"]:
+        spread.append(f"| {corner} | {temp:g} | {vdd:g} | {point['iout'] * 1e9:.2f} | {point['idd'] * 1e9:.2f} | "
+                      f"{point['branch'] * 1e12:.3g} |")
     refusals = "\n".join(f"- nfet_01v8 W {w} um, L {l} um: model stops ngspice at {', '.join(bad)}" for w, l, bad in refused)
     REPORT.write_text(f"""# Sizing report: reference
 
@@ -180,7 +196,9 @@ The segment W and L of the Mn3 and Mn4 stacks are searched, with the segment cou
 
 {chr(10).join(rows)}
 
-Chosen: W {best['w']} um, L {best['l']} um per segment.
+Chosen: W {best['w']} um, L {best['l']} um per segment. Its operating point on the schematic over the range:
+
+{chr(10).join(spread)}
 
 Sizes refused because a corner's model fails:
 
