@@ -10,7 +10,7 @@ from pathlib import Path
 from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from hyatherm import BuildError
+from hyatherm import BuildError, kit
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
@@ -20,24 +20,14 @@ _folder_lock = threading.Lock()
 _folder_count = 0
 
 
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BuildError("PDK_ROOT is not set")
-    return Path(root)
+def model_library(kit_name=kit.KIT):
+    return kit.existing(kit.kit_folder(kit_name) / "libs.tech" / "combined" / "sky130.lib.spice", "model library")
 
 
-def model_library(kit="sky130A"):
-    path = pdk_root() / kit / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise BuildError(f"no model library for kit {kit} at {path}")
-    return path
-
-
-def header(corner, temp, kit="sky130A"):
+def header(corner, temp, kit_name=kit.KIT):
     if corner not in CORNERS:
         raise BuildError(f"unknown corner {corner}")
-    return f".lib {model_library(kit)} {corner}\n.temp {temp}\n"
+    return f".lib {model_library(kit_name)} {corner}\n.temp {temp}\n"
 
 
 def _new_folder(base):
