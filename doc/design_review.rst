@@ -121,13 +121,14 @@ Start-up branch
 The injectors Mk1 and Mk2 pull vng and vg up while node x is low. Mpx, a unit of the PMOS mirror, charges x only
 when the reference carries current. Mnl pulls x towards vg with its gate on vpg, so it conducts while the mirror is
 off (vpg near vdd, vg near 0) and is cut off in the ON state, where vpg lies below vg plus a threshold. Mc holds x
-low while the supply ramps. Once x reaches vdd, the branch carries only leakage (24 pA at ff, 85 C and 2.0 V on the
-schematic).
+low while the supply ramps. Once x reaches vdd, the branch carries only leakage, 24 pA at most (ff, 85 C and 2.0 V
+on the schematic, run Z1 in ``doc/runs.md``).
 
 Two earlier versions failed, and are kept here because the failures are easy to repeat:
 
-- Sensing vng against a leaking pfet fails, because the loop's own low-current state (about 15 pA) is a copy of
-  the same currents, so no ratio of devices separates it from the ON state at every corner and temperature.
+- Sensing vng against a leaking pfet fails, because the loop's own low-current state is a copy of the same
+  currents, so no ratio of devices separates it from the ON state at every corner and temperature. This was
+  seen in exploratory runs that are not recorded.
 - Pulling x down with an nfet whose gate is on vss leaves x at a leakage balance in the zero-current state. At
   1.6 V and -40 C that was 0.8 V, the injectors were barely on, and the extracted reference started only after
-  2.3 ms (settle_err 77 % to 99 % at four corners). The row startup_supply caught it.
+  2.3 ms (settle_err 77 % to 99 % at four corners, run F1). The row startup_supply caught it.

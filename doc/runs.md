@@ -1,0 +1,24 @@
+# Run records
+
+Every figure in the documents comes from one of the runs below. Sign-off runs were made from the project's root
+with a clean build of the named commit.
+
+| run | commit | date | command | what it gave |
+|---|---|---|---|---|
+| S1 | dd411bb | 2026-12-23 | `make netlist layout && signoff run signoff/tsense.toml -v` | SIGNOFF OPEN; tsense_ref passes drc, lvs and pex (35 devices, 2677 um2, 308 fF of wiring); every start-up row met; fault open_startup caught |
+| Z1 | a0825c2 | 2026-12-23 | `python3 -m hyatherm.sizing.reference --maxfev 6` | `blocks/tsense/sizing.json` and `sizing-report.md` (6 evaluations) |
+| F1 | f5b218d, with the 1.6 V rows added in the working tree | 2026-12-23 | `make layout && signoff sim signoff/tsense.toml startup` | first start-up pull-down (Mnl gate on vss): startup at 1.6 V and -40 C missed, settle_err 77 % to 99 % at tt, ss, ff and sf |
+| F2 | ac188c7 | 2026-12-23 | `signoff run signoff/tsense.toml -v` | trapezoidal integration: startup 3.36 % at sf, -40 C, because iout of the ramp run alternated by 3.4 % from step to step with every node settled; the bench now uses Gear integration |
+
+## S1: start-up rows after extraction
+
+| row | limit | worst | where |
+|---|---|---|---|
+| startup | <= 1 % | 0.00023 % | ss, -40 C |
+| startup_on | >= 1 nA | 8.25 nA | ss, -40 C |
+| startup_hot | <= 1 % | 0.057 % | sf, 85 C |
+| startup_on_hot | >= 1 nA | 10.19 nA | ss, 85 C |
+| startup_supply | <= 1 % | 0.086 % | sf, 85 C, 1.6 V |
+| startup_on_supply | >= 1 nA | 7.51 nA | ss, -40 C, 1.6 V |
+
+With the fault open_startup planted, startup reads 99.99 % at every corner.
