@@ -10,7 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from hyatherm import BuildError
+from hyatherm import BuildError, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 STAMPED = ("W", "L", "nf", "mult")
@@ -99,6 +99,7 @@ def netlist(schematic, out_dir):
     """Netlist a schematic with xschem into out_dir/NAME.spice."""
     if shutil.which("xschem") is None:
         raise BuildError("xschem is not on PATH")
+    kit.existing(kit.kit_folder() / "libs.tech" / "xschem", "xschem library")
     schematic = Path(schematic).resolve()
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)

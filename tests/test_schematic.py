@@ -57,3 +57,18 @@ def test_missing_and_garbled_sizing_fail(tmp_path):
     garbled.write_text('{"devices": {')
     with pytest.raises(BuildError, match="not JSON"):
         schematic.load_sizing(garbled)
+
+
+def test_netlist_without_pdk_root_fails_in_one_line(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BuildError, match="PDK_ROOT is not set") as error:
+        schematic.netlist(SCHEMATIC, tmp_path)
+    assert "\n" not in str(error.value)
+
+
+def test_netlist_holds_every_drawn_device(tmp_path):
+    print("xschem netlist of tsense_ref")
+    text = schematic.netlist(SCHEMATIC, tmp_path).read_text()
+    devices = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    assert len(devices) == len(schematic.drawn_instances(SCHEMATIC.read_text()))
+    assert ".subckt tsense_ref vdd vss iout" in text

@@ -13,7 +13,7 @@ start-up branch and an nfet copy of the reference current on iout.
 |---|---|---|
 | vdd | supply | 1.8 V |
 | vss | supply | ground and substrate |
-| iout | output | sinks a copy of the reference current (about 10 nA) |
+| iout | output | sinks a copy of the reference current (10.2 nA at tt and 27 °C, run Z1 in `doc/runs.md`) |
 
 ## Sign-off
 
@@ -32,9 +32,12 @@ make         # build every netlist and layout, then sign off tsense
 make test    # unit tests, then every signoff run
 ```
 
-`make sizing` sizes the reference again and rewrites `blocks/tsense/sizing.json` and its report. It takes about
-five minutes and is not part of `make`. Every package the project imports was served by PyPI, so nothing stands in
-for a missing one.
+`make sizing` sizes the reference again and rewrites `blocks/tsense/sizing.json` and its report. It runs about
+150 ngspice simulations, so it is not part of `make`. Every package the project imports was served by PyPI, so
+nothing stands in for a missing one.
+
+CI (`.ci/run`) installs the Python packages, runs `make test` with an empty HOME and prints `signoff/pending` last.
+On a clean clone limited to 2 cores it took 3 min 39 s (run C1 in `doc/runs.md`), against a budget of 45 minutes.
 
 ## Layout of the repository
 
