@@ -130,5 +130,5 @@ Two earlier versions failed, and are kept here because the failures are easy to 
   currents, so no ratio of devices separates it from the ON state at every corner and temperature. This was
   seen in exploratory runs that are not recorded.
 - Pulling x down with an nfet whose gate is on vss leaves x at a leakage balance in the zero-current state. At
-  1.6 V and -40 C that was 0.8 V, the injectors were barely on, and the extracted reference started only after
-  2.3 ms (settle_err 77 % to 99 % at four corners, run F1). The row startup_supply caught it.
+  1.6 V and -40 C (run F1) that was 0.8 V, the injectors were barely on, and the extracted reference started only after
+  2.3 ms (settle_err 77 % to 99 % at four corners). The row startup_supply caught it.

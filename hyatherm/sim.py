@@ -41,6 +41,10 @@ def _new_folder(base):
     return folder
 
 
+class SimulationError(BuildError):
+    pass
+
+
 class Result:
     def __init__(self, folder, raw, log):
         self.folder = folder
@@ -54,26 +58,46 @@ class Result:
         return float(self.trace(name)[0])
 
 
-def run(deck, base="build/sim", name="deck"):
-    """Run one deck in a fresh folder; one thread a run."""
+def _prepare(deck, base, name):
     if shutil.which("ngspice") is None:
         raise BuildError("ngspice is not on PATH")
     folder = _new_folder(base)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     netlist = folder / f"{name}.cir"
     netlist.write_text(deck)
+    return folder, netlist
+
+
+def _check(netlist, log, returncode):
+    bad = [line.strip() for line in log.splitlines()
+           if "Fatal" in line or "could not find a valid modelname" in line or line.startswith("Error")]
+    if returncode != 0 or bad:
+        raise SimulationError(f"{netlist}: {bad[0] if bad else f'ngspice exit {returncode}'}")
+
+
+def run(deck, base="build/sim", name="deck"):
+    """Run one deck in a fresh folder; one thread a run."""
+    folder, netlist = _prepare(deck, base, name)
 
     # Run in the folder so that .spiceinit is read
-    NGspiceSimulator.run(netlist.name, cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    returncode = NGspiceSimulator.run(netlist.name, cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     log_path = folder / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.is_file() else ""
+    _check(netlist, log, returncode)
     raw_path = folder / f"{name}.raw"
-    fatal = [line for line in log.splitlines() if "Fatal" in line or "could not find a valid modelname" in line
-             or line.startswith("Error")]
-    if fatal or not raw_path.is_file() or raw_path.stat().st_size == 0:
-        reason = fatal[0].strip() if fatal else "no raw file"
-        raise SimulationError(f"{netlist}: {reason}")
+    if not raw_path.is_file() or raw_path.stat().st_size == 0:
+        raise SimulationError(f"{netlist}: no raw file")
     return Result(folder, RawRead(str(raw_path), verbose=False), log)
+
+
+def run_control(deck, base="build/sim", name="deck"):
+    """Run a deck whose .control block writes its own files; return the run folder."""
+    folder, netlist = _prepare(deck, base, name)
+    done = subprocess.run(["ngspice", "-b", netlist.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    _check(netlist, log, done.returncode)
+    return folder
 
 
 def run_many(decks, base="build/sim", workers=2):
@@ -88,24 +112,3 @@ def _guarded(deck, base):
         return run(deck, base)
     except SimulationError as error:
         return error
-
-
-class SimulationError(BuildError):
-    pass
-
-
-def run_control(deck, base="build/sim", name="deck"):
-    """Run a deck whose .control block writes its own files; return the run folder."""
-    if shutil.which("ngspice") is None:
-        raise BuildError("ngspice is not on PATH")
-    folder = _new_folder(base)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    netlist = folder / f"{name}.cir"
-    netlist.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", netlist.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines()
-           if "Fatal" in line or "could not find a valid modelname" in line or line.startswith("Error")]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{netlist}: {bad[0].strip() if bad else 'ngspice exit ' + str(done.returncode)}")
-    return folder

@@ -34,10 +34,7 @@ def test_equation_4_drop_across_triode_device():
     sizing = json.loads((ROOT / "blocks/tsense/sizing.json").read_text())
     pair = techparams.extract("nfet_01v8", sizing["devices"]["Mn1"]["w"], sizing["devices"]["Mn1"]["l"], "tt", 27.0)
     predicted = equations.vds3(pair["eta"], 27.0, 1.0, sizing["devices"]["Mn2"]["mult"])
-    deck = ("* node s\n" + sim.header("tt", 27) + f".include {NETLIST}\nVdd vdd 0 1.8\nVo iout 0 0.9\n"
-            + "xdut vdd 0 iout tsense_ref\n.nodeset v(xdut.vng)=0.45 v(xdut.vpg)=0.85 v(xdut.vg)=0.8 v(xdut.x)=1.8\n"
-            + ".op\n.end\n")
-    simulated = sim.run(deck, base="build/sim/tests").value("v(xdut.s)")
+    simulated = reference.operating_point(NETLIST)["vds3"]
     print(f"eq. 4 {predicted * 1e3:.1f} mV, ngspice {simulated * 1e3:.1f} mV")
     assert predicted / simulated == pytest.approx(1.0, abs=0.25)
 

@@ -47,3 +47,10 @@ def test_cost_is_symmetric_in_current_ratio():
     high = reference.cost({"iout": reference.TARGET * 2, "settle": 0.0, "branch": 0.0})
     assert low == pytest.approx(high)
     assert low > reference.cost({"iout": reference.TARGET * 1.1, "settle": 0.0, "branch": 0.0})
+
+
+@pytest.mark.parametrize("runner", [sim.run, sim.run_control])
+def test_broken_deck_fails(runner):
+    deck = "* broken\n.include no_such_file.spice\nX1 d g 0 0 no_such_model\n.op\n.end\n"
+    with pytest.raises(sim.SimulationError):
+        runner(deck, base="build/sim/tests")

@@ -87,7 +87,8 @@ def operating_point(netlist, corner="tt", temp=27.0, vdd=1.8):
     branch = sum(abs(result.value(f"i({name})")) for name in (
         "@m.xdut.xmnl.msky130_fd_pr__nfet_01v8[id]", "@m.xdut.xmk1.msky130_fd_pr__pfet_01v8[id]",
         "@m.xdut.xmk2.msky130_fd_pr__pfet_01v8[id]"))
-    return {"iout": -result.value("i(vo)"), "idd": -result.value("i(vdd)"), "branch": branch}
+    return {"iout": -result.value("i(vo)"), "idd": -result.value("i(vdd)"), "branch": branch,
+            "vds3": result.value("v(xdut.s)")}
 
 
 def startup_time(netlist, corner="ss", temp=-40.0, vdd=1.8):

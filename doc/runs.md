@@ -8,7 +8,7 @@ with a clean build of the named commit.
 | S1 | dd411bb | 2026-12-23 | `make netlist layout && signoff run signoff/tsense.toml -v` | SIGNOFF OPEN; tsense_ref passes drc, lvs and pex (35 devices, 2677 um2, 308 fF of wiring); every start-up row met; fault open_startup caught |
 | C1 | dda794a | 2026-12-23 | `git clone` to a new folder, then `taskset -c 0,1 env -u HOME CI=true bash .ci/run` | exit 0 in 3 min 39 s; 43 tests passed; SIGNOFF OPEN |
 | Z1 | a0825c2 | 2026-12-23 | `python3 -m hyatherm.sizing.reference --maxfev 6` | `blocks/tsense/sizing.json` and `sizing-report.md` (6 evaluations) |
-| F1 | f5b218d, with the 1.6 V rows added in the working tree | 2026-12-23 | `make layout && signoff sim signoff/tsense.toml startup` | first start-up pull-down (Mnl gate on vss): startup at 1.6 V and -40 C missed, settle_err 77 % to 99 % at tt, ss, ff and sf |
+| F1 | f5b218d, with the 1.6 V rows added in the working tree | 2026-12-23 | `make layout && signoff sim signoff/tsense.toml startup` | first start-up pull-down (Mnl gate on vss): startup at 1.6 V and -40 C missed, settle_err 77 % to 99 % at tt, ss, ff and sf; its tt deck run again with x probed gave x = 0.80 V in the zero-current state and a start at about 2.3 ms |
 | F2 | ac188c7 | 2026-12-23 | `signoff run signoff/tsense.toml -v` | trapezoidal integration: startup 3.36 % at sf, -40 C, because iout of the ramp run alternated by 3.4 % from step to step with every node settled; the bench now uses Gear integration |
 
 ## S1: start-up rows after extraction
