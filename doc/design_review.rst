@@ -24,7 +24,8 @@ First review
        has no start-up circuit.
      - settle_err is the largest deviation from 2 ms to 10 ms against the ON current of a ``.op`` forced ON by
        ``.nodeset``, and 100 where that current is under 1 nA. A second run holds the supply and releases the
-       reference from its zero-current state. The row takes the worse run.
+       reference from its zero-current state. The row takes the worse run. The ``.op`` and both runs use one
+       instance in one deck, so under mismatch all three see the same sample.
      - Bench ``startup`` (rows startup, startup_on) and fault open_startup in ``signoff/tsense.toml``;
        ``tests/test_settle.py``.
    * - DR-2

@@ -1,4 +1,4 @@
-"""Start-up settling figures."""
+"""Start-up settling figures"""
 
 import os
 import sys
@@ -6,9 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-# Read from 2 ms after the start of the ramp
+# Window of the settling error, from the start of each run
 WINDOW_START = 2e-3
+WINDOW_END = 10e-3
 ON_THRESHOLD = 1e-9
+RUNS = ("ramp", "held")
 
 
 class BenchDataError(Exception):
@@ -38,15 +40,39 @@ def read_columns(path, columns):
     return data
 
 
+def read_on_current(folder):
+    path = Path(folder) / "startup_on.txt"
+    data = read_columns(path, 2)
+    if len(data) != 1:
+        raise BenchDataError(f"{path}: expected one operating point, got {len(data)} rows")
+    return float(data[0, 1])
+
+
+def read_run(folder, run):
+    path = Path(folder) / f"startup_{run}.txt"
+    data = read_columns(path, 2)
+    time, current = data[:, 0], data[:, 1]
+    if np.any(np.diff(time) <= 0):
+        raise BenchDataError(f"{path}: time does not increase")
+    if time[-1] < WINDOW_END * (1 - 1e-9):
+        raise BenchDataError(f"{path}: ends at {time[-1]:.4g} s, before the window ends at {WINDOW_END:g} s")
+    return time, current
+
+
+def window(time, start=WINDOW_START):
+    time = np.asarray(time)
+    inside = time >= start
+    if inside.sum() < 2 or time[-1] <= start:
+        raise BenchDataError("no samples after the start of the window")
+    return inside
+
+
 def settle_error(time, current, on_current, start=WINDOW_START):
     """Largest deviation from the ON current after start, in percent; 100 when the ON state is not on."""
+    inside = window(time, start)
     if not on_current >= ON_THRESHOLD:
         return 100.0
-    time = np.asarray(time)
-    window = time >= start
-    if window.sum() < 2 or time[-1] <= start:
-        raise BenchDataError("no samples after the start of the window")
-    deviation = np.abs(np.asarray(current)[window] - on_current)
+    deviation = np.abs(np.asarray(current)[inside] - on_current)
     return float(100.0 * deviation.max() / on_current)
 
 
@@ -63,21 +89,26 @@ def settle_time(time, current, on_current, tolerance=0.01):
 
 
 def figures(folder):
-    on = read_columns(Path(folder) / "startup_on.txt", 2)
-    on_current = float(on[0, 1])
-    tran = read_columns(Path(folder) / "startup_tran.txt", 4)
-    time = tran[:, 0]
-    if not np.array_equal(time, tran[:, 2]):
-        raise BenchDataError("startup_tran.txt: the two time columns differ")
-    if np.any(np.diff(time) <= 0):
-        raise BenchDataError("startup_tran.txt: time does not increase")
-    ramp, held = tran[:, 1], tran[:, 3]
-    errors = [settle_error(time, ramp, on_current), settle_error(time, held, on_current)]
+    on_current = read_on_current(folder)
+    runs = {run: read_run(folder, run) for run in RUNS}
+    errors = [settle_error(time, current, on_current) for time, current in runs.values()]
+    finals = [current[-1] for _, current in runs.values()]
     return {
         "settle_err": max(errors),
-        "iout_final": min(ramp[-1], held[-1]) * 1e9,
+        "iout_final": float(min(finals)) * 1e9,
         "ion": on_current * 1e9,
     }
+
+
+def settle_times(folder):
+    """1 % settling time of each run, in seconds; inf for a run that never settles."""
+    on_current = read_on_current(folder)
+    times = {}
+    for run in RUNS:
+        time, current = read_run(folder, run)
+        window(time)
+        times[run] = settle_time(time, current, on_current)
+    return times
 
 
 def main():

@@ -91,15 +91,16 @@ def operating_point(netlist, corner="tt", temp=27.0, vdd=1.8):
             "vds3": result.value("v(xdut.s)")}
 
 
+def startup_run(netlist, corner="ss", temp=-40.0, vdd=1.8):
+    """Run the start-up bench on a netlist; return the folder that holds its files."""
+    lines = STARTUP_DECK.read_text().splitlines()
+    deck = "\n".join([lines[0], sim.header(corner, temp).rstrip(), f".param vdd={vdd:g}", f".include {netlist}"]
+                     + lines[1:]) + "\n"
+    return sim.run_control(deck, base="build/sim/sizing", name="startup")
+
+
 def startup_time(netlist, corner="ss", temp=-40.0, vdd=1.8):
-    body = STARTUP_DECK.read_text().replace("{vdd-0.95}", f"{vdd - 0.95:g}").replace("{vdd}", f"{vdd:g}")
-    lines = body.splitlines()
-    deck = "\n".join([lines[0], sim.header(corner, temp).rstrip(), f".include {netlist}"] + lines[1:]) + "\n"
-    folder = sim.run_control(deck, base="build/sim/sizing", name="startup")
-    on = settle.read_columns(folder / "startup_on.txt", 2)[0, 1]
-    tran = settle.read_columns(folder / "startup_tran.txt", 4)
-    time = tran[:, 0]
-    return max(settle.settle_time(time, tran[:, 1], on), settle.settle_time(time, tran[:, 3], on))
+    return max(settle.settle_times(startup_run(netlist, corner, temp, vdd)).values())
 
 
 EXTREMES = [("tt", 27.0, 1.8), ("ss", -40.0, 1.6), ("ss", -40.0, 2.0), ("ff", 85.0, 1.6), ("ff", 85.0, 2.0),

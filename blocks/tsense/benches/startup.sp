@@ -1,33 +1,47 @@
 * tsense_ref start-up from a supply ramp and from the zero-current state
-* Three copies run side by side: xa sees a 100 us ramp from 0 V, so its DC start is every node at 0;
-* xb has the supply held and its reference nodes forced to zero current for the DC start, then released;
-* xc is forced to its ON state by .nodeset and gives the ON current.
+* One instance is run three times so that the ON current and both start-ups share one mismatch sample.
+* ramp = 0 holds the supply at {vdd}, ramp = 1 ramps it from 0 V in 100 us.
+.param ramp=0
 
-Vsa vdda 0 PWL(0 0 100u {vdd})
-Vsb vddb 0 {vdd}
-Vsc vddc 0 {vdd}
-Voa ia 0 0.9
-Vob ib 0 0.9
-Voc ic 0 0.9
-xa vdda 0 ia tsense_ref
-xb vddb 0 ib tsense_ref
-xc vddc 0 ic tsense_ref
+Vs vdd 0 PWL(0 {vdd*(1-ramp)} 100u {vdd})
+Vo iout 0 0.9
+xdut vdd 0 iout tsense_ref
 
-.ic v(xb.vng)=0 v(xb.vpg)={vdd} v(xb.vg)=0
-.nodeset v(xc.vng)=0.45 v(xc.vpg)={vdd-0.95} v(xc.vg)=0.8 v(xc.x)={vdd}
+* Zero-current state at the start of each transient
+* With the supply at 0 V these values are the DC solution anyway, so the ramp run starts from it unchanged.
+.ic v(xdut.vng)=0 v(xdut.vpg)={vdd*(1-ramp)} v(xdut.vg)=0
 
-* Use Gear integration, because the trapezoidal rule leaves the iout current of xa ringing by a few percent
-* from step to step after the ramp's corner, while every node voltage has settled.
+* ON state for the operating point
+* The .ic values override these in both transients, and x settles to the same solution with or without them.
+.nodeset v(xdut.vng)=0.45 v(xdut.vpg)={vdd-0.95} v(xdut.vg)=0.8 v(xdut.x)={vdd}
+
+* Use Gear integration, because the trapezoidal rule leaves the iout current of the ramp run ringing by a few
+* percent from step to step after the ramp's corner, while every node voltage has settled.
 .option method=gear
 
 .control
 set num_threads=1
+
+* ON current
+* Tighten reltol for the operating point only, because at the default it can sit 0.07 % off the settled
+* transient, which settle_err would count. reset restores the deck's options for the transients.
+option reltol=1e-5
 op
-let ion = -i(voc)
+let ion = -i(vo)
 wrdata startup_on.txt ion
+
+* Supply ramp
+alterparam ramp=1
+reset
 tran 2u 10m
-let iouta = -i(voa)
-let ioutb = -i(vob)
-wrdata startup_tran.txt iouta ioutb
+let current = -i(vo)
+wrdata startup_ramp.txt current
+
+* Supply held, reference released
+alterparam ramp=0
+reset
+tran 2u 10m
+let current = -i(vo)
+wrdata startup_held.txt current
 .endc
 .end
