@@ -32,10 +32,11 @@ def instance_sizes(sizing):
     sizes = {}
     for key, device in sizing["devices"].items():
         values = {"W": device["w"], "L": device["l"], "nf": device.get("nf", 1), "mult": device.get("mult", 1)}
+        units = device.get("instances", [key])
         if "segments" in device:
-            names = [f"{key}_{i}" for i in range(1, device["segments"] + 1)]
+            names = [f"{unit}_{i}" for unit in units for i in range(1, device["segments"] + 1)]
         else:
-            names = device.get("instances", [key])
+            names = units
         for name in names:
             sizes[name] = values
     return sizes
@@ -54,9 +55,10 @@ def check_counts(sizing, drawn):
     """Refuse a sizing whose segment counts or device names differ from the drawing."""
     for key, device in sizing["devices"].items():
         if "segments" in device:
-            count = sum(1 for name in drawn if re.fullmatch(rf"{re.escape(key)}_\d+", name))
-            if count != device["segments"]:
-                raise BuildError(f"{key}: sizing has {device['segments']} segments, the schematic draws {count}")
+            for unit in device.get("instances", [key]):
+                count = sum(1 for name in drawn if re.fullmatch(rf"{re.escape(unit)}_\d+", name))
+                if count != device["segments"]:
+                    raise BuildError(f"{unit}: sizing has {device['segments']} segments, the schematic draws {count}")
     wanted = set(instance_sizes(sizing))
     missing = wanted - set(drawn)
     unsized = set(drawn) - wanted
