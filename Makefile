@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
-.PHONY: all netlist layout sizing signoff test clean
+.PHONY: all netlist layout sizing signoff test pictures clean
 
 all: netlist layout signoff
 
@@ -21,6 +21,20 @@ sizing:
 
 signoff: netlist layout
 	$(SIGNOFF) run signoff/tsense.toml
+
+# Draw the schematic for the documents
+# xschem writes PNG only through an X display, so it runs under xvfb-run with a HOME of its own.
+PICTURES := doc/pictures
+pictures: netlist
+	@command -v xvfb-run > /dev/null || { echo "error: xvfb-run is missing (apt-get install xvfb)" >&2; exit 1; }
+	mkdir -p $(PICTURES)
+	home=$$(mktemp -d) && mkdir $$home/.xschem && \
+	HOME=$$home xvfb-run -a xschem --rcfile xschemrc --tcl "set dark_colorscheme 0" \
+	  --command "xschem print svg $(PICTURES)/tsense_ref_sch.svg 2400 2250; \
+	    xschem print png $(PICTURES)/tsense_ref_sch.png 2400 2250; xschem exit closewindow force" \
+	  $(BLOCK)/tsense_ref.sch; status=$$?; rm -rf $$home; exit $$status
+	@test -s $(PICTURES)/tsense_ref_sch.svg && test -s $(PICTURES)/tsense_ref_sch.png
+	@echo "wrote $(PICTURES)/tsense_ref_sch.svg and .png"
 
 test: netlist layout
 	$(PYTHON) -m pytest -v tests

@@ -1,6 +1,7 @@
 """Stamping sizes into the schematic"""
 
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -10,10 +11,34 @@ from hyatherm import BuildError, schematic
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "blocks/tsense/tsense_ref.sch"
 SIZING = ROOT / "blocks/tsense/sizing.json"
+CONTRACT = Path(__file__).parent / "cases" / "schematic" / "tsense_ref.spice"
 
 
 def sizing():
     return json.loads(SIZING.read_text())
+
+
+def connections(text):
+    """Drain, gate, source, bulk, model and sizes of every X line."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = set()
+    for line in lines:
+        if not line.startswith("X"):
+            continue
+        name, drain, gate, source, bulk, model = line.split()[:6]
+        params = dict(re.findall(r"(\w+)=('[^']*'|\S+)", line))
+        sizes = tuple(float(params[key]) for key in ("L", "W", "nf", "mult", "m"))
+        found.add((name, drain, gate, source, bulk, model, sizes))
+    return found
+
+
+def ports(text):
+    return re.search(r"^\.subckt (.*)$", text, re.M).group(1).split()
 
 
 def test_committed_schematic_is_stamped():
@@ -72,3 +97,13 @@ def test_netlist_holds_every_drawn_device(tmp_path):
     devices = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == len(schematic.drawn_instances(SCHEMATIC.read_text()))
     assert ".subckt tsense_ref vdd vss iout" in text
+
+
+def test_netlist_matches_contract(tmp_path):
+    print("xschem netlist of tsense_ref against the connectivity contract")
+    text = schematic.netlist(SCHEMATIC, tmp_path).read_text()
+    expected = CONTRACT.read_text()
+    assert ports(text) == ports(expected)
+    got, want = connections(text), connections(expected)
+    print(f"{len(got)} instances drawn, {len(want)} in the contract")
+    assert sorted(got - want) == [] and sorted(want - got) == []
