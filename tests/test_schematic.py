@@ -100,10 +100,17 @@ def test_netlist_holds_every_drawn_device(tmp_path):
 
 
 def test_netlist_matches_contract(tmp_path):
-    print("xschem netlist of tsense_ref against the connectivity contract")
+    print("xschem netlist of tsense_ref against the connectivity contract and the committed sizes")
     text = schematic.netlist(SCHEMATIC, tmp_path).read_text()
     expected = CONTRACT.read_text()
     assert ports(text) == ports(expected)
-    got, want = connections(text), connections(expected)
+    got = {entry[:6] for entry in connections(text)}
+    want = {entry[:6] for entry in connections(expected)}
     print(f"{len(got)} instances drawn, {len(want)} in the contract")
     assert sorted(got - want) == [] and sorted(want - got) == []
+
+    # Sizes come from sizing.json, never from the contract
+    sizes = schematic.instance_sizes(sizing())
+    for name, *_, (length, width, fingers, mult, m) in connections(text):
+        size = sizes[name[1:]]
+        assert (length, width, fingers, mult, m) == (size["L"], size["W"], size["nf"], size["mult"], size["mult"]), name
