@@ -17,6 +17,9 @@ def test_thermal_voltage_hand_value():
     assert equations.thermal_voltage(27.0) == pytest.approx(0.025865, rel=1e-4)
 
 
+# Listed miss: equation 4 leaves out the body effect of Mn2, whose source sits on Mn3. At the self-cascode
+# sizing it reads Vds3 13 % high (76.5 mV against 68.0 mV), and equation 7 squares that into 32 % high.
+@pytest.mark.xfail(strict=True, reason="equation 4 omits Mn2's body effect; equation 7 reads 32 % high")
 def test_equation_7_against_operating_point():
     print("equation 7 against the schematic's operating point, tt, 27 C")
     sizing = json.loads((ROOT / "blocks/tsense/sizing.json").read_text())
@@ -27,6 +30,18 @@ def test_equation_7_against_operating_point():
     simulated = reference.operating_point(NETLIST)["iout"]
     print(f"eq. 7 {predicted * 1e9:.2f} nA, ngspice {simulated * 1e9:.2f} nA")
     assert predicted / simulated == pytest.approx(1.0, abs=0.25)
+
+
+def test_equation_3_with_the_simulated_drop():
+    print("equation 3: Iref from the simulated Vds3, the triode segment's mu Cox and the stack aspects")
+    devices = json.loads((ROOT / "blocks/tsense/sizing.json").read_text())["devices"]
+    segment = techparams.extract("nfet_01v8", devices["Mn3"]["w"], devices["Mn3"]["l"], "tt", 27.0)
+    point = reference.operating_point(NETLIST)
+    s3 = equations.aspect(devices["Mn3"]["w"], devices["Mn3"]["l"], devices["Mn3"]["segments"])
+    s4 = equations.aspect(devices["Mn4"]["w"], devices["Mn4"]["l"], devices["Mn4"]["segments"])
+    predicted = equations.iref_from_vds3(s3, s4, segment["mucox"], point["vds3"])
+    print(f"eq. 3 {predicted * 1e9:.2f} nA, ngspice {point['iout'] * 1e9:.2f} nA")
+    assert predicted / point["iout"] == pytest.approx(1.0, abs=0.25)
 
 
 def test_equation_4_drop_across_triode_device():

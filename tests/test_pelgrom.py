@@ -48,7 +48,8 @@ def test_estimate_agrees_with_mismatch_run(netlist):
     print(f"mismatch run: {len(currents)} samples, mean {currents.mean() * 1e9:.3f} nA, sigma/mean {measured * 100:.1f} %")
 
     assert len(np.unique(currents)) == len(currents)
-    assert result["iout"] == pytest.approx(10.2e-9, rel=0.05)
+    recorded = schematic.load_sizing(reference.SIZING)["reference"]["iout_tt_27_nA"]
+    assert result["iout"] == pytest.approx(recorded * 1e-9, rel=0.05)
     assert 1 / AGREEMENT < result["sigma"] / measured < AGREEMENT
     assert result["sigma"] == pytest.approx(math.sqrt(sum(term["term"] ** 2 for term in result["terms"])))
     assert result["terms"][0]["term"] >= result["terms"][-1]["term"]
@@ -57,10 +58,12 @@ def test_estimate_agrees_with_mismatch_run(netlist):
 def test_every_instance_is_stepped_with_its_own_size(netlist):
     print("instances read from the netlist")
     _, devices = pelgrom.read_netlist(Path(netlist).read_text())
-    by_name = {device.name: device for device in devices}
-    assert len(devices) == 35
-    assert (by_name["XMn2"].mult, by_name["XMn2"].w, by_name["XMn2"].l) == (8, 1, 1)
-    assert (by_name["XMn3_1"].w, by_name["XMn3_1"].l, by_name["XMp1"].model) == (0.5, 20, "pfet_01v8")
+    sizes = schematic.instance_sizes(schematic.load_sizing(reference.SIZING))
+    assert sorted(device.name for device in devices) == sorted(f"X{name}" for name in sizes)
+    for device in devices:
+        size = sizes[device.name[1:]]
+        assert (device.mult, device.w, device.l) == (size["mult"], size["W"], size["L"]), device.name
+    assert {device.model for device in devices} == {"nfet_01v8", "pfet_01v8"}
 
 
 def test_nfet_against_hand_value():

@@ -398,7 +398,7 @@ N 720 1090 810 1090 {}
 N 810 1090 810 1110 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -640 0 0 {name=Mp1_1
 L=20
-W=8
+W=6
 nf=1
 mult=1
 model=pfet_01v8
@@ -406,7 +406,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 220 -560 0 0 {name=Mp1_2
 L=20
-W=8
+W=6
 nf=1
 mult=1
 model=pfet_01v8
@@ -422,7 +422,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 460 -640 0 0 {name=Mp2_1
 L=20
-W=8
+W=6
 nf=1
 mult=1
 model=pfet_01v8
@@ -430,7 +430,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 460 -560 0 0 {name=Mp2_2
 L=20
-W=8
+W=6
 nf=1
 mult=1
 model=pfet_01v8
@@ -446,7 +446,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 700 -640 0 0 {name=Mp3_1
 L=20
-W=8
+W=6
 nf=1
 mult=1
 model=pfet_01v8
@@ -454,7 +454,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 700 -560 0 0 {name=Mp3_2
 L=20
-W=8
+W=6
 nf=1
 mult=1
 model=pfet_01v8
@@ -470,7 +470,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 940 -640 0 0 {name=Mpx_1
 L=20
-W=8
+W=6
 nf=1
 mult=1
 model=pfet_01v8
@@ -478,7 +478,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 940 -560 0 0 {name=Mpx_2
 L=20
-W=8
+W=6
 nf=1
 mult=1
 model=pfet_01v8
@@ -493,7 +493,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 220 -160 0 0 {name=Mn1c
-L=1
+L=2
 W=10
 nf=1
 mult=1
@@ -509,7 +509,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 460 -160 0 0 {name=Mn2c
-L=1
+L=2
 W=10
 nf=1
 mult=8
@@ -525,7 +525,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 20 -160 0 1 {name=Moutc
-L=1
+L=2
 W=10
 nf=1
 mult=1
@@ -542,7 +542,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 60 0 1 {name=Mn3_1
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -550,7 +550,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 140 0 1 {name=Mn3_2
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -558,7 +558,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 220 0 1 {name=Mn3_3
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -566,7 +566,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 1 {name=Mn3_4
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -574,7 +574,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 380 0 1 {name=Mn3_5
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -582,7 +582,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 460 0 1 {name=Mn3_6
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -590,7 +590,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 540 0 1 {name=Mn3_7
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -598,7 +598,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 620 0 1 {name=Mn3_8
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -606,7 +606,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 -160 0 0 {name=Mn4_1
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -614,7 +614,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 -80 0 0 {name=Mn4_2
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -622,7 +622,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mn4_3
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -630,7 +630,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 80 0 0 {name=Mn4_4
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -638,7 +638,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=Mn4_5
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -646,7 +646,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 240 0 0 {name=Mn4_6
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -654,7 +654,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=Mn4_7
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -662,7 +662,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=Mn4_8
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -670,7 +670,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 480 0 0 {name=Mn4_9
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -678,7 +678,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 560 0 0 {name=Mn4_10
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -686,7 +686,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 640 0 0 {name=Mn4_11
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -694,7 +694,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 720 0 0 {name=Mn4_12
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -702,7 +702,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=Mn4_13
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -710,7 +710,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 880 0 0 {name=Mn4_14
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -718,7 +718,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 960 0 0 {name=Mn4_15
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -726,7 +726,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 1040 0 0 {name=Mn4_16
 L=20
-W=0.5
+W=0.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -742,7 +742,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1160 -320 0 0 {name=Mkn
 L=1
-W=4
+W=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -773,8 +773,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1760 -270 0 0 {name=Mkp
-L=1
-W=0.42
+L=4
+W=1
 nf=1
 mult=1
 model=nfet_01v8

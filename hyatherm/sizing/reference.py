@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hyatherm import BuildError, schematic, sim
+from hyatherm import BuildError, kit, schematic, sim
 from hyatherm.benches import line, settle
 from hyatherm.sizing import equations, pelgrom
 
@@ -311,7 +311,8 @@ def write(sizing, best, evaluations, refused, command):
     terms = ["| instance | sigma Vth (mV) | d ln I / d Vth (1/V) | share of sigma/mean (%) |", "|---|---|---|---|"]
     terms += [f"| {t['instance']} | {t['sigma_vth'] * 1e3:.3f} | {t['sensitivity']:.1f} | {t['term'] * 100:.2f} |"
               for t in best["terms"]]
-    sources = "\n".join(f"- {pelgrom.mismatch_source(model)}" for model in ("nfet_01v8", "pfet_01v8"))
+    sources = "\n".join(f"- {pelgrom.mismatch_source(model)}".replace(str(kit.pdk_root()), "$PDK_ROOT")
+                        for model in ("nfet_01v8", "pfet_01v8"))
     refusals = "\n".join(f"- {model} W {w} um, L {l} um: model stops ngspice at {', '.join(bad)}"
                          for model, w, l, bad in refused)
     REPORT.write_text(f"""# Sizing report: reference
