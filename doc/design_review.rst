@@ -116,16 +116,117 @@ Second review
        every corner, and at 1.6 V and 2.0 V at -40 C and 85 C, as rows of the project's own configuration.
      - Rows startup_hot, startup_on_hot, startup_supply and startup_on_supply in ``signoff/tsense.toml``.
 
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R3-1
+     - high
+     - The start-up bench ran three copies of tsense_ref side by side, each with its own mismatch, so under a
+       mismatch run I_on belonged to another circuit (settle_err 11.3 % to 97.9 % over 20 samples while every
+       copy had settled).
+     - One instance gives I_on, the ramp run and the held run in turn, with ``alterparam`` and ``reset``.
+     - Bench ``startup`` and row startup_mc (20 samples, tt, -40 C, 1.6 V); ``tests/test_settle.py`` feeds the
+       deck's own output; runs M1 and S3 in ``doc/runs.md``.
+   * - R3-2
+     - high
+     - Mn1, Mn2 and Mout at W 1 um, L 1 um gave iout a spread of 33 % over mismatch.
+     - Every current-setting device is sized for matching, with a Pelgrom estimate from the kit's own mismatch
+       parameters in the sizing's cost.
+     - Row iref_sigma (bench ``iref``, 20 samples); ``hyatherm/sizing/pelgrom.py`` and
+       ``tests/test_pelgrom.py`` (estimate against a 40-sample mismatch run); runs M2 and S3.
+   * - R3-3
+     - medium
+     - Mn2's drain followed the supply through a 1 um channel, so iout rose 31 %/V.
+     - Self-cascode units for the pair, the copy and the PMOS mirror (see below).
+     - Rows iref_line (every corner, 27 C) and the stretch row iref_line_temp (-40 C and 85 C); runs T1, M2
+       and S3.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R4-1
+     - high
+     - Longer single devices cannot reach 5 %/V, and stacks of four L 20 um segments stop at the limit.
+     - The topology changed before the sizing: every unit of the pair, the copy and the PMOS mirror is a
+       self-cascode (see below).
+     - Run T1 (the three loops side by side); row iref_line.
+   * - R4-2
+     - high
+     - Matching area slowed the start-up to 5.9 ms at ss, -40 C and 1.6 V with the first start-up branch.
+     - A new start-up branch that pulls vpg low and pushes vng up until x rises, sized together with the
+       reference, with the start-up bench at ss, -40 C and 1.6 V inside the sizing's cost.
+     - Run Z2 (``blocks/tsense/sizing-report.md``); rows startup, startup_supply and startup_mc.
+   * - R4-3
+     - medium
+     - An ADC ramp reset to vp hands its current to vp's sink and flips V_diff.
+     - The ramp starts at vss, and only comparator gates touch vp and vn.
+     - Not built yet (ADC).
+
+Reference topology
+------------------
+
+Every current-setting unit of the loop is a self-cascode: a long bottom device that sets the current and a short,
+wide device above it with the same gate. The cascode holds the bottom device's drain a few thermal voltages above
+its source, whatever the supply does, so the current no longer follows vdd. The units are Mn1, Mn2 (8 units) and
+Mout with their cascodes Mn1c, Mn2c and Moutc, and Mp1, Mp2, Mp3 and Mpx, each a stack of two L 20 um segments
+under its cascode (Mp1c and so on). The self-cascode needs no bias node and no extra branch, so the loop keeps its
+two states and its start-up stays as simple as before.
+
+Run T1 compares the line sensitivity of three loops with the first start-up branch and the same Mn3 and Mn4:
+
++----------------------------------+----------+----------+----------+----------+----------+-----------+
+| loop                             | tt, 27 C | ss, 27 C | ff, 27 C | sf, 27 C | fs, 27 C | tt, -40 C |
++==================================+==========+==========+==========+==========+==========+===========+
+| single devices, as first built   | 30.64    | 30.96    | 30.36    | 31.11    | 30.21    | 42.67     |
++----------------------------------+----------+----------+----------+----------+----------+-----------+
+| stacks of four L 20 um segments  | 5.04     | 5.11     | 4.99     | 5.09     | 4.99     | 6.53      |
++----------------------------------+----------+----------+----------+----------+----------+-----------+
+| self-cascode units               | 1.00     | 1.07     | 0.95     | 1.01     | 0.99     | 1.53      |
++----------------------------------+----------+----------+----------+----------+----------+-----------+
+
+The figures are in %/V. These were rejected:
+
+- Stacks of equal segments. Only the top segment is saturated, so the drain dependence falls roughly with the
+  segment count, and four segments sit on the 5 %/V limit with no room for the corners or for extraction.
+- An NMOS cascode on Mn2's drain with its own gate bias. It needs a bias branch, and a bias node that can start
+  in a state of its own. It was not simulated.
+- A cascoded PMOS mirror alone. It leaves Mn2's drain on vpg, which follows the supply, so it was not simulated.
+
 Start-up branch
 ---------------
 
-The injectors Mk1 and Mk2 pull vng and vg up while node x is low. Mpx, a unit of the PMOS mirror, charges x only
-when the reference carries current. Mnl pulls x towards vg with its gate on vpg, so it conducts while the mirror is
-off (vpg near vdd, vg near 0) and is cut off in the ON state, where vpg lies below vg plus a threshold. Mc holds x
-low while the supply ramps. Once x reaches vdd, the branch carries only leakage, 24 pA at most (ff, 85 C and 2.0 V
-on the schematic, run Z1 in ``doc/runs.md``).
+While node x is low, the inverter Mip and Min drives xb high, so Mkp pulls vpg towards vss and Mkn pushes current
+into vng. Both turn the loop hard on, the current overshoots, and the loop settles back to its ON state from above,
+which is fast because the devices carry more than their ON current. Mpx, a unit of the PMOS mirror, charges x as
+soon as the mirror conducts, and the inverter then releases vpg. Mnl pulls x towards vg while the mirror is off
+(vpg near vdd, vg near 0) and is cut off in the ON state, where vpg lies below vg plus a threshold. Mc holds x low
+while the supply ramps. In the ON state x sits at vdd, xb at vss, and the branch carries only leakage (see the
+sizing report).
 
-Two earlier versions failed, and are kept here because the failures are easy to repeat:
+Mkn is needed for the supply ramp. Without it the inverter fires at about 1 V of a rising supply, x rises within
+microseconds, and the loop is left with vng far below its ON value, which the mirror's own ON current then takes
+over a millisecond to charge. With Mkn, vng overshoots during the same short kick. Both behaviours were seen in
+exploratory runs of the schematic that are not recorded; the sizing run Z2 holds the start-up of the chosen branch.
+
+Three earlier versions failed, and are kept here because the failures are easy to repeat:
 
 - Sensing vng against a leaking pfet fails, because the loop's own low-current state is a copy of the same
   currents, so no ratio of devices separates it from the ON state at every corner and temperature. This was
@@ -133,3 +234,6 @@ Two earlier versions failed, and are kept here because the failures are easy to 
 - Pulling x down with an nfet whose gate is on vss leaves x at a leakage balance in the zero-current state. At
   1.6 V and -40 C (run F1) that was 0.8 V, the injectors were barely on, and the extracted reference started only after
   2.3 ms (settle_err 77 % to 99 % at four corners). The row startup_supply caught it.
+- Two pfet injectors into vng and vg (the first signed-off branch) are too slow for the matched devices, because
+  Mnl ties x to vg, so x rises with vg and throttles both injectors (seen in exploratory runs that are not recorded). The review
+  measured 5.9 ms with stacked devices (R4-2).

@@ -7,13 +7,16 @@ sizes, device cells come from Magic's sky130 generators, and blocks are placed a
 
 The block built so far is the reference tsense_ref: a resistorless beta multiplier (Mn1 and Mn2 at 1:8 in weak
 inversion, Mn3 a triode stack of 8 segments, Mn4 its diode-connected driver of 16 segments, a PMOS mirror) with a
-start-up branch and an nfet copy of the reference current on iout.
+start-up branch and an nfet copy of the reference current on iout. Every unit of the pair, the copy and the PMOS
+mirror is a self-cascode, so the current holds within about 1 %/V from 1.6 V to 2.0 V. The topology and its
+start-up branch are explained in `doc/design_review.rst`, and pictures of the schematic and the layout are in
+`doc/pictures/` (`make pictures` draws them again).
 
 | pin | direction | function |
 |---|---|---|
 | vdd | supply | 1.8 V |
 | vss | supply | ground and substrate |
-| iout | output | sinks a copy of the reference current (10.2 nA at tt and 27 °C, run Z1 in `doc/runs.md`) |
+| iout | output | sinks a copy of the reference current (12.5 nA at tt and 27 °C on the schematic, run Z2 in `doc/runs.md`) |
 
 ## Sign-off
 
@@ -33,7 +36,8 @@ make test    # unit tests, then every signoff run
 ```
 
 `make sizing` sizes the reference again and rewrites `blocks/tsense/sizing.json` and its report. It runs about
-150 ngspice simulations, so it is not part of `make`. Every package the project imports was served by PyPI, so
+400 ngspice simulations (about 4 minutes on 4 cores once the model checks are cached in `build/`), so it is not
+part of `make`. Every package the project imports was served by PyPI, so
 nothing stands in for a missing one.
 
 CI (`.ci/run`) installs the Python packages, runs `make test` with an empty HOME and prints `signoff/pending` last.
