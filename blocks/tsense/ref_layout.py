@@ -1,6 +1,5 @@
 """Layout of the reference tsense_ref"""
 
-import math
 import re
 import sys
 from pathlib import Path
@@ -19,11 +18,15 @@ SIZING = ROOT / "blocks/tsense/sizing.json"
 NETLIST = ROOT / "build/netlist/tsense_ref.spice"
 OUTPUT = ROOT / "build/gds/tsense_ref.gds"
 TOP = "tsense_ref"
-PMOS_MIRROR = ("Mp1", "Mp2", "Mp3", "Mpx")
+PMOS_UNITS = ("Mp1", "Mp2", "Mp3", "Mpx")
 PMOS_DRAINS = {"Mp1": "vng", "Mp2": "vpg", "Mp3": "vg", "Mpx": "x"}
-PMOS_TRACKS = ["vpg", "vng", "vg", "x"]
-NMOS_TRACKS = ["vng", "vpg", "s", "iout", "x", "vg"]
-KNOWN = {"Mp", "Mn1", "Mn2", "Mout", "Mn3", "Mn4", "Mnl", "Mk1", "Mk2", "Mc"}
+NMOS_UNITS = {"Mn1": ("n1", "vss", "vng"), "Mn2": ("n2", "s", "vpg"), "Mout": ("no", "vss", "iout")}
+KNOWN = {"Mp", "Mpc", "Mn1", "Mn2", "Mout", "Mn1c", "Mn2c", "Moutc", "Mn3", "Mn4", "Mnl", "Mc", "Mip", "Min", "Mkp", "Mkn"}
+
+# Channel tracks, listed from the lower row of each channel upward
+PMOS_CHANNEL = ["vdd", "xb", "x", "vg", "vng", "vpg", "p1", "p2", "p3", "px"]
+NMOS_CHANNEL = ["n1", "n2", "no", "vng", "vpg", "iout", "vss"]
+START_CHANNEL = ["x", "vpg", "vg", "xb"]
 
 MARGIN = 0.6
 GAP = 0.6
@@ -31,6 +34,7 @@ WELL_GAP = 1.0
 OVERLAP = 0.1
 TRUNK = 0.4
 TRUNK_SPACING = 1.0
+TAP_GAP = 1.3
 
 
 def log(message):
@@ -55,11 +59,18 @@ def sizing_from_netlist(text):
         entry = {"model": model.replace("sky130_fd_pr__", ""), "w": float(values["w"]), "l": float(values["l"]),
                  "mult": int(float(values.get("m", 1)))}
         segment = re.fullmatch(r"(\w+?)_(\d+)", name)
-        if name in PMOS_MIRROR:
-            devices.setdefault("Mp", dict(entry, instances=[]))["instances"].append(name)
+        base = segment.group(1) if segment else name
+        if base in PMOS_UNITS or (base.endswith("c") and base[:-1] in PMOS_UNITS):
+            key = "Mp" if base in PMOS_UNITS else "Mpc"
+            group = devices.setdefault(key, dict(entry, instances=[]))
+            if base not in group["instances"]:
+                group["instances"].append(base)
+            if segment:
+                group.pop("mult", None)
+                group["segments"] = max(group.get("segments", 0), int(segment.group(2)))
         elif segment:
             entry.pop("mult")
-            devices.setdefault(segment.group(1), dict(entry, segments=0))["segments"] += 1
+            devices.setdefault(base, dict(entry, segments=0))["segments"] += 1
         else:
             devices[name] = entry
     return devices
@@ -80,19 +91,24 @@ def load_sizing():
 
 
 def instances(devices):
-    names = list(devices["Mp"].get("instances", PMOS_MIRROR))
-    for key, device in devices.items():
-        if key != "Mp":
-            names += [f"{key}_{k}" for k in range(1, device["segments"] + 1)] if "segments" in device else [key]
-    return names
+    return list(schematic.instance_sizes({"devices": devices}))
 
 
 def check(devices):
     """Refuse a sizing or a schematic that holds a device with no place in this layout."""
     if strange := sorted(set(devices) - KNOWN):
         raise BuildError(f"the sizing holds {', '.join(strange)}, which the layout does not place")
-    if missing := sorted(KNOWN - {"Mc"} - set(devices)):
+    if missing := sorted(KNOWN - set(devices)):
         raise BuildError(f"the sizing lacks {', '.join(missing)}")
+    for key, units in (("Mp", PMOS_UNITS), ("Mpc", [f"{name}c" for name in PMOS_UNITS])):
+        if strange := sorted(set(devices[key].get("instances", units)) - set(units)):
+            raise BuildError(f"the sizing holds {', '.join(strange)} in {key}, which the layout does not place")
+    for key in ("Mpc", "Mn1", "Mn2", "Mout", "Mn1c", "Mn2c", "Moutc", "Mnl", "Mc", "Mip", "Min", "Mkp", "Mkn"):
+        if "segments" in devices[key]:
+            raise BuildError(f"{key} is drawn as one device, but the sizing splits it into segments")
+    for key in NMOS_UNITS:
+        if devices[key].get("mult", 1) != devices[f"{key}c"].get("mult", 1):
+            raise BuildError(f"{key} and its cascode {key}c differ in mult, but they share the columns of one mirror")
     if NETLIST.is_file():
         drawn = set(instances(devices))
         if missing := [name for name in schematic_instances(NETLIST.read_text()) if name not in drawn]:
@@ -107,48 +123,49 @@ def same_unit(devices, keys):
     return first
 
 
-def split(width, unit):
-    """(count, width) of equal parallel units, each about unit wide and on the kit's grid."""
-    least = max(1, math.ceil(width / unit - 1e-9))
-    for count in range(least, least + 8):
-        if abs(kit.snap(width / count) * count - width) < 1e-6:
-            return count, kit.snap(width / count)
-    return 1, width
-
-
 # Primitive parameters
 
-def plan(devices):
-    pmos, nmos = devices["Mp"], same_unit(devices, ["Mn1", "Mn2", "Mout"])
-    kick, load = same_unit(devices, ["Mk1", "Mk2"]), devices["Mnl"]
-
+def plan(devices, scratch):
     def size(device):
         return {"model": device["model"], "w": device["w"], "l": device["l"]}
 
-    def unit(key, drain, source, name=None):
-        return {"name": name or key, "count": devices[key].get("mult", 1), "drain": drain, "source": source}
+    def unit(name, drain, source, key=None):
+        return {"name": name, "count": devices[key or name].get("mult", 1), "drain": drain, "source": source}
 
+    def single(key, gate, drain, source, tracks):
+        return size(devices[key]) | {"gate": gate, "rail": "vss", "tracks": tracks, "dummies": 0,
+                                      "units": [unit(key, drain, source)]}
+
+    pmos, cascode = devices["Mp"], devices["Mpc"]
+    units = pmos.get("instances", PMOS_UNITS)
     parts = {
-        "pmirror": size(pmos) | {"gate": "vpg", "rail": "vdd", "tracks": PMOS_TRACKS,
-                                 "units": [unit("Mp", PMOS_DRAINS[name], "vdd", name) for name in pmos.get("instances", PMOS_MIRROR)]},
-        "kick": size(kick) | {"gate": "x", "rail": "vdd", "tracks": PMOS_TRACKS, "dummies": 0,
-                              "units": [unit("Mk1", "vng", "vdd"), unit("Mk2", "vg", "vdd")]},
-        "nmirror": size(nmos) | {"gate": "vng", "rail": "vss", "tracks": NMOS_TRACKS,
-                                 "units": [unit("Mn1", "vng", "vss"), unit("Mn2", "vpg", "s"), unit("Mout", "iout", "vss")]},
-        "load": size(load) | {"gate": "vpg", "rail": "vss", "tracks": NMOS_TRACKS, "dummies": 1,
-                              "units": [unit("Mnl", "x", "vg")]},
+        "pmos": size(pmos) | {"turn": True, "segments": pmos.get("segments", 1), "segment_gap": TAP_GAP,
+                              "gate": "vpg", "rail": "vdd", "tracks": PMOS_CHANNEL[::-1],
+                              "units": [unit(name, "p" + name[2:], "vdd", "Mp") for name in units]},
+        "pcascode": size(cascode) | {"gate": "vpg", "rail": "vdd", "tracks": PMOS_CHANNEL,
+                                     "units": [unit(f"{name}c", PMOS_DRAINS[name], "p" + name[2:], "Mpc") for name in units]},
+        "mip": single("Mip", "x", "xb", "vdd", PMOS_CHANNEL) | {"rail": "vdd"},
+        "mkn": single("Mkn", "x", "vng", "vdd", PMOS_CHANNEL) | {"rail": "vdd"},
+        "pair": size(same_unit(devices, list(NMOS_UNITS))) | {
+            "turn": True, "gate": "vng", "rail": "vss", "tracks": NMOS_CHANNEL, "source_tracks": ["s"],
+            "units": [unit(name, drain, source) for name, (drain, source, _) in NMOS_UNITS.items()]},
+        "ncascode": size(same_unit(devices, [f"{name}c" for name in NMOS_UNITS])) | {
+            "gate": "vng", "rail": "vss", "tracks": NMOS_CHANNEL[::-1],
+            "units": [unit(f"{name}c", out, drain) for name, (drain, _, out) in NMOS_UNITS.items()]},
         "mn3": size(devices["Mn3"]) | {"count": devices["Mn3"]["segments"], "top": "s", "gate": "vg", "bottom": "vss"},
-        "mn4": size(devices["Mn4"]) | {"count": devices["Mn4"]["segments"], "top": "vg", "gate": "vg", "bottom": "vss", "diode": True},
+        "mn4": size(devices["Mn4"]) | {"count": devices["Mn4"]["segments"], "top": "vg", "gate": "vg", "bottom": "vss",
+                                       "diode": True},
+        "load": single("Mnl", "vpg", "x", "vg", START_CHANNEL),
+        "capacitor": single("Mc", "x", "vss", "vss", START_CHANNEL),
+        "inverter": single("Min", "x", "xb", "vss", START_CHANNEL),
+        "kick": single("Mkp", "xb", "vpg", "vss", START_CHANNEL),
     }
-
-    # Split the start-up capacitor into units as wide as the mirror's, so that it fits the row
-    if "Mc" in devices:
-        capacitor = devices["Mc"]
-        count, width = split(capacitor["w"] * capacitor.get("mult", 1), nmos["w"])
-        parts["capacitor"] = size(capacitor) | {"w": width, "gate": "x", "rail": "vss", "tracks": NMOS_TRACKS, "dummies": 0,
-                                                "units": [{"name": "Mc", "count": count, "drain": "vss", "source": "vss"}]}
     for key, params in parts.items():
         params["name"] = f"{TOP}_{key}"
+
+    # Line the cascodes up over their own units
+    parts["pcascode"]["pitch"] = mirror.pitch(scratch, parts["pmos"])
+    parts["ncascode"]["pitch"] = mirror.pitch(scratch, parts["pair"])
     return parts
 
 
@@ -158,6 +175,10 @@ def place(top, cell, x, y, flip=False):
     trans = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, kit.snap(x), kit.snap(y))
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
     return db.DCplxTrans(trans)
+
+
+def track_y(cell, net):
+    return draw.port(cell, net, None, "met2").center().y
 
 
 def free_positions(count, low, high, taken):
@@ -180,7 +201,7 @@ def trunk(top, x, stops):
 
 
 def join_tracks(top, pieces, reach):
-    """One met2 track for each net across the row, long enough to reach every x in reach."""
+    """One met2 track for each net across a channel, long enough to reach every x in reach."""
     tracks = {}
     for net, boxes in pieces.items():
         xs = [x for piece in boxes for x in (piece.left, piece.right)]
@@ -189,73 +210,101 @@ def join_tracks(top, pieces, reach):
     return tracks
 
 
+def tie_to_ring(top, track, ring_x):
+    """Carry a rail's track out over a side of its ring and drop onto the ring's met1 there."""
+    y = track.center().y
+    pad = draw.PAD["via1"]["met2"]
+    draw.rect(top, "met2", ring_x - pad / 2, track.bottom, track.left + 0.01, track.top)
+    draw.via(top, "via1", ring_x, y)
+
+
 # Drawing
 
 def build(devices, output=OUTPUT):
     layout = draw.new_layout()
     top = layout.create_cell(TOP)
-    parts = plan(devices)
-    mirrors = [key for key, params in parts.items() if "units" in params]
-    pmos_keys = ["pmirror", "kick"]
-    nmos_keys = [key for key in mirrors if key not in pmos_keys]
+    scratch = draw.new_layout()
+    parts = plan(devices, scratch)
+    rows = [key for key, params in parts.items() if "units" in params]
+    starts = ["load", "capacitor", "inverter", "kick"]
 
     # Choose the devices per stack row from a draft of the mirror rows
-    scratch = draw.new_layout()
-    draft = {key: mirror.draw(scratch, parts[key]).dbbox() for key in mirrors}
-    pmos_width = sum(draft[key].width() for key in pmos_keys) + GAP
-    nmos_width = sum(draft[key].width() for key in nmos_keys) + len(nmos_keys) * GAP + 2.0
+    draft = {key: mirror.draw(scratch, parts[key]).dbbox() for key in rows}
+    width = max(draft["pmos"].width(), draft["pair"].width(),
+                sum(draft[key].width() for key in starts) + GAP * (len(starts) - 1))
+    height = draft["pair"].height() + draft["ncascode"].height() + draft["load"].height()
     pitch_x, pitch_y = stack.pitches(scratch, parts["mn3"])
-    others = draft["pmirror"].height() + draft["nmirror"].height() + 8.0
-    per_row = stack.best_per_row([parts["mn3"]["count"], parts["mn4"]["count"]], pitch_x, pitch_y,
-                                 max(pmos_width, nmos_width), others)
+    per_row = stack.best_per_row([parts["mn3"]["count"], parts["mn4"]["count"]], pitch_x, pitch_y, width, height)
     for key in ("mn3", "mn4"):
         parts[key]["per_row"] = per_row
     log(f"stacks of {parts['mn3']['count']} and {parts['mn4']['count']} devices, {per_row} to a row")
 
-    # Give each row one channel height, so that like tracks line up across its mirrors
-    for keys in (pmos_keys, nmos_keys):
+    # Give the start-up rows one channel height, and the PMOS start-up devices that of the PMOS cascodes
+    for keys in (starts, ["pcascode", "mip", "mkn"]):
         base = max(mirror.channel_base(layout, parts[key]) for key in keys)
         for key in keys:
             parts[key]["channel"] = base
-    cells = {key: (mirror if key in mirrors else stack).draw(layout, params) for key, params in parts.items()}
+    cells = {key: (mirror if key in rows else stack).draw(layout, params) for key, params in parts.items()}
+    trans = {}
 
     def extent(key):
         return trans[key] * cells[key].dbbox()
 
-    # Place the stacks at the bottom with their gate spines on one x
-    spine_x = MARGIN + max(-cells[key].dbbox().left for key in ("mn3", "mn4"))
-    trans = {"mn4": place(top, cells["mn4"], spine_x, MARGIN - cells["mn4"].dbbox().bottom)}
-    trans["mn3"] = place(top, cells["mn3"], spine_x, extent("mn4").top + GAP - cells["mn3"].dbbox().bottom)
+    # Place the NMOS pair on the bottom side of the p-ring, and its cascodes facing it over their channel
+    pair_rail = draw.port(cells["pair"], "vss", None, "met1").bottom
+    trans["pair"] = place(top, cells["pair"], 0.0, -OVERLAP - pair_rail)
+    lift = track_y(cells["pair"], "vng") + track_y(cells["ncascode"], "vng")
+    trans["ncascode"] = place(top, cells["ncascode"], 0.0, trans["pair"].disp.y + lift, flip=True)
+    left = min(extent(key).left for key in ("pair", "ncascode")) - MARGIN
+
+    # Stack Mn4 and Mn3 over the cascodes, their gate spines on one x and a tap bar between them
+    spine_x = left + MARGIN + max(-cells[key].dbbox().left for key in ("mn3", "mn4"))
+    trans["mn4"] = place(top, cells["mn4"], spine_x, extent("ncascode").top + GAP - cells["mn4"].dbbox().bottom)
+    trans["mn3"] = place(top, cells["mn3"], spine_x, extent("mn4").top + TAP_GAP - cells["mn3"].dbbox().bottom)
     s_tab = draw.port(cells["mn3"], "s", trans["mn3"], "met1")
 
-    # Place the NMOS row above them, clear of the riser from Mn3
-    row_y = extent("mn3").top + GAP - min(cells[key].dbbox().bottom for key in nmos_keys)
-    x = s_tab.right + 1.0
-    for key in nmos_keys:
+    # Line the start-up rows up along the top side of the p-ring
+    x = left + MARGIN
+    row_y = extent("mn3").top + GAP - min(cells[key].dbbox().bottom for key in starts)
+    for key in starts:
         trans[key] = place(top, cells[key], x - cells[key].dbbox().left, row_y)
         x = extent(key).right + GAP
-    nmos_right = x - GAP
+    pring_top = max(draw.port(cells[key], "vss", trans[key], "met1").top for key in ("capacitor", "inverter", "kick"))
+    pring_top -= OVERLAP
 
-    # Place the PMOS row mirrored, with its channel towards the p-ring
-    pring_box = [0.0, 0.0, 0.0, max(draw.port(cells[key], "vss", trans[key], "met1").top for key in nmos_keys) - OVERLAP]
-    nring_bottom = pring_box[3] + ring.WIDTH + WELL_GAP + kit.RULES["nwell.tap_enclosure"] + ring.WIDTH
-    rail_edge = max(draw.port(cells[key], "vdd", None, "met1").top for key in pmos_keys)
-    x = MARGIN
-    for key in pmos_keys:
-        trans[key] = place(top, cells[key], x - cells[key].dbbox().left, nring_bottom - OVERLAP + rail_edge, flip=True)
-        x = extent(key).right + GAP
-    inner_right = kit.snap(max(x - GAP, nmos_right, *(extent(key).right for key in ("mn3", "mn4"))) + MARGIN)
-    pring_box[2] = inner_right
-    nring_box = [0.0, nring_bottom, inner_right, kit.snap(max(extent(key).top for key in pmos_keys) + MARGIN)]
+    # Place the PMOS cascodes above the well gap with Mip and Mkn at their right end, and the PMOS columns over them
+    nring_bottom = pring_top + ring.WIDTH + WELL_GAP + kit.RULES["nwell.tap_enclosure"] + ring.WIDTH
+    cascode_y = nring_bottom + MARGIN - cells["pcascode"].dbbox().bottom
+    shift = left + MARGIN - min(cells[key].dbbox().left for key in ("pcascode", "pmos"))
+    trans["pcascode"] = place(top, cells["pcascode"], shift, cascode_y)
+    for before, key in (("pcascode", "mip"), ("mip", "mkn")):
+        trans[key] = place(top, cells[key], extent(before).right + GAP - cells[key].dbbox().left, cascode_y)
+    lift = track_y(cells["pcascode"], "vpg") + track_y(cells["pmos"], "vpg")
+    trans["pmos"] = place(top, cells["pmos"], shift, cascode_y + lift, flip=True)
+    nring_top = draw.port(cells["pmos"], "vdd", trans["pmos"], "met1").top - OVERLAP
+
+    # Cross each region with tap bars, so that no diffusion lies 15 um or more from a tap
+    def middle_of(key, low, high):
+        return (draw.port(cells[key], low, trans[key], "met2").center().y
+                + draw.port(cells[key], high, trans[key], "met2").center().y) / 2
+
+    pring_bars = [middle_of("ncascode", NMOS_CHANNEL[0], NMOS_CHANNEL[-1]), (extent("mn4").top + extent("mn3").bottom) / 2]
+    nring_bars = [middle_of("pcascode", PMOS_CHANNEL[0], PMOS_CHANNEL[-1])]
+    nring_bars += [trans["pmos"].disp.y - joint for joint in mirror.joints(layout, parts["pmos"])]
 
     # Close a ring around each region and fill the implant inside it
-    rings = {"pring": {"name": f"{TOP}_pring", "kind": "p", "box": pring_box, "net": "vss"},
-             "nring": {"name": f"{TOP}_nring", "kind": "n", "box": nring_box, "net": "vdd"}}
+    right = max(extent(key).right for key in trans) + MARGIN
+    left = min(left, min(extent(key).left for key in trans) - MARGIN)
+    pring_box = [kit.snap(left), 0.0, kit.snap(right), kit.snap(pring_top)]
+    nring_box = [kit.snap(left), kit.snap(nring_bottom), kit.snap(right), kit.snap(nring_top)]
+    rings = {"pring": {"name": f"{TOP}_pring", "kind": "p", "box": pring_box, "net": "vss", "bars": pring_bars},
+             "nring": {"name": f"{TOP}_nring", "kind": "n", "box": nring_box, "net": "vdd", "bars": nring_bars}}
     for key, params in rings.items():
         cells[key] = ring.draw(layout, params)
         trans[key] = place(top, cells[key], 0.0, 0.0)
-    draw.rect(top, "nsdm", *ring.inside(rings["pring"]))
-    draw.rect(top, "psdm", *ring.inside(rings["nring"]))
+    for key, implant in (("pring", "nsdm"), ("nring", "psdm")):
+        for piece in ring.fills(rings[key]):
+            draw.rect(top, implant, *piece)
 
     # Run the stacks' vss ends out to the side of the p-ring
     for key in ("mn3", "mn4"):
@@ -265,7 +314,7 @@ def build(devices, output=OUTPUT):
         else:
             draw.rect(top, "met1", end.right - 0.01, end.bottom, pring_box[2] + OVERLAP, end.top)
 
-    # Find the track pieces of each row by net
+    # Find the track pieces of each channel by net
     def pieces(keys):
         found = {}
         for key in keys:
@@ -273,34 +322,39 @@ def build(devices, output=OUTPUT):
                 found.setdefault(net, []).extend(box for metal, box in boxes if metal == "met2")
         return {net: boxes for net, boxes in found.items() if boxes}
 
-    # Pick trunk positions over the mirrors that they serve
-    nmirror = extent("nmirror")
-    start_up = [extent(key) for key in nmos_keys if key != "nmirror"]
-    vng_x, vpg_x = free_positions(2, nmirror.left + 1.0, nmirror.right - 1.0, [spine_x])
-    x_x = free_positions(1, start_up[0].left + 0.5, start_up[-1].right - 0.5, [spine_x, vng_x, vpg_x])[0]
-    cell_left = extent("nring").left
+    # Pick trunk positions over the columns, clear of the Mn3 spine and its s riser
+    pair = extent("pair")
+    taken = [spine_x, s_tab.center().x]
+    vng_x, vpg_x, x_x, xb_x = free_positions(4, pair.left + 2.0, pair.right - 2.0, taken)
+    cell_left = pring_box[0] - ring.WIDTH - kit.RULES["nwell.tap_enclosure"]
 
-    # Join the tracks of each row and run the trunks between rows on met3
-    pmos_tracks = join_tracks(top, pieces(pmos_keys), {"vng": [vng_x], "vpg": [vpg_x], "x": [x_x], "vg": [spine_x]})
-    nmos_tracks = join_tracks(top, pieces(nmos_keys), {"vng": [vng_x], "vpg": [vpg_x], "x": [x_x],
-                                                       "s": [s_tab.center().x], "iout": [cell_left + 0.3],
-                                                       "vg": [spine_x]})
-    for net, x in (("vng", vng_x), ("vpg", vpg_x), ("x", x_x)):
-        trunk(top, x, [nmos_tracks[net].center().y, pmos_tracks[net].center().y])
+    # Join the tracks of each channel and run the trunks between channels on met3
+    ring_x = pring_box[0] - ring.WIDTH / 2
+    upper = join_tracks(top, pieces(["pcascode", "mip", "mkn", "pmos"]),
+                        {"vng": [vng_x], "vpg": [vpg_x], "x": [x_x], "xb": [xb_x], "vg": [spine_x]})
+    middle = join_tracks(top, pieces(["pair", "ncascode"]),
+                         {"vng": [vng_x], "vpg": [vpg_x], "iout": [cell_left + 0.3], "s": [s_tab.center().x]})
+    lower = join_tracks(top, pieces(starts), {"vpg": [vpg_x], "x": [x_x], "xb": [xb_x], "vg": [spine_x]})
+    tie_to_ring(top, upper["vdd"], ring_x)
+    tie_to_ring(top, middle["vss"], ring_x)
+    trunk(top, vng_x, [middle["vng"].center().y, upper["vng"].center().y])
+    trunk(top, vpg_x, [middle["vpg"].center().y, lower["vpg"].center().y, upper["vpg"].center().y])
+    for net, x in (("x", x_x), ("xb", xb_x)):
+        trunk(top, x, [lower[net].center().y, upper[net].center().y])
     spines = [draw.port(cells[key], "vg", trans[key], "met2").center().y for key in ("mn4", "mn3")]
-    trunk(top, spine_x, spines + [nmos_tracks["vg"].center().y, pmos_tracks["vg"].center().y])
+    trunk(top, spine_x, spines + [lower["vg"].center().y, upper["vg"].center().y])
 
-    # Rise from the top of Mn3 to the s track
-    s_x, s_y = s_tab.center().x, nmos_tracks["s"].center().y
-    draw.wire(top, "met1", [(s_x, s_tab.top - s_tab.width()), (s_x, s_y)], s_tab.width())
-    draw.stack(top, s_x, s_y, "met1", "met2")
+    # Drop from the top of Mn3 to the s track under the pair
+    s_x, s_y = s_tab.center().x, middle["s"].center().y
+    draw.stack(top, s_x, s_tab.top - 0.2, "met1", "met3")
+    trunk(top, s_x, [s_y, s_tab.top - 0.2])
 
     # Label the ports again in the top cell, since sign-off reads no label below it
     vdd_side = ring.sides(*nring_box, ring.WIDTH)[1]
     vss_side = ring.sides(*pring_box, ring.WIDTH)[0]
     draw.pin(top, "met1", "vdd", draw.box(nring_box[0], vdd_side[1], nring_box[0] + 2.0, vdd_side[3]))
     draw.pin(top, "met1", "vss", draw.box(pring_box[0], vss_side[1], pring_box[0] + 2.0, vss_side[3]))
-    iout = nmos_tracks["iout"]
+    iout = middle["iout"]
     draw.pin(top, "met2", "iout", draw.box(iout.left, iout.bottom, iout.left + 1.0, iout.top))
 
     # Write the top cell with what it places

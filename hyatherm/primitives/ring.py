@@ -19,6 +19,19 @@ def sides(x1, y1, x2, y2, width):
     ]
 
 
+def bars(params):
+    """Tap bars across the box, each as a rectangle from side to side of the ring."""
+    x1, y1, x2, y2 = params["box"]
+    width = params.get("width", WIDTH)
+    found = []
+    for y in sorted(params.get("bars", [])):
+        bottom, top = kit.snap(y - width / 2), kit.snap(y - width / 2) + width
+        if bottom < y1 + 0.5 or top > y2 - 0.5:
+            raise BuildError(f"ring {params['name']}: a bar at y = {y:.3f} um is not inside the box")
+        found.append((x1, bottom, x2, top))
+    return found
+
+
 def draw(layout, params):
     kind = params["kind"]
     if kind not in KINDS:
@@ -29,15 +42,20 @@ def draw(layout, params):
         raise BuildError(f"ring {params['name']}: the box inside is under 1 um")
     cell = layout.create_cell(params["name"])
 
-    # Draw tap, li and met1 on one outline
+    # Draw tap, li and met1 on one outline, and tap and li alone on each bar, so that met1 can cross it
     for name in ("tap", "li", "met1"):
         for piece in sides(x1, y1, x2, y2, width):
+            shapes.rect(cell, name, *piece)
+    for piece in bars(params):
+        for name in ("tap", "li"):
             shapes.rect(cell, name, *piece)
 
     # Cover the tap with its implant, and an n-ring with nwell
     margin = kit.RULES["implant.tap_enclosure"]
     for piece in sides(x1 + margin, y1 + margin, x2 - margin, y2 - margin, width + 2 * margin):
         shapes.rect(cell, KINDS[kind], *piece)
+    for left, bottom, right, top in bars(params):
+        shapes.rect(cell, KINDS[kind], left, bottom - margin, right, top + margin)
     if kind == "n":
         grow = width + kit.RULES["nwell.tap_enclosure"]
         shapes.rect(cell, "nwell", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
@@ -48,6 +66,11 @@ def draw(layout, params):
         size = kit.RULES[f"{cut}.size"]
         for x, y in centre_points(x1 - middle, y1 - middle, x2 + middle, y2 + middle, offset):
             shapes.rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    for left, bottom, right, top in bars(params):
+        x, y, half = left + PITCH, (bottom + top) / 2, kit.RULES["licon.size"] / 2
+        while x <= right - PITCH + 1e-9:
+            shapes.rect(cell, "licon", x - half, y - half, x + half, y + half)
+            x += PITCH
 
     # Label the bottom side
     bottom = sides(x1, y1, x2, y2, width)[0]
@@ -73,6 +96,17 @@ def inside(params):
     x1, y1, x2, y2 = params["box"]
     margin = kit.RULES["implant.tap_enclosure"]
     return x1 + margin, y1 + margin, x2 - margin, y2 - margin
+
+
+def fills(params):
+    """The inside of the ring cut at its bars: boxes for a fill of the other implant."""
+    x1, y1, x2, y2 = inside(params)
+    margin = kit.RULES["implant.tap_enclosure"]
+    pieces, bottom = [], y1
+    for _, low, _, high in bars(params):
+        pieces.append((x1, bottom, x2, low - margin))
+        bottom = high + margin
+    return pieces + [(x1, bottom, x2, y2)]
 
 
 def netlist(params):
