@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
-.PHONY: all netlist layout sizing signoff test clean
+.PHONY: all netlist layout sizing signoff test pictures clean
 
 all: netlist layout signoff
 
@@ -18,6 +18,10 @@ layout:
 # Sizing is slow and its result is committed, so it is not part of all
 sizing:
 	$(PYTHON) -m hyatherm.sizing.reference
+
+# Pictures for the documents are made on request only
+pictures: layout
+	$(PYTHON) doc/pictures/draw_layout.py
 
 signoff: netlist layout
 	$(SIGNOFF) run signoff/tsense.toml

@@ -149,3 +149,116 @@ def test_cell_has_its_ports(tmp_path):
     print("its area is well under the 30000 um2 limit")
     box = top.dbbox()
     assert box.width() * box.height() < 10000
+
+
+def turned_row(**extra):
+    return {"name": "pmos", "model": "pfet_01v8", "w": 4.0, "l": 2.0, "turn": True, "segments": 2,
+            "gate": "vpg", "rail": "vdd", "tracks": ["vpg", "p1", "p2"],
+            "units": [{"name": "Mp1", "drain": "p1", "source": "vdd"}, {"name": "Mp2", "drain": "p2", "source": "vdd"}]} | extra
+
+
+def test_turned_row_stacks_segments_in_columns():
+    print("a turned row places a column of segments for each unit and dummy")
+    layout = draw.new_layout()
+    params = turned_row()
+    cell = mirror.draw(layout, params)
+    placed = [instance.dcplx_trans for instance in cell.each_inst()]
+    assert len(placed) == 4 * 2
+    assert all(abs(trans.angle - 90) < 1e-6 for trans in placed)
+    columns = sorted({round(trans.disp.x, 3) for trans in placed})
+    assert len(columns) == 4
+    assert all(abs(after - before - mirror.pitch(layout, params)) < 1e-6 for before, after in zip(columns, columns[1:]))
+
+    print("its drains and gate reach tracks above the row, its sources the rail below")
+    labels = draw.ports(cell)
+    assert {"vpg", "p1", "p2", "vdd"} <= set(labels)
+    assert labels["vdd"][0][0] == "met1"
+    rail = labels["vdd"][0][1]
+    assert rail.bottom < min(trans.disp.y for trans in placed) - 1.0
+    assert all(box.bottom > rail.top for net in ("vpg", "p1", "p2") for _, box in labels[net])
+
+    print("each gap between segments is reported for a tap bar")
+    assert len(mirror.joints(layout, params)) == 1
+
+
+def test_turned_row_netlist_chains_the_segments():
+    print("a unit of a turned row is one chain of segments from its source to its drain")
+    lines = [line.split() for line in mirror.netlist(turned_row()).splitlines() if line.startswith("XMp1")]
+    assert [line[0] for line in lines] == ["XMp1_1_1", "XMp1_1_2"]
+    assert lines[0][3] == "vdd" and lines[0][1] == lines[1][3] and lines[1][1] == "p1"
+    assert all(line[2] == "vpg" for line in lines)
+
+
+def test_turned_row_takes_a_source_track():
+    print("a turned row brings a source that is not the rail to a track below the row")
+    layout = draw.new_layout()
+    params = turned_row(segments=1, source_tracks=["s"],
+                        units=[{"name": "Mp1", "drain": "p1", "source": "s"}, {"name": "Mp2", "drain": "p2", "source": "vdd"}])
+    labels = draw.ports(mirror.draw(layout, params))
+    assert labels["s"][0][0] == "met2"
+    assert labels["vdd"][0][1].bottom < labels["s"][0][1].bottom < labels["p1"][0][1].bottom
+    with pytest.raises(BuildError, match="no track is given for s"):
+        mirror.draw(draw.new_layout(), params | {"source_tracks": ["other"]})
+
+
+def test_flat_row_keeps_a_pitch_and_a_rail_track():
+    print("a flat row keeps the pitch asked of it, and a rail named as a track is wired to it")
+    layout = draw.new_layout()
+    params = {"name": "cascode", "model": "nfet_01v8", "w": 2.0, "l": 1.0, "gate": "vng", "rail": "vss", "pitch": 5.0,
+              "tracks": ["n1", "vng", "vss"], "units": [{"name": "Mn1c", "drain": "vng", "source": "n1"}]}
+    cell = mirror.draw(layout, params)
+    xs = sorted(round(instance.dcplx_trans.disp.x, 3) for instance in cell.each_inst())
+    assert xs == [0.0, 5.0, 10.0]
+    labels = draw.ports(cell)
+    assert [metal for metal, _ in labels["vss"]] == ["met2"]
+    with pytest.raises(BuildError, match="segments need a turned row"):
+        mirror.draw(draw.new_layout(), params | {"name": "bad", "segments": 2})
+
+
+def test_ring_bars_cross_the_box():
+    print("a ring with a bar keeps one tap shape with two holes, and the fill stays off the bar")
+    layout = draw.new_layout()
+    params = {"name": "ring_bar", "kind": "p", "box": [0, 0, 10, 6], "net": "vss", "bars": [3.0]}
+    cell = ring.draw(layout, params)
+    for name in ("tap", "li"):
+        drawn = draw.region(cell, name)
+        assert drawn.count() == 1 and drawn.holes().count() == 2, name
+    assert draw.region(cell, "met1").holes().count() == 1
+    implant = draw.region(cell, "psdm")
+    fills = db.Region([draw.box(*piece).to_itype(draw.DBU) for piece in ring.fills(params)])
+    assert len(ring.fills(params)) == 2 and (fills & implant).is_empty()
+    assert (draw.region(cell, "licon") - draw.region(cell, "tap")).is_empty()
+    with pytest.raises(BuildError, match="not inside the box"):
+        ring.bars(params | {"bars": [5.9]})
+
+
+def test_sizing_is_read_back_for_the_self_cascode():
+    print("segments and cascodes of the PMOS units are read back as the groups Mp and Mpc")
+    text = ("XMp1_1 p1_1 vpg vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=8 nf=1 mult=1 m=1\n"
+            "XMp1_2 p1 vpg p1_1 vdd sky130_fd_pr__pfet_01v8 L=20 W=8 nf=1 mult=1 m=1\n"
+            "XMp1c vng vpg p1 vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 mult=1 m=1\n"
+            "XMpx_1 px_1 vpg vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=8 nf=1 mult=1 m=1\n"
+            "XMpx_2 px vpg px_1 vdd sky130_fd_pr__pfet_01v8 L=20 W=8 nf=1 mult=1 m=1\n"
+            "XMpxc x vpg px vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 mult=1 m=1\n")
+    devices = ref_layout().sizing_from_netlist(text)
+    assert devices["Mp"]["instances"] == ["Mp1", "Mpx"] and devices["Mp"]["segments"] == 2
+    assert devices["Mpc"]["instances"] == ["Mp1c", "Mpxc"] and devices["Mpc"]["w"] == 20.0
+
+
+def test_layout_refuses_what_it_does_not_place(monkeypatch, tmp_path):
+    print("a sizing with a device that has no place is refused")
+    module = ref_layout()
+    monkeypatch.setattr(module, "NETLIST", tmp_path / "none.spice")
+    devices = module.load_sizing()
+    module.check(devices)
+    with pytest.raises(BuildError, match="Mextra"):
+        module.check(devices | {"Mextra": {"model": "nfet_01v8", "w": 1.0, "l": 1.0}})
+    with pytest.raises(BuildError, match="differ in mult"):
+        module.check(devices | {"Mn2c": dict(devices["Mn2c"], mult=4)})
+
+    print("a schematic with an instance that has no place is refused")
+    netlist = tmp_path / "tsense_ref.spice"
+    netlist.write_text("XMextra a b c d sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 m=1\n")
+    monkeypatch.setattr(module, "NETLIST", netlist)
+    with pytest.raises(BuildError, match="the schematic holds Mextra"):
+        module.check(devices)

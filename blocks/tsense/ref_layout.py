@@ -35,6 +35,7 @@ OVERLAP = 0.1
 TRUNK = 0.4
 TRUNK_SPACING = 1.0
 TAP_GAP = 1.3
+FINGER_WIDTH = 2.0
 
 
 def log(message):
@@ -115,6 +116,15 @@ def check(devices):
             raise BuildError(f"the schematic holds {', '.join(missing)}, which the layout does not place")
 
 
+def fingers(width, pitch, least):
+    """(count, width) of equal parallel fingers, as many as fit a pitch, each on the grid and at least FINGER_WIDTH."""
+    for count in range(max(1, int(pitch // least)), 1, -1):
+        part = kit.snap(width / count)
+        if abs(part * count - width) < 1e-6 and part >= FINGER_WIDTH:
+            return count, part
+    return 1, width
+
+
 def same_unit(devices, keys):
     first = devices[keys[0]]
     for key in keys[1:]:
@@ -163,9 +173,13 @@ def plan(devices, scratch):
     for key, params in parts.items():
         params["name"] = f"{TOP}_{key}"
 
-    # Line the cascodes up over their own units
-    parts["pcascode"]["pitch"] = mirror.pitch(scratch, parts["pmos"])
-    parts["ncascode"]["pitch"] = mirror.pitch(scratch, parts["pair"])
+    # Line the cascodes up over their own units, each split into as many fingers as fit its column
+    # Each drain of a turned row then lands on its track where the cascode's source does, so that their vias coincide.
+    for key, under in (("pcascode", "pmos"), ("ncascode", "pair")):
+        params = parts[key]
+        count, width = fingers(params["w"], mirror.pitch(scratch, parts[under]), mirror.pitch(scratch, params))
+        params |= {"pitch": mirror.pitch(scratch, parts[under]), "fingers": count, "w": width}
+        parts[under]["drain_at"] = mirror.source_stub(scratch, params)
     return parts
 
 

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from hyatherm import BuildError
 from hyatherm import draw as shapes
-from hyatherm import magic
+from hyatherm import kit, magic
 
 SPACING = 0.4
 RISER = 0.3
@@ -104,15 +104,35 @@ def channel_base(layout, params):
     return shape.extent.top + CHANNEL_GAP
 
 
+def fingers(params):
+    count = int(params.get("fingers", 1))
+    if count < 1 or (count > 1 and params.get("turn")):
+        raise BuildError(f"mirror {params['name']}: fingers need a flat row and must be positive")
+    return count
+
+
 def pitch(layout, params):
     """Unit pitch along the row, at least the one asked for so that rows of other devices can line up."""
     _, shape = unit_device(layout, params)
     extent = turned_outline(shape).extent if params.get("turn") else shape.diff
-    return max(round(extent.width() + params.get("spacing", SPACING), 3), params.get("pitch") or 0.0)
+    least = round(fingers(params) * (extent.width() + params.get("spacing", SPACING)), 3)
+    return max(least, params.get("pitch") or 0.0)
+
+
+def finger_offset(layout, params, finger):
+    _, shape = unit_device(layout, params)
+    return (finger - (fingers(params) - 1) / 2) * (shape.diff.width() + params.get("spacing", SPACING))
+
+
+def source_stub(layout, params):
+    """x of the first finger's source stub in a flat row, from the middle of its unit."""
+    _, shape = unit_device(layout, params)
+    return kit.snap(finger_offset(layout, params, 0)) + shape.left.center().x
 
 
 def draw(layout, params):
     segments(params)
+    fingers(params)
     return turned(layout, params) if params.get("turn") else flat(layout, params)
 
 
@@ -133,15 +153,17 @@ def flat(layout, params):
     cell = layout.create_cell(params["name"])
     rail, gate = params["rail"], params["gate"]
     units = {unit["name"]: unit for unit in params["units"]}
-    names = row(params)
     step = pitch(layout, params)
+    count = fingers(params)
 
-    # Place one device for each unit and dummy
-    centers = []
-    for position in range(len(names)):
-        x = round(position * step, 3)
-        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, 0)))
-        centers.append(x)
+    # Place the parallel fingers of each unit side by side in the middle of its pitch
+    names, centers = [], []
+    for position, name in enumerate(row(params)):
+        for finger in range(count):
+            x = kit.snap(position * step + finger_offset(layout, params, finger))
+            cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, 0)))
+            names.append(name)
+            centers.append(x)
 
     # Strap the gates below their pads and rise at the left end
     strap_top = shape.gate.bottom - STRAP_GAP
@@ -242,15 +264,18 @@ def turned(layout, params):
         shapes.via(cell, "via1", (x1 + x2) / 2, y)
         return None
 
-    # Drain stubs sit at the left end of the strip, clear of the middle where a facing row's stubs come down
+    # Drain stubs sit at the left end of the strip, or where a facing row's stub of the same net lands
     width = min(STUB, drain.width())
+    middle = params.get("drain_at", drain.left + width / 2)
+    if not drain.left <= middle <= drain.right:
+        raise BuildError(f"mirror {params['name']}: a drain stub at x = {middle:.3f} um misses the drain")
     rails = []
     for x, name in zip(centers, names):
         net = rail if name == "dummy" else units[name]["source"]
         rails.append(stub(x + source.center().x - width / 2, x + source.center().x + width / 2, source.top - 0.05, net,
                           "source"))
         if name != "dummy":
-            stub(x + drain.left, x + drain.left + width, top + drain.bottom + 0.05, units[name]["drain"], "top")
+            stub(x + middle - width / 2, x + middle + width / 2, top + drain.bottom + 0.05, units[name]["drain"], "top")
             stub(x + bar.left, x + bar.right, top + bar.top - 0.05, gate, "top")
     if rails := [piece for piece in rails if piece]:
         shapes.label(cell, "met1", rail, rails[0].center().x, rail_edge + 0.1)
@@ -261,7 +286,7 @@ def netlist(params):
     rail, bulk = params["rail"], params.get("bulk", params["rail"])
     model, w, l = params["model"], params["w"], params["l"]
     units = {unit["name"]: unit for unit in params["units"]}
-    count = segments(params)
+    count, parallel = segments(params), fingers(params)
     ports = list(dict.fromkeys([net for side in ("top", "source") for net in nets(params, side) if net] + [rail, bulk]))
     lines = [f".subckt {params['name']} {' '.join(ports)}"]
     copies = {}
@@ -275,9 +300,10 @@ def netlist(params):
         nodes = [source] + [f"{label}_n{k}" for k in range(1, count)] + [drain]
         if name == "dummy":
             nodes = [rail] * (count + 1)
-        for segment in range(count):
-            suffix = f"_{segment + 1}" if count > 1 else ""
-            lines.append(f"X{label}{suffix} {nodes[segment + 1]} {gate} {nodes[segment]} {bulk} "
-                         f"sky130_fd_pr__{model} L={l:g} W={w:g} nf=1 m=1")
+        for finger in range(parallel):
+            for segment in range(count):
+                suffix = (f"_f{finger + 1}" if parallel > 1 else "") + (f"_{segment + 1}" if count > 1 else "")
+                lines.append(f"X{label}{suffix} {nodes[segment + 1]} {gate} {nodes[segment]} {bulk} "
+                             f"sky130_fd_pr__{model} L={l:g} W={w:g} nf=1 m=1")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
