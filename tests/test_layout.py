@@ -262,3 +262,36 @@ def test_layout_refuses_what_it_does_not_place(monkeypatch, tmp_path):
     monkeypatch.setattr(module, "NETLIST", netlist)
     with pytest.raises(BuildError, match="the schematic holds Mextra"):
         module.check(devices)
+
+
+def test_flat_row_splits_units_into_fingers():
+    print("a flat row places the fingers of each unit side by side within its pitch")
+    layout = draw.new_layout()
+    params = {"name": "fingered", "model": "nfet_01v8", "w": 2.0, "l": 1.0, "gate": "vng", "rail": "vss", "pitch": 5.0,
+              "fingers": 2, "tracks": ["n1", "vng", "vss"], "units": [{"name": "Mn1c", "drain": "vng", "source": "n1"}]}
+    cell = mirror.draw(layout, params)
+    xs = sorted(round(instance.dcplx_trans.disp.x, 3) for instance in cell.each_inst())
+    assert len(xs) == 6
+    assert all(abs(x - round(x / 5.0) * 5.0) < 2.5 for x in xs)
+    assert xs[1] - xs[0] < 2.5 and xs[2] - xs[1] > 2.5
+
+    print("its netlist holds one device for each finger, on the nets of its unit")
+    lines = [line.split() for line in mirror.netlist(params).splitlines() if line.startswith("XMn1c")]
+    assert [line[0] for line in lines] == ["XMn1c_1_f1", "XMn1c_1_f2"]
+    assert all(line[1:4] == ["vng", "vng", "n1"] for line in lines)
+
+    print("the first finger's source stub is where a turned row below can land its drain")
+    assert mirror.source_stub(layout, params) < 0
+    with pytest.raises(BuildError, match="fingers need a flat row"):
+        mirror.draw(draw.new_layout(), turned_row(fingers=2))
+    with pytest.raises(BuildError, match="misses the drain"):
+        mirror.draw(draw.new_layout(), turned_row(drain_at=5.0))
+
+
+def test_cascodes_take_as_many_fingers_as_fit():
+    print("a cascode is split into the most fingers that fit its column, none narrower than FINGER_WIDTH")
+    module = ref_layout()
+    assert module.fingers(20.0, 9.215, 1.98) == (4, 5.0)
+    assert module.fingers(10.0, 4.99, 1.98) == (2, 5.0)
+    assert module.fingers(3.0, 9.215, 1.98) == (1, 3.0)
+    assert module.fingers(7.0, 9.215, 1.98) == (2, 3.5)

@@ -30,6 +30,7 @@ You need Magic, netgen, KLayout, xschem, ngspice, the sky130A PDK under `$PDK_RO
 python3 -m pip install -e '.[test]'
 make         # build every netlist and layout, then sign off tsense
 make test    # unit tests, then every signoff run
+make pictures  # redraw doc/pictures/tsense_ref_layout.png from the layout
 ```
 
 `make sizing` sizes the reference again and rewrites `blocks/tsense/sizing.json` and its report. It runs about
