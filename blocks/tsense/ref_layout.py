@@ -36,6 +36,7 @@ TRUNK = 0.4
 TRUNK_SPACING = 1.0
 TAP_GAP = 1.3
 FINGER_WIDTH = 2.0
+VIA_CLEARANCE = 0.5
 
 
 def log(message):
@@ -174,12 +175,15 @@ def plan(devices, scratch):
         params["name"] = f"{TOP}_{key}"
 
     # Line the cascodes up over their own units, each split into as many fingers as fit its column
-    # Each drain of a turned row then lands on its track where the cascode's source does, so that their vias coincide.
+    # A turned row's drain then lands on its track where the cascode's source does, and its gate where a cascode
+    # drain on the gate net may land, so that each pair of vias coincides or stays apart.
     for key, under in (("pcascode", "pmos"), ("ncascode", "pair")):
         params = parts[key]
         count, width = fingers(params["w"], mirror.pitch(scratch, parts[under]), mirror.pitch(scratch, params))
         params |= {"pitch": mirror.pitch(scratch, parts[under]), "fingers": count, "w": width}
         parts[under]["drain_at"] = mirror.source_stub(scratch, params)
+        if abs(mirror.drain_stub(scratch, params) - mirror.gate_stub(scratch, parts[under])) < VIA_CLEARANCE:
+            parts[under]["gate_at"] = mirror.drain_stub(scratch, params)
     return parts
 
 
@@ -288,7 +292,7 @@ def build(devices, output=OUTPUT):
 
     # Place the PMOS cascodes above the well gap with Mip and Mkn at their right end, and the PMOS columns over them
     nring_bottom = pring_top + ring.WIDTH + WELL_GAP + kit.RULES["nwell.tap_enclosure"] + ring.WIDTH
-    cascode_y = nring_bottom + MARGIN - cells["pcascode"].dbbox().bottom
+    cascode_y = nring_bottom + MARGIN - min(cells[key].dbbox().bottom for key in ("pcascode", "mip", "mkn"))
     shift = left + MARGIN - min(cells[key].dbbox().left for key in ("pcascode", "pmos"))
     trans["pcascode"] = place(top, cells["pcascode"], shift, cascode_y)
     for before, key in (("pcascode", "mip"), ("mip", "mkn")):
@@ -336,9 +340,16 @@ def build(devices, output=OUTPUT):
                 found.setdefault(net, []).extend(box for metal, box in boxes if metal == "met2")
         return {net: boxes for net, boxes in found.items() if boxes}
 
-    # Pick trunk positions over the columns, clear of the Mn3 spine and its s riser
+    # Take s down beside the top of Mn3, a trunk's width clear of the vg spine
+    s_x = s_tab.center().x
+    if abs(s_x - spine_x) < TRUNK_SPACING:
+        s_x = kit.snap(spine_x - TRUNK_SPACING)
+        jog_y = s_tab.top - TRUNK / 2
+        draw.wire(top, "met1", [(s_tab.center().x, jog_y), (s_x, jog_y)], TRUNK)
+
+    # Pick trunk positions over the columns, clear of the Mn3 spine and the s trunk
     pair = extent("pair")
-    taken = [spine_x, s_tab.center().x]
+    taken = [spine_x, s_x]
     vng_x, vpg_x, x_x, xb_x = free_positions(4, pair.left + 2.0, pair.right - 2.0, taken)
     cell_left = pring_box[0] - ring.WIDTH - kit.RULES["nwell.tap_enclosure"]
 
@@ -347,7 +358,7 @@ def build(devices, output=OUTPUT):
     upper = join_tracks(top, pieces(["pcascode", "mip", "mkn", "pmos"]),
                         {"vng": [vng_x], "vpg": [vpg_x], "x": [x_x], "xb": [xb_x], "vg": [spine_x]})
     middle = join_tracks(top, pieces(["pair", "ncascode"]),
-                         {"vng": [vng_x], "vpg": [vpg_x], "iout": [cell_left + 0.3], "s": [s_tab.center().x]})
+                         {"vng": [vng_x], "vpg": [vpg_x], "iout": [cell_left + 0.3], "s": [s_x]})
     lower = join_tracks(top, pieces(starts), {"vpg": [vpg_x], "x": [x_x], "xb": [xb_x], "vg": [spine_x]})
     tie_to_ring(top, upper["vdd"], ring_x)
     tie_to_ring(top, middle["vss"], ring_x)
@@ -359,7 +370,7 @@ def build(devices, output=OUTPUT):
     trunk(top, spine_x, spines + [lower["vg"].center().y, upper["vg"].center().y])
 
     # Drop from the top of Mn3 to the s track under the pair
-    s_x, s_y = s_tab.center().x, middle["s"].center().y
+    s_y = middle["s"].center().y
     draw.stack(top, s_x, s_tab.top - 0.2, "met1", "met3")
     trunk(top, s_x, [s_y, s_tab.top - 0.2])
 

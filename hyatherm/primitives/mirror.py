@@ -130,6 +130,18 @@ def source_stub(layout, params):
     return kit.snap(finger_offset(layout, params, 0)) + shape.left.center().x
 
 
+def drain_stub(layout, params):
+    """x of the last finger's drain stub in a flat row, from the middle of its unit."""
+    _, shape = unit_device(layout, params)
+    return kit.snap(finger_offset(layout, params, fingers(params) - 1)) + shape.right.center().x
+
+
+def gate_stub(layout, params):
+    """x of the gate stub of a turned row, from the middle of its unit."""
+    _, shape = unit_device(layout, params)
+    return turned_outline(shape).gate.center().x
+
+
 def draw(layout, params):
     segments(params)
     fingers(params)
@@ -276,7 +288,15 @@ def turned(layout, params):
                           "source"))
         if name != "dummy":
             stub(x + middle - width / 2, x + middle + width / 2, top + drain.bottom + 0.05, units[name]["drain"], "top")
-            stub(x + bar.left, x + bar.right, top + bar.top - 0.05, gate, "top")
+            if "gate_at" not in params:
+                stub(x + bar.left, x + bar.right, top + bar.top - 0.05, gate, "top")
+                continue
+
+            # Jog over to a via placed elsewhere on the gate track
+            y, at = track_y[gate], params["gate_at"]
+            shapes.rect(cell, "met1", x + bar.left, top + bar.top - 0.05, x + bar.right, y + pad / 2)
+            shapes.rect(cell, "met1", x + min(bar.left, at - pad / 2), y - pad / 2, x + max(bar.right, at + pad / 2), y + pad / 2)
+            shapes.via(cell, "via1", x + at, y)
     if rails := [piece for piece in rails if piece]:
         shapes.label(cell, "met1", rail, rails[0].center().x, rail_edge + 0.1)
     return cell
