@@ -295,3 +295,22 @@ def test_cascodes_take_as_many_fingers_as_fit():
     assert module.fingers(10.0, 4.99, 1.98) == (2, 5.0)
     assert module.fingers(3.0, 9.215, 1.98) == (1, 3.0)
     assert module.fingers(7.0, 9.215, 1.98) == (2, 3.5)
+
+
+def test_turned_row_moves_its_gate_via():
+    print("a turned row can put its gate via where a facing row lands the same net")
+    layout = draw.new_layout()
+    bar = mirror.gate_stub(layout, turned_row())
+    cell = mirror.draw(layout, turned_row(gate_at=bar - 0.3))
+    step = mirror.pitch(layout, turned_row())
+    centres = {round(piece.bbox().to_dtype(draw.DBU).center().x, 3) for piece in draw.region(cell, "via1").each()}
+    for column in (1, 2):
+        assert round(column * step + bar - 0.3, 3) in centres
+        assert round(column * step + bar, 3) not in centres
+
+    print("the jog joins the gate stub to the via on one piece of met1")
+    y = draw.port(cell, "vpg", None, "met2").center().y
+    for column in (1, 2):
+        pieces = [piece for piece in draw.region(cell, "met1").each()
+                  if piece.inside(db.DPoint(column * step + bar, y).to_itype(draw.DBU))]
+        assert len(pieces) == 1 and pieces[0].inside(db.DPoint(column * step + bar - 0.3, y).to_itype(draw.DBU))

@@ -90,10 +90,8 @@ def rise(layout, params):
 def joints(layout, params):
     """The y of the middle of each gap between segments, where a tap bar can cross a turned row."""
     _, shape = unit_device(layout, params)
-    top = turned_outline(shape).extent.top
-    step = rise(layout, params)
-    return [round(segment * step + (top + step + turned_outline(shape).extent.bottom) / 2, 3)
-            for segment in range(segments(params) - 1)]
+    extent, step = turned_outline(shape).extent, rise(layout, params)
+    return [round(segment * step + (extent.top + step + extent.bottom) / 2, 3) for segment in range(segments(params) - 1)]
 
 
 def channel_base(layout, params):
