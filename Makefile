@@ -22,10 +22,11 @@ sizing:
 signoff: netlist layout
 	$(SIGNOFF) run signoff/tsense.toml
 
-# Draw the schematic for the documents
+# Draw the schematic and the layout for the documents, on request only
 # xschem writes PNG only through an X display, so it runs under xvfb-run with a HOME of its own.
 PICTURES := doc/pictures
-pictures: netlist
+pictures: netlist layout
+	$(PYTHON) $(PICTURES)/draw_layout.py
 	@command -v xvfb-run > /dev/null || { echo "error: xvfb-run is missing (apt-get install xvfb)" >&2; exit 1; }
 	mkdir -p $(PICTURES)
 	home=$$(mktemp -d) && mkdir $$home/.xschem && \

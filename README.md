@@ -33,6 +33,7 @@ You need Magic, netgen, KLayout, xschem, ngspice, the sky130A PDK under `$PDK_RO
 python3 -m pip install -e '.[test]'
 make         # build every netlist and layout, then sign off tsense
 make test    # unit tests, then every signoff run
+make pictures  # redraw the schematic and layout pictures in doc/pictures (needs xvfb-run)
 ```
 
 `make sizing` sizes the reference again and rewrites `blocks/tsense/sizing.json` and its report. It runs about
