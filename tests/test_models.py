@@ -34,19 +34,46 @@ def test_unknown_corner_stops():
         sim.header("xx", 27)
 
 
+def inside():
+    return {"iout": reference.TARGET, "sigma": reference.SIGMA_GOAL * 0.999, "line": reference.LINE_GOAL * 0.999,
+            "settle": 0.999e-3, "branch": 0.999e-9}
+
+
 def test_cost_penalties_start_just_past_each_limit():
-    base = {"iout": reference.TARGET, "settle": 0.999e-3, "branch": 0.999e-9}
-    assert reference.cost(base) == pytest.approx(0.0)
-    assert reference.cost(dict(base, settle=1.001e-3)) > 0.0
-    assert reference.cost(dict(base, branch=1.001e-9)) > 0.0
-    assert reference.cost(dict(base, settle=float("inf"))) >= 100
+    base = reference.cost(inside())
+    assert base == pytest.approx(0.999 + 0.999)
+    for key, limit in (("sigma", reference.SIGMA_GOAL), ("line", reference.LINE_GOAL),
+                       ("settle", reference.SETTLE_LIMIT), ("branch", reference.BRANCH_LIMIT)):
+        past = reference.cost(dict(inside(), **{key: limit * 1.001}))
+        print(f"{key}: {base:.4f} inside, {past:.4f} just past")
+        assert past - base > 0.009
+    assert reference.cost(dict(inside(), settle=float("inf"))) >= 100
 
 
 def test_cost_is_symmetric_in_current_ratio():
-    low = reference.cost({"iout": reference.TARGET / 2, "settle": 0.0, "branch": 0.0})
-    high = reference.cost({"iout": reference.TARGET * 2, "settle": 0.0, "branch": 0.0})
+    low = reference.cost(dict(inside(), iout=reference.TARGET / 2))
+    high = reference.cost(dict(inside(), iout=reference.TARGET * 2))
     assert low == pytest.approx(high)
-    assert low > reference.cost({"iout": reference.TARGET * 1.1, "settle": 0.0, "branch": 0.0})
+    assert low > reference.cost(dict(inside(), iout=reference.TARGET * 1.1))
+
+
+@pytest.mark.parametrize("key", ["sigma", "line"])
+def test_smaller_spread_or_line_costs_less_in_either_order(key):
+    first, second = dict(inside(), **{key: 0.5 * inside()[key]}), inside()
+    assert reference.cost(first) < reference.cost(second)
+    assert reference.cost(second) > reference.cost(first)
+
+
+def test_failed_evaluation_never_wins():
+    assert reference.cost({"error": "ngspice stopped"}) == float("inf")
+
+
+def test_draws_are_repeatable_and_distinct():
+    allowed = {knob: [(w, l) for w in widths for l in lengths] for knob, (_, _, widths, lengths) in reference.KNOBS.items()}
+    first, again = reference.draws(allowed, 12, seed=1), reference.draws(allowed, 12, seed=1)
+    assert first == again and first[0] == reference.START
+    assert len({tuple(choice.values()) for choice in first}) == 12
+    assert reference.draws(allowed, 12, seed=2) != first
 
 
 @pytest.mark.parametrize("runner", [sim.run, sim.run_control])
