@@ -12,6 +12,11 @@ with a clean build of the named commit.
 | F2 | ac188c7 | 2026-12-23 | `signoff run signoff/tsense.toml -v` | trapezoidal integration: startup 3.36 % at sf, -40 C, because iout of the ramp run alternated by 3.4 % from step to step with every node settled; the bench now uses Gear integration |
 | S2 | 5fe448a | 2026-12-24 | `rm -rf build && make netlist layout && signoff run signoff/tsense.toml -v` | SIGNOFF OPEN; every start-up row met, worst startup 0.00022 % (ss, -40 C), startup_hot 0.00057 % (tt, 85 C), startup_supply 0.00083 % (ff, -40 C, 2.0 V); fault open_startup caught at 99.99 %. The 0.057 % and 0.086 % of S1 were the tolerance of the ON operating point, which the bench now solves at reltol 1e-5 |
 | M1 | 5fe448a | 2026-12-24 | `signoff sim signoff/tsense.toml startup --samples 20 --seed 278061066 --corner tt --at temp=-40 --at vdd=1.6` | ON point and both start-ups on one instance: settle_err 2.4e-6 % to 0.0039 % over 20 samples, I_on 2.40 to 16.23 nA, every run within 1 % of I_on after 0.69 ms |
+| M2 | be71e49 (the first signed-off sizing), with the iref bench of f37e44f in the working tree | 2026-12-24 | `signoff sim signoff/tsense.toml iref --samples 20 --corner tt` and `signoff sim signoff/tsense.toml iref` | before the change: iref_sigma 35.0 % (iout 5.01 to 17.82 nA), iref_line 29.88 to 31.53 %/V over the corners at 27 C, 42.67 %/V at tt and -40 C |
+| T1 | e249848 | 2026-12-24 | `python3 blocks/tsense/study/topology.py` | line sensitivity of single devices, stacks of four and self-cascode units, in `doc/design_review.rst` |
+| Z2 | 255e9f1 | 2026-12-24 | `python3 -m hyatherm.sizing.reference --maxfev 24` | `blocks/tsense/sizing.json` and `sizing-report.md` (24 evaluations, seed 1): 12.51 nA, Pelgrom estimate 3.99 %, 1.00 %/V, 0.883 ms to 1 % at ss, -40 C, 1.6 V on the schematic |
+| S3 | 13b609b | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v` | SIGNOFF OPEN; tsense_ref passes drc, lvs (48 devices) and pex (8491 um2, 958 fF of wiring); every start-up row, startup_mc, iref_sigma and iref_line met; fault open_startup caught at 99.99 % |
+| M3 | 13b609b | 2026-12-24 | `signoff sim signoff/tsense.toml iref --samples 20 --corner tt`, and the review's `signoff sim signoff/tsense.toml startup --samples 20 --seed 278061066 --corner tt --at temp=-40 --at vdd=1.6` | after the change: iref_sigma 2.94 % (iout 11.80 to 12.93 nA), line 1.00 to 1.08 %/V over the samples; settle_err 0.00074 % to 0.0058 % over the review's 20 samples |
 
 ## S1: start-up rows after extraction
 
@@ -25,3 +30,20 @@ with a clean build of the named commit.
 | startup_on_supply | >= 1 nA | 7.51 nA | ss, -40 C, 1.6 V |
 
 With the fault open_startup planted, startup reads 99.99 % at every corner.
+
+## S3: the self-cascode reference after extraction
+
+| row | limit | worst | where |
+|---|---|---|---|
+| startup | <= 1 % | 0.0037 % | ss, -40 C |
+| startup_on | >= 1 nA | 10.20 nA | ss, -40 C |
+| startup_hot | <= 1 % | 0.0021 % | sf, 85 C |
+| startup_on_hot | >= 1 nA | 12.82 nA | ss, 85 C |
+| startup_supply | <= 1 % | 0.0042 % | ss, -40 C, 1.6 V |
+| startup_on_supply | >= 1 nA | 10.16 nA | ss, -40 C, 1.6 V |
+| startup_mc | <= 1 % | 0.0042 % | tt, -40 C, 1.6 V, 20 samples |
+| iref_sigma | <= 5 % | 2.94 % | tt, 27 C, 20 samples |
+| iref_line | <= 5 %/V | 1.07 %/V | ss, 27 C |
+| iref_line_temp (stretch) | none | 1.82 %/V | sf, -40 C |
+
+At 85 C the line sensitivity is 0.72 to 0.80 %/V over the corners.
