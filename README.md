@@ -49,7 +49,7 @@ On a clean clone limited to 2 cores it took 3 min 39 s (run C1 in `doc/runs.md`)
 | path | contents |
 |---|---|
 | `hyatherm/` | the Python library: simulation, schematic stamp, sizing, primitives, drawing |
-| `blocks/tsense/` | schematic, sizing, layout script and benches of the sensor block |
+| `blocks/tsense/` | schematic, sizing, layout script, benches and the topology study of the sensor block |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | unit tests, their inputs (`cases/`) and the planted faults (`faults/`) |
 | `doc/` | design review and run records |
