@@ -1,12 +1,11 @@
 """Reference current and its line sensitivity"""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from hyatherm.benches.settle import BenchDataError, read_columns
+from hyatherm.benches.settle import BenchDataError, read_columns, report
 
 SUPPLY_LOW = 1.6
 SUPPLY_MID = 1.8
@@ -44,15 +43,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        result = figures(folder)
-    except BenchDataError as error:
-        print(f"line: {error}", file=sys.stderr)
-        return 1
-    print(f"iout = {result['iout']:.5g}")
-    print(f"line = {result['line']:.4g}")
-    return 0
+    return report("line", figures, [("iout", ".5g"), ("line", ".4g")])
 
 
 if __name__ == "__main__":

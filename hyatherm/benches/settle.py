@@ -111,16 +111,21 @@ def settle_times(folder):
     return times
 
 
-def main():
+def report(tag, figures, printed):
+    """Print the named figures of the run in $SIGNOFF_DIR; print none and return 1 when its data is bad."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         result = figures(folder)
     except BenchDataError as error:
-        print(f"settle: {error}", file=sys.stderr)
+        print(f"{tag}: {error}", file=sys.stderr)
         return 1
-    print(f"settle_err = {result['settle_err']:.4g}")
-    print(f"iout_final = {result['iout_final']:.4g}")
+    for name, form in printed:
+        print(f"{name} = {result[name]:{form}}")
     return 0
+
+
+def main():
+    return report("settle", figures, [("settle_err", ".4g"), ("iout_final", ".4g")])
 
 
 if __name__ == "__main__":
