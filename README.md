@@ -42,7 +42,7 @@ part of `make`. Every package the project imports was served by PyPI, so
 nothing stands in for a missing one.
 
 CI (`.ci/run`) installs the Python packages, runs `make test` with an empty HOME and prints `signoff/pending` last.
-On a clean clone limited to 2 cores it took 3 min 39 s (run C1 in `doc/runs.md`), against a budget of 45 minutes.
+On a clean clone limited to 2 cores it took 4 min 29 s (run C2 in `doc/runs.md`), against a budget of 45 minutes.
 
 ## Layout of the repository
 

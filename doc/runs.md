@@ -17,6 +17,7 @@ with a clean build of the named commit.
 | Z2 | 255e9f1 | 2026-12-24 | `python3 -m hyatherm.sizing.reference --maxfev 24` | `blocks/tsense/sizing.json` and `sizing-report.md` (24 evaluations, seed 1): 12.51 nA, Pelgrom estimate 3.99 %, 1.00 %/V, 0.883 ms to 1 % at ss, -40 C, 1.6 V on the schematic |
 | S3 | 13b609b | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v` | SIGNOFF OPEN; tsense_ref passes drc, lvs (48 devices) and pex (8491 um2, 958 fF of wiring); every start-up row, startup_mc, iref_sigma and iref_line met; fault open_startup caught at 99.99 % |
 | M3 | 13b609b | 2026-12-24 | `signoff sim signoff/tsense.toml iref --samples 20 --corner tt`, and the review's `signoff sim signoff/tsense.toml startup --samples 20 --seed 278061066 --corner tt --at temp=-40 --at vdd=1.6` | after the change: iref_sigma 2.94 % (iout 11.80 to 12.93 nA), line 1.00 to 1.08 %/V over the samples; settle_err 0.00074 % to 0.0058 % over the review's 20 samples |
+| C2 | 179b023 | 2026-12-24 | `git clone` to a new folder, then `taskset -c 0,1 env -u HOME CI=true bash .ci/run` | exit 0 in 4 min 29 s; 99 tests passed, 1 listed miss (equation 7); SIGNOFF OPEN |
 
 ## S1: start-up rows after extraction
 
