@@ -26,7 +26,7 @@ def mismatch_deck(netlist, seed, copies, temp=27.0, vdd=1.8):
              f".option seed={seed}", f".include {netlist}", f"Vdd vdd 0 {vdd}"]
     for copy in range(copies):
         lines += [f"Vo{copy} iout{copy} 0 0.9", f"x{copy} vdd 0 iout{copy} tsense_ref",
-                  f".nodeset v(x{copy}.vng)=0.45 v(x{copy}.vpg)={vdd - 0.95} v(x{copy}.vg)=0.8 v(x{copy}.x)={vdd}"]
+                  reference.nodeset(f"x{copy}", vdd).rstrip()]
     return "\n".join(lines + [".op", ".end"]) + "\n"
 
 

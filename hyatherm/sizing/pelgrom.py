@@ -281,7 +281,7 @@ def sensitivity_deck(netlist, corner="tt", temp=27.0, vdd=1.8, step=STEP):
     names = " ".join(device.offset_source for device in devices)
     deck = (f"* tsense_ref threshold sensitivities\n" + sim.header(corner, temp) + "\n".join(subckt) + "\n"
             + f"Vdd vdd 0 {vdd}\nVo iout 0 0.9\nxdut vdd 0 iout tsense_ref\n"
-            + f".nodeset v(xdut.vng)=0.45 v(xdut.vpg)={vdd - 0.95} v(xdut.vg)=0.8 v(xdut.x)={vdd}\n"
+            + reference.nodeset("xdut", vdd)
             + ".control\nset appendwrite\nop\nlet iout = -i(vo)\nwrdata iout.txt iout\n"
             + f"foreach name {names}\n  foreach offset {step} {-step}\n    alter v.xdut.$name dc = $offset\n"
             + "    op\n    let iout = -i(vo)\n    wrdata iout.txt iout\n  end\n  alter v.xdut.$name dc = 0\nend\n"

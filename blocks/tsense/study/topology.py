@@ -1,6 +1,7 @@
 """Line regulation of three reference loops"""
 
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,8 +12,7 @@ ROOT = Path(__file__).resolve().parents[3]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from hyatherm import sim
-from hyatherm.benches import line
+from hyatherm.sizing import reference
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 
@@ -46,9 +46,10 @@ def subckt(loop):
 
 
 def line_sensitivity(loop, corner, temp):
-    body = (ROOT / "blocks/tsense/benches/iref.sp").read_text().splitlines()
-    deck = "\n".join([body[0], sim.header(corner, temp).rstrip(), ".param vdd=1.8", subckt(loop)] + body[1:]) + "\n"
-    return line.figures(sim.run_control(deck, base="build/sim/study", name="iref"))["line"]
+    with tempfile.TemporaryDirectory(prefix="study-") as work:
+        netlist = Path(work) / "tsense_ref.spice"
+        netlist.write_text(subckt(loop))
+        return reference.supply_line(netlist, corner, temp)["line"]
 
 
 def main():

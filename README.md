@@ -37,8 +37,8 @@ make pictures  # redraw the schematic and layout pictures in doc/pictures (needs
 ```
 
 `make sizing` sizes the reference again and rewrites `blocks/tsense/sizing.json` and its report. It runs about
-400 ngspice simulations (about 4 minutes on 4 cores once the model checks are cached in `build/`), so it is not
-part of `make`. Every package the project imports was served by PyPI, so
+320 ngspice simulations, most of them the model checks of every size at every corner, which are cached in
+`build/`, so it is not part of `make`. Every package the project imports was served by PyPI, so
 nothing stands in for a missing one.
 
 CI (`.ci/run`) installs the Python packages, runs `make test` with an empty HOME and prints `signoff/pending` last.
