@@ -91,9 +91,18 @@ def stamp_text(text, sizing):
     return _instance.sub(replace, text)
 
 
-def stamp(schematic, sizing_path, output=None):
+def section(sizing, name=None):
+    """The sizing of one schematic: the file's own devices, or a named part such as "cores"."""
+    if name is None:
+        return sizing
+    if name not in sizing or "devices" not in sizing[name]:
+        raise BuildError(f"sizing has no part {name} with devices")
+    return sizing[name]
+
+
+def stamp(schematic, sizing_path, output=None, part=None):
     schematic = Path(schematic)
-    text = stamp_text(schematic.read_text(), load_sizing(sizing_path))
+    text = stamp_text(schematic.read_text(), section(load_sizing(sizing_path), part))
     Path(output or schematic).write_text(text)
 
 
@@ -126,13 +135,14 @@ def main(argv=None):
     stamp_parser = commands.add_parser("stamp")
     stamp_parser.add_argument("schematic")
     stamp_parser.add_argument("sizing")
+    stamp_parser.add_argument("--part", help="stamp from this part of the sizing (cores) instead of its devices")
     netlist_parser = commands.add_parser("netlist")
     netlist_parser.add_argument("schematic")
     netlist_parser.add_argument("out_dir")
     args = parser.parse_args(argv)
     try:
         if args.command == "stamp":
-            stamp(args.schematic, args.sizing)
+            stamp(args.schematic, args.sizing, part=args.part)
             print(f"stamped {args.schematic} from {args.sizing}")
         else:
             print(f"wrote {netlist(args.schematic, args.out_dir)}")

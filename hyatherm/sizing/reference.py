@@ -295,6 +295,10 @@ def write(sizing, best, evaluations, refused, command):
         "line_tt_27_pct_per_V": round(best["line"], 3),
         "pelgrom_sigma_tt_27_pct": round(best["sigma"] * 100, 3),
         "eq7_tt_27_nA": round(best["predicted"] * 1e9, 3)}}, indent=1)
+
+    # Keep the cores, which the cores' sizing writes
+    if SIZING.is_file() and "cores" in (old := json.loads(SIZING.read_text())):
+        body = body.rstrip().rstrip("}").rstrip() + ',\n "cores": ' + json.dumps(old["cores"], indent=1).replace("\n", "\n ") + "\n}"
     SIZING.write_text('{"generated_by": "' + stamp + '",\n' + body[1:].lstrip("\n") + "\n")
 
     knobs = list(KNOBS)
