@@ -1,0 +1,166 @@
+"""Temperature sweep figures"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hyatherm.benches import tempsweep
+from hyatherm.benches.settle import BenchDataError
+
+CASES = Path(__file__).parent / "cases" / "tempsweep"
+
+
+def vdiff_of(case):
+    temp, vp, vn, _, _ = tempsweep.read_sweep(CASES / case)
+    return temp, vp - vn
+
+
+def test_fit_against_numpy():
+    print("parabola: 2 mV/C plus 1 uV/C^2 about 22.5 C, lin_err 2343.75 uV / 2 mV/C = 1.171875 C")
+    temp, vdiff = vdiff_of("parabola")
+    slope, intercept = np.polyfit(temp, vdiff, 1)
+    deviation = np.abs(vdiff - np.polyval([slope, intercept], temp)).max()
+    result = tempsweep.figures(CASES / "parabola")
+    assert result["slope"] == pytest.approx(1e3 * slope, rel=1e-9)
+    assert result["lin_err"] == pytest.approx(deviation / slope, rel=1e-9)
+    assert result["slope"] == pytest.approx(2.0, rel=1e-6)
+    assert result["lin_err"] == pytest.approx(1.171875, rel=1e-6)
+
+
+def test_explicit_least_squares():
+    print("cold: polyfit against the normal equations")
+    # The normal equations of a straight line give the same slope as the fit
+    temp, vdiff = vdiff_of("cold")
+    centred = temp - temp.mean()
+    slope = np.sum(centred * (vdiff - vdiff.mean())) / np.sum(centred ** 2)
+    assert tempsweep.fit_line(temp, vdiff)[0] == pytest.approx(slope, rel=1e-12)
+
+
+def test_falling_curve_has_negative_slope():
+    print("falling: -2 mV/C with the parabola of the parabola case")
+    result = tempsweep.figures(CASES / "falling")
+    assert result["slope"] == pytest.approx(-2.0, rel=1e-6)
+    assert result["lin_err"] == pytest.approx(1.171875, rel=1e-6)
+    assert result["within"] == 0
+
+
+@pytest.mark.parametrize("case, lin_err", [("inside", 0.99), ("past", 1.01)])
+def test_linearity_either_side_of_limit(case, lin_err):
+    print(f"{case}: lin_err {lin_err} C against the 1.0 C limit")
+    result = tempsweep.figures(CASES / case)
+    assert result["lin_err"] == pytest.approx(lin_err, rel=1e-6)
+    assert (result["lin_err"] <= 1.0) == (case == "inside")
+
+
+@pytest.mark.parametrize("case", ["flat", "dead"])
+def test_flat_curve_fails_without_exception(case):
+    print(f"{case}: V_diff does not move with temperature")
+    result = tempsweep.figures(CASES / case)
+    assert result["lin_err"] == tempsweep.FLAT_LINEARITY
+    assert result["within"] == 0
+    assert all(np.isfinite(value) for value in result.values())
+
+
+def test_flat_fit_noise_counts_as_flat():
+    print("constant 0.1 V and 0 V: lin_err is the failing constant")
+    # A constant of 0.1 V does not fit to an exact zero slope
+    temp = tempsweep.TEMPERATURES
+    assert tempsweep.linearity_error(temp, np.full(len(temp), 0.1)) == tempsweep.FLAT_LINEARITY
+    assert tempsweep.linearity_error(temp, np.zeros(len(temp))) == tempsweep.FLAT_LINEARITY
+
+
+def test_worst_deviation_at_either_end():
+    print("cold and hot: unequal end deviations, the worse at -40 C and then mirrored to 85 C")
+    for case, worst, other in (("cold", 0, 10), ("hot", 10, 0)):
+        temp, vdiff = vdiff_of(case)
+        deviation = np.abs(vdiff - np.polyval(np.polyfit(temp, vdiff, 1), temp))
+        assert deviation.argmax() == worst
+        assert deviation[worst] > 1.5 * deviation[other]
+    cold = tempsweep.figures(CASES / "cold")
+    hot = tempsweep.figures(CASES / "hot")
+    assert cold["lin_err"] == pytest.approx(hot["lin_err"], rel=1e-9)
+    assert cold["slope"] == pytest.approx(hot["slope"], rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["cold", "hot"])
+def test_current_extremes_at_either_end(case):
+    print(f"{case}: idd peaks and iout dips at opposite ends of the sweep")
+    result = tempsweep.figures(CASES / case)
+    assert result["idd_max"] == pytest.approx(150.0)
+    assert result["iout_min"] == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("case, least", [("negative", 100.0), ("crossing", 0.0), ("touching", 0.0), ("margin", 49.0)])
+def test_least_magnitude(case, least):
+    print(f"{case}: vdiff_min {least} mV")
+    assert tempsweep.figures(CASES / case)["vdiff_min"] == pytest.approx(least, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, within", [
+    ("within_inside", 1),
+    ("within_past", 0),
+    ("shallow", 0),
+    ("weak", 0),
+    ("inside", 1),
+])
+def test_within(case, within):
+    result = tempsweep.figures(CASES / case)
+    print(f"{case}: lin_err {result['lin_err']:.4g} C, slope {result['slope']:.4g} mV/C, "
+          f"iout_min {result['iout_min']:.4g} nA, within {within}")
+    assert result["within"] == within
+
+
+def test_within_limits_of_each_case():
+    print("within cases: each sits 0.01 past or inside one limit")
+    assert tempsweep.figures(CASES / "within_inside")["lin_err"] == pytest.approx(1.49, rel=1e-6)
+    assert tempsweep.figures(CASES / "within_past")["lin_err"] == pytest.approx(1.51, rel=1e-6)
+    assert tempsweep.figures(CASES / "shallow")["slope"] == pytest.approx(0.99, rel=1e-6)
+    assert tempsweep.figures(CASES / "weak")["iout_min"] == pytest.approx(0.99, rel=1e-6)
+
+
+def test_reference_tc_against_hand_value():
+    print("parabola: iout = 10 nA * (1 + 1500 ppm/C * (T - 27 C))")
+    assert tempsweep.figures(CASES / "parabola")["iref_tc"] == pytest.approx(1500.0, rel=1e-6)
+
+
+def test_dead_reference_tc_reads_zero():
+    print("dead: iout of pA")
+    assert tempsweep.figures(CASES / "dead")["iref_tc"] == 0.0
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("missing", "missing"),
+    ("garbled", "not a number"),
+    ("nan", "nan"),
+    ("columns", "columns"),
+    ("coarse", "grid"),
+    ("backwards", "does not increase"),
+    ("disagree", "disagree"),
+])
+def test_bad_input_fails(case, reason, monkeypatch, capsys):
+    print(f"{case}: must fail ({reason})")
+    with pytest.raises(BenchDataError, match=reason):
+        tempsweep.figures(CASES / case)
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / case))
+    assert tempsweep.main() == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_printed_figures(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "inside"))
+    assert tempsweep.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    print(f"inside: printed {', '.join(printed)}")
+    assert list(printed) == ["idd_max", "iout_min", "slope", "lin_err", "within", "vdiff_min", "iref_tc"]
+    assert float(printed["lin_err"]) == pytest.approx(0.99)
+    assert printed["within"] == "1"
+
+
+def test_flat_prints_finite_figures(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "flat"))
+    assert tempsweep.main() == 0
+    out = capsys.readouterr().out
+    print("flat: printed figures are finite")
+    assert "lin_err = 1000" in out and "within = 0" in out
+    assert "nan" not in out and "inf" not in out
