@@ -1,0 +1,403 @@
+"""Sizing of the cores and the PTAT rail"""
+
+import argparse
+import datetime
+import itertools
+import json
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from hyatherm import BuildError, schematic, sim
+from hyatherm.sizing import equations, techparams
+from hyatherm.sizing.reference import commit_id, failing_corners, nodeset
+
+ROOT = Path(__file__).resolve().parents[2]
+REFERENCE = ROOT / "blocks/tsense/tsense_ref.sch"
+BLOCK = ROOT / "blocks/tsense/tsense.sch"
+SIZING = ROOT / "blocks/tsense/sizing.json"
+REPORT = ROOT / "blocks/tsense/cores-report.md"
+
+TEMPS = tuple(-40.0 + 12.5 * step for step in range(11))
+SUPPLIES = (1.6, 1.8, 2.0)
+WORKERS = 3
+
+# Limits of the sizing
+VDIFF_MIN = 0.050
+SLOPE_MIN = 2.0e-3
+SATURATION_MIN = 0.100
+IDD_LIMIT = 150e-9
+HEADROOM_MIN = 0.150
+
+# First-order allowances: Mnb and Mpb see body effect that the equations leave out, and corners and mismatch
+# move V_diff by tens of mV
+BODY_ALLOWANCE = 0.030
+VDIFF_ALLOWANCE = 0.100
+
+# Topology constants: mirror ratios, and the reference units that the copies scale
+N = 8
+K = 4
+PMOS_UNIT = {"w": 6.0, "l": 20.0, "segments": 2, "cascode_w": 20.0, "cascode_l": 1.0}
+NMOS_UNIT = {"w": 4.0, "l": 20.0, "cascode_w": 10.0, "cascode_l": 2.0}
+OFF_DEVICE = {"w": 1.0, "l": 1.0}
+TAIL = {"w": 1.0, "l": 8.0}
+HVT_SEGMENT = {"w": 0.55, "l": 8.0}
+NATIVE_SEGMENT = {"w": 10.0, "l": 0.5}
+
+# Searched knobs
+KNOBS = {
+    "alpha": (0.25, 0.5),
+    "beta": (0.125, 0.25),
+    "nb": (4.0, 8.0),
+    "nd": (2.0, 4.0),
+    "pb": (4.0, 8.0),
+    "pd": (2.0, 4.0),
+    "hvt_segments": (3, 4),
+    "native_segments": (6, 8),
+}
+DIODE_L = 4.0
+
+# Devices whose gate voltages the equations use
+MODELLED = ("Mnb", "Mnc", "Mnd", "Mpb", "Mpc", "Mpd", "Mhv", "Mnat")
+
+
+def log(message):
+    print(f"cores: {message}", flush=True)
+
+
+# Devices of one choice
+
+def devices(choice):
+    """The cores part of sizing.json for one choice of the knobs."""
+    def fet(model, w, l, **extra):
+        return {"model": model, **({"segments": extra["segments"]} if "segments" in extra else {}),
+                "w": float(w), "l": float(l), **({"mult": extra["mult"]} if "mult" in extra else {})}
+
+    p_width = PMOS_UNIT["w"] * choice["alpha"]
+    p_cascode = PMOS_UNIT["cascode_w"] * choice["alpha"]
+    n_width = NMOS_UNIT["w"] * choice["beta"]
+    n_cascode = NMOS_UNIT["cascode_w"] * choice["beta"]
+    return {
+        "Mp4": fet("pfet_01v8", p_width, PMOS_UNIT["l"], segments=PMOS_UNIT["segments"]),
+        "Mp4c": fet("pfet_01v8", p_cascode, PMOS_UNIT["cascode_l"]),
+        "Mp5": fet("pfet_01v8", p_width, PMOS_UNIT["l"], segments=PMOS_UNIT["segments"], mult=N),
+        "Mp5c": fet("pfet_01v8", p_cascode, PMOS_UNIT["cascode_l"], mult=N),
+        "Mna": fet("nfet_01v8", OFF_DEVICE["w"], OFF_DEVICE["l"]),
+        "Mnb": fet("nfet_01v8", choice["nb"], DIODE_L),
+        "Mnc": fet("nfet_01v8", TAIL["w"], TAIL["l"]),
+        "Mnd": fet("nfet_01v8", choice["nd"], DIODE_L),
+        "Mn5": fet("nfet_01v8", n_width, NMOS_UNIT["l"]),
+        "Mn5c": fet("nfet_01v8", n_cascode, NMOS_UNIT["cascode_l"]),
+        "Mn6": fet("nfet_01v8", n_width, NMOS_UNIT["l"], mult=K),
+        "Mn6c": fet("nfet_01v8", n_cascode, NMOS_UNIT["cascode_l"], mult=K),
+        "Mpa": fet("pfet_01v8", OFF_DEVICE["w"], OFF_DEVICE["l"]),
+        "Mpb": fet("pfet_01v8", choice["pb"], DIODE_L),
+        "Mpc": fet("pfet_01v8", TAIL["w"], TAIL["l"]),
+        "Mpd": fet("pfet_01v8", choice["pd"], DIODE_L),
+        "Mpr": fet("pfet_01v8", PMOS_UNIT["w"], PMOS_UNIT["l"], segments=PMOS_UNIT["segments"]),
+        "Mprc": fet("pfet_01v8", PMOS_UNIT["cascode_w"], PMOS_UNIT["cascode_l"]),
+        "Mhv": fet("pfet_01v8_hvt", HVT_SEGMENT["w"], HVT_SEGMENT["l"], segments=choice["hvt_segments"]),
+        "Mnat": fet("nfet_03v3_nvt", NATIVE_SEGMENT["w"], NATIVE_SEGMENT["l"], segments=choice["native_segments"]),
+    }
+
+
+def choices():
+    return [dict(zip(KNOBS, values)) for values in itertools.product(*KNOBS.values())]
+
+
+def sizes_used():
+    """Every (model, W, L) that some choice draws."""
+    found = set()
+    for choice in choices():
+        for device in devices(choice).values():
+            found.add((device["model"], device["w"], device["l"]))
+    return sorted(found)
+
+
+def refuse_failing_models(kit="sky130A"):
+    """Stop where a size that the search may draw fails at some corner."""
+    for model, w, l in sizes_used():
+        if bad := failing_corners(model, w, l, kit):
+            raise BuildError(f"{model} W={w:g} L={l:g} fails at {', '.join(bad)}")
+
+
+# First-order model
+
+def aspect(device):
+    return equations.aspect(device["w"], device["l"], device.get("segments", 1))
+
+
+def params(device, corner, temp):
+    """Technology parameters of one device's segment at a corner and temperature."""
+    point = techparams.table(device["model"], device["w"], device["l"], corners=(corner,), temps=(temp,))
+    return point[corner][techparams.temp_key(temp)]
+
+
+def gate_voltage(device, current, corner, temp):
+    point = params(device, corner, temp)
+    return float(equations.vgs_saturated(current, point["vth"], point["eta"], point["mucox"], aspect(device), temp))
+
+
+def predict(choice, reference, corner):
+    """V_N, V_P, the rail, the saturation margins and the supply current over temperature, by equations 13 to 18."""
+    sized = devices(choice)
+    rows = []
+    for temp in TEMPS:
+        iref = reference[corner][temp]["iout"]
+        i1, i2 = equations.core_currents(iref, choice["alpha"], choice["beta"])
+
+        # CTAT core: equation 15 with each device's own equation 13
+        vgs_c = gate_voltage(sized["Mnc"], (N + 1) * i1, corner, temp)
+        vgs_b = gate_voltage(sized["Mnb"], i1, corner, temp)
+        vgs_d = gate_voltage(sized["Mnd"], N * i1, corner, temp)
+        vn = vgs_c + vgs_d - vgs_b
+
+        # Rail: the hvt diode fed by one reference unit, less the native follower
+        rail = gate_voltage(sized["Mhv"], iref, corner, temp) - gate_voltage(sized["Mnat"], (K + 1) * i2, corner, temp)
+
+        # PTAT core, the dual of the CTAT core under the rail
+        vsg_c = gate_voltage(sized["Mpc"], (K + 1) * i2, corner, temp)
+        vsg_b = gate_voltage(sized["Mpb"], i2, corner, temp)
+        vsg_d = gate_voltage(sized["Mpd"], K * i2, corner, temp)
+        vp = rail - (vsg_c + vsg_d - vsg_b)
+
+        idd = reference[corner][temp]["idd"] + (N + 1) * i1 + (K + 1) * i2 + iref
+        rows.append({"temp": temp, "vn": vn, "vp": vp, "rail": rail, "mnc": vgs_c - vgs_b, "mpc": vsg_c - vsg_b,
+                     "idd": idd})
+    return rows
+
+
+def slack(rows):
+    """Least normalised distance of a prediction from its limits; negative where a limit is broken."""
+    vdiff = np.array([row["vp"] - row["vn"] for row in rows])
+    temps = np.array([row["temp"] for row in rows])
+    slope = np.polyfit(temps, vdiff, 1)[0]
+    one_sign = vdiff.max() < 0 or vdiff.min() > 0
+    terms = [
+        (np.abs(vdiff).min() - VDIFF_MIN - VDIFF_ALLOWANCE) / VDIFF_MIN if one_sign else -1.0,
+        (slope - SLOPE_MIN) / SLOPE_MIN,
+        (min(row["mnc"] for row in rows) - SATURATION_MIN - BODY_ALLOWANCE) / SATURATION_MIN,
+        (min(row["mpc"] for row in rows) - SATURATION_MIN - BODY_ALLOWANCE) / SATURATION_MIN,
+        (min(row["vp"] for row in rows) - SATURATION_MIN) / SATURATION_MIN,
+        (min(SUPPLIES) - max(row["rail"] for row in rows) - HEADROOM_MIN) / HEADROOM_MIN,
+    ]
+    return float(min(terms)), float(slope)
+
+
+# ngspice checks
+
+REFERENCE_SWEEP = """.control
+set num_threads=1
+dc temp -40 85 12.5
+let idd = -i(vs)
+let iout = -i(vo)
+wrdata reference.txt idd iout
+.endc
+"""
+
+
+def reference_sweep(netlist, corner, kit="sky130A"):
+    """Supply current and copy of the reference alone over temperature at one corner, from ngspice."""
+    deck = (f"* tsense_ref over temperature\n{sim.header(corner, 27, kit)}.include {netlist}\n"
+            + "Vs vdd 0 1.8\nVo iout 0 0.9\nxdut vdd 0 iout vpg vng tsense_ref\n" + nodeset_ports(1.8)
+            + REFERENCE_SWEEP + ".end\n")
+    folder = sim.run_control(deck, base="build/sim/cores", name="reference")
+    data = np.loadtxt(folder / "reference.txt")
+    return {float(temp): {"idd": float(idd), "iout": float(iout)} for temp, idd, _, iout in data}
+
+
+def nodeset_ports(vdd, prefix=""):
+    """ON state of a reference whose vpg and vng are ports, for every operating point."""
+    inner = f"{prefix}xref" if prefix else "xdut"
+    return (f".nodeset v({prefix}vng)=0.45 v({prefix}vpg)={vdd - 0.95:g} v({inner}.vg)=0.8 v({inner}.x)={vdd:g} "
+            f"v({inner}.xb)=0\n")
+
+
+CHECK_SWEEP = """.control
+set num_threads=1
+dc temp -40 85 12.5
+let idd = -i(vs)
+let iout = -i(vo)
+wrdata check.txt v(vp) v(vn) idd iout v(xdut.midn) v(xdut.rail) v(xdut.midp) v(xdut.xp) v(xdut.xn) v(xdut.rg)
+.endc
+"""
+
+
+def check_deck(netlist, corner, vdd, kit="sky130A"):
+    return (f"* tsense cores check\n{sim.header(corner, 27, kit)}.include {netlist}\n"
+            + f"Vs vdd 0 {vdd:g}\nVo iout 0 0.9\nxdut vdd 0 vp vn iout tsense\n" + nodeset_ports(vdd, "xdut.")
+            + CHECK_SWEEP + ".end\n")
+
+
+def margins(data, vdd):
+    """Drain-source voltage of every unit that must saturate, least over the sweep."""
+    vp, vn, midn, rail, midp, xp, xn, gate = (data[:, column] for column in (1, 3, 9, 11, 13, 15, 17, 19))
+    return {
+        "Mnc": midn.min(), "Mpc": (rail - midp).min(), "Mn5": xp.min(), "Mn6": vp.min(),
+        "Mp4": (vdd - xn).min(), "Mp5": (vdd - vn).min(), "Mpr": (vdd - gate).min(), "Mnat": (vdd - rail).min(),
+    }
+
+
+def check_run(netlist, corner, vdd, kit="sky130A"):
+    folder = sim.run_control(check_deck(netlist, corner, vdd, kit), base="build/sim/cores", name="check")
+    data = np.loadtxt(folder / "check.txt")
+    temps, vdiff = data[:, 0], data[:, 1] - data[:, 3]
+    fit = np.polyfit(temps, vdiff, 1)
+    deviation = np.abs(vdiff - np.polyval(fit, temps)).max()
+    return {"corner": corner, "vdd": vdd, "vdiff": vdiff, "slope": float(fit[0]),
+            "lin_err": float(deviation / abs(fit[0])) if fit[0] else float("inf"),
+            "idd": data[:, 5], "iout": data[:, 7], "rail": data[:, 11], "margins": margins(data, vdd)}
+
+
+def netlists(sizing, work):
+    """Stamp the block's schematic with one sizing's cores and netlist it; return the netlist.
+
+    xschem reads the reference through its symbol, so the reference keeps its committed sizes.
+    """
+    stamped = Path(work) / BLOCK.name
+    stamped.write_text(schematic.stamp_text(BLOCK.read_text(), schematic.section(sizing, "cores")))
+    return schematic.netlist(stamped, work)
+
+
+def verdict(runs):
+    """Every limit of the sizing over the runs; a list of the broken ones."""
+    broken = []
+    vdiff = np.concatenate([run["vdiff"] for run in runs])
+    if not (vdiff.max() < 0 or vdiff.min() > 0):
+        broken.append("V_diff changes sign")
+    elif np.abs(vdiff).min() < VDIFF_MIN:
+        broken.append(f"|V_diff| {np.abs(vdiff).min() * 1e3:.0f} mV")
+    for run in runs:
+        where = f"{run['corner']} {run['vdd']:g} V"
+        if run["slope"] < SLOPE_MIN:
+            broken.append(f"slope {run['slope'] * 1e3:.2f} mV/C at {where}")
+        for name, value in run["margins"].items():
+            if value < SATURATION_MIN:
+                broken.append(f"{name} Vds {value * 1e3:.0f} mV at {where}")
+    typical = next(run for run in runs if run["corner"] == "tt" and run["vdd"] == 1.8)
+    idd_27 = float(np.interp(27.0, TEMPS, typical["idd"]))
+    if idd_27 > IDD_LIMIT:
+        broken.append(f"supply current {idd_27 * 1e9:.0f} nA at tt, 27 C")
+    return broken
+
+
+def check(sizing, kit="sky130A", workers=WORKERS):
+    """ngspice runs of one sizing at every corner and supply over -40 to 85 C."""
+    with tempfile.TemporaryDirectory(prefix="cores-") as work:
+        netlist = netlists(sizing, work)
+        jobs = [(corner, vdd) for corner in sim.CORNERS for vdd in SUPPLIES]
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            runs = list(pool.map(lambda job: check_run(netlist, *job, kit), jobs))
+    return runs
+
+
+# Search
+
+def size(kit="sky130A", workers=WORKERS, tries=6):
+    refuse_failing_models(kit)
+    base = schematic.load_sizing(SIZING)
+
+    # Reference current and supply current at every corner, from ngspice
+    log("reference alone over temperature at every corner")
+    with tempfile.TemporaryDirectory(prefix="cores-") as work:
+        stamped = Path(work) / REFERENCE.name
+        stamped.write_text(schematic.stamp_text(REFERENCE.read_text(), base))
+        netlist = schematic.netlist(stamped, work)
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            reference = dict(zip(sim.CORNERS, pool.map(lambda corner: reference_sweep(netlist, corner, kit),
+                                                       sim.CORNERS)))
+
+    # Rank every choice by the equations at every corner
+    modelled = sorted({(device["model"], device["w"], device["l"]) for choice in choices()
+                       for name, device in devices(choice).items() if name in MODELLED})
+    log(f"technology parameters of {len(modelled)} sizes")
+    for model, w, l in modelled:
+        techparams.table(model, w, l, corners=sim.CORNERS, temps=TEMPS, kit=kit, workers=workers)
+    ranked = []
+    for choice in choices():
+        scores = [slack(predict(choice, reference, corner)) for corner in sim.CORNERS]
+        ranked.append((min(score for score, _ in scores), choice))
+    ranked.sort(key=lambda item: -item[0])
+    log(f"{len(ranked)} choices ranked by the equations; best slack {ranked[0][0]:.2f}, worst {ranked[-1][0]:.2f}")
+
+    # Check the best choices with ngspice until one holds every limit
+    tried = []
+    for score, choice in ranked[:tries]:
+        sizing = dict(base, cores={"ratios": {"N": N, "K": K}, "devices": devices(choice)})
+        runs = check(sizing, kit, workers)
+        broken = verdict(runs)
+        tried.append((score, choice, broken, runs))
+        log(f"choice {len(tried)} (slack {score:.2f}): " + ("holds every limit" if not broken else "; ".join(broken[:3])))
+        if not broken:
+            return choice, reference, tried
+    raise BuildError(f"none of the {tries} best choices holds every limit")
+
+
+def prediction_table(choice, reference):
+    """Equation values at tt over temperature, for the report."""
+    return predict(choice, reference, "tt")
+
+
+def write(choice, reference, tried, command):
+    today = datetime.date.today().isoformat()
+    stamp = f"{command} (commit {commit_id()}, {today}, {len(tried)} ngspice checks)"
+    runs = tried[-1][3]
+    typical = next(run for run in runs if run["corner"] == "tt" and run["vdd"] == 1.8)
+
+    # Sizing file, the reference's part kept as it is
+    data = json.loads(SIZING.read_text())
+    reference_stamp = data.pop("generated_by").split("; the cores by ")[0]
+    data["cores"] = {"generated_by": stamp, "ratios": {"N": N, "K": K, "alpha": choice["alpha"], "beta": choice["beta"]},
+                     "devices": devices(choice)}
+    body = json.dumps(data, indent=1)
+    SIZING.write_text('{"generated_by": "' + reference_stamp + "; the cores by " + stamp + '",\n'
+                      + body[1:].lstrip("\n") + "\n")
+
+    # Report
+    lines = ["# Sizing of the cores", "",
+             f"Written by `{command}` at commit {commit_id()} on {today}. The reference's sizes are kept as "
+             "they are. Every size was run at all five corners first.", "",
+             "## Choice", "", "| knob | value |", "|---|---|"]
+    lines += [f"| {name} | {value:g} |" for name, value in choice.items()]
+    lines += ["", "## Equations against ngspice at tt, 1.8 V", "",
+              "| temp (C) | V_N eq (mV) | V_P eq (mV) | rail eq (mV) | V_diff eq (mV) | V_diff ngspice (mV) |",
+              "|---|---|---|---|---|---|"]
+    for row, simulated in zip(prediction_table(choice, reference), typical["vdiff"]):
+        lines.append(f"| {row['temp']:g} | {row['vn'] * 1e3:.0f} | {row['vp'] * 1e3:.0f} | {row['rail'] * 1e3:.0f} | "
+                     f"{(row['vp'] - row['vn']) * 1e3:.0f} | {simulated * 1e3:.0f} |")
+    lines += ["", "## ngspice checks over -40 to 85 C", "",
+              "| corner | supply (V) | V_diff -40 / 85 C (mV) | slope (mV/C) | lin_err (C) | least Vds (mV) | idd max (nA) |",
+              "|---|---|---|---|---|---|---|"]
+    for run in runs:
+        name, least = min(run["margins"].items(), key=lambda item: item[1])
+        lines.append(f"| {run['corner']} | {run['vdd']:g} | {run['vdiff'][0] * 1e3:.0f} / {run['vdiff'][-1] * 1e3:.0f} | "
+                     f"{run['slope'] * 1e3:.2f} | {run['lin_err']:.2f} | {least * 1e3:.0f} ({name}) | "
+                     f"{run['idd'].max() * 1e9:.0f} |")
+    lines += ["", "## Choices checked", "", "| slack | choice | broken limits |", "|---|---|---|"]
+    for score, tried_choice, broken, _ in tried:
+        lines.append(f"| {score:.2f} | {', '.join(f'{k} {v:g}' for k, v in tried_choice.items())} | "
+                     f"{'; '.join(broken) if broken else 'none'} |")
+    REPORT.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hyatherm.sizing.cores")
+    parser.add_argument("--tries", type=int, default=6, help="choices checked with ngspice, best first")
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    args = parser.parse_args(argv)
+    command = "python3 -m hyatherm.sizing.cores" + (f" --tries {args.tries}" if args.tries != 6 else "")
+    try:
+        choice, reference, tried = size(workers=args.workers, tries=args.tries)
+    except BuildError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    write(choice, reference, tried, command)
+    log(f"wrote {SIZING.relative_to(ROOT)} and {REPORT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
