@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "blocks/tsense/tsense_ref.sch"
 SIZING = ROOT / "blocks/tsense/sizing.json"
 CONTRACT = Path(__file__).parent / "cases" / "schematic" / "tsense_ref.spice"
+SYMBOL = "tsense/tsense_ref.sym"
 
 
 def sizing():
@@ -96,7 +97,7 @@ def test_netlist_holds_every_drawn_device(tmp_path):
     text = schematic.netlist(SCHEMATIC, tmp_path).read_text()
     devices = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == len(schematic.drawn_instances(SCHEMATIC.read_text()))
-    assert ".subckt tsense_ref vdd vss iout" in text
+    assert ports(text) == ["tsense_ref", "vdd", "vss", "iout", "vpg", "vng"]
 
 
 def test_netlist_matches_contract(tmp_path):
@@ -114,3 +115,18 @@ def test_netlist_matches_contract(tmp_path):
     for name, *_, (length, width, fingers, mult, m) in connections(text):
         size = sizes[name[1:]]
         assert (length, width, fingers, mult, m) == (size["L"], size["W"], size["nf"], size["mult"], size["mult"]), name
+
+
+def test_symbol_places_the_subckt_in_port_order(tmp_path):
+    print("a schematic that places the tsense_ref symbol gets one instance with its nets in port order")
+    pins = {"vdd": ("0 -80", "avdd"), "vss": ("0 80", "agnd"), "iout": ("100 40", "ibias"),
+            "vpg": ("100 -40", "pbias"), "vng": ("100 0", "nbias")}
+    lines = ["v {xschem version=3.4.5 file_version=1.2\n}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"C {{{SYMBOL}}} 0 0 0 0 {{name=xref}}"]
+    for number, (place, net) in enumerate(pins.values(), 1):
+        lines.append(f"C {{lab_pin.sym}} {place} 0 0 {{name=l{number} sig_type=std_logic lab={net}}}")
+    placing = tmp_path / "placing.sch"
+    placing.write_text("\n".join(lines) + "\n")
+    text = schematic.netlist(placing, tmp_path / "netlist").read_text()
+    assert f"xref {' '.join(net for _, net in pins.values())} tsense_ref" in text.splitlines()
+    assert re.search(r"^\.subckt tsense_ref (.*)$", text, re.M).group(1).split() == list(pins)

@@ -10,7 +10,9 @@ S {}
 E {}
 C {iopin.sym} -150 -720 0 1 {name=l1 lab=vdd}
 C {iopin.sym} -150 -20 0 1 {name=l2 lab=vss}
-C {iopin.sym} -150 -340 0 1 {name=l3 lab=iout}
+C {opin.sym} -150 -340 0 1 {name=l3 lab=iout}
+C {opin.sym} -150 -480 0 1 {name=l52 lab=vpg}
+C {opin.sym} -150 -420 0 1 {name=l53 lab=vng}
 C {lab_pin.sym} 240 -600 0 1 {name=l4 sig_type=std_logic lab=p1_1}
 C {lab_pin.sym} 240 -520 0 1 {name=l5 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 480 -600 0 1 {name=l6 sig_type=std_logic lab=p2_1}
@@ -129,6 +131,7 @@ N 240 -520 240 -510 {}
 N 480 -520 480 -510 {}
 N 720 -520 720 -510 {}
 N 960 -520 960 -510 {}
+N -150 -480 180 -480 {}
 N 180 -480 180 -340 {}
 N 200 -480 180 -480 {}
 N 240 -480 330 -480 {}
@@ -141,6 +144,8 @@ N 720 -480 810 -480 {}
 N 900 -480 900 -440 {}
 N 920 -480 900 -480 {}
 N 960 -480 1050 -480 {}
+N -150 -420 60 -420 {}
+N 60 -420 60 -250 {}
 N 240 -450 240 -250 {}
 N 480 -450 480 -340 {}
 N 720 -450 720 -310 {}

@@ -1,4 +1,4 @@
-.subckt tsense_ref vdd vss iout
+.subckt tsense_ref vdd vss iout vpg vng
 XMp1_1 p1_1 vpg vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=8 nf=1 mult=1 m=1
 XMp1_2 p1 vpg p1_1 vdd sky130_fd_pr__pfet_01v8 L=20 W=8 nf=1 mult=1 m=1
 XMp1c vng vpg p1 vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 mult=1 m=1
