@@ -25,8 +25,8 @@ def mismatch_deck(netlist, seed, copies, temp=27.0, vdd=1.8):
     lines = [f"* tsense_ref mismatch, seed {seed}", f".lib {sim.model_library()} tt_mm", f".temp {temp}",
              f".option seed={seed}", f".include {netlist}", f"Vdd vdd 0 {vdd}"]
     for copy in range(copies):
-        lines += [f"Vo{copy} iout{copy} 0 0.9", f"x{copy} vdd 0 iout{copy} tsense_ref",
-                  reference.nodeset(f"x{copy}", vdd).rstrip()]
+        lines += [f"Vo{copy} iout{copy} 0 0.9", f"x{copy} vdd 0 iout{copy} vpg{copy} vng{copy} tsense_ref",
+                  reference.nodeset(f"x{copy}", vdd, f"vpg{copy}", f"vng{copy}").rstrip()]
     return "\n".join(lines + [".op", ".end"]) + "\n"
 
 

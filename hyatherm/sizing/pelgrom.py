@@ -280,7 +280,7 @@ def sensitivity_deck(netlist, corner="tt", temp=27.0, vdd=1.8, step=STEP):
 
     names = " ".join(device.offset_source for device in devices)
     deck = (f"* tsense_ref threshold sensitivities\n" + sim.header(corner, temp) + "\n".join(subckt) + "\n"
-            + f"Vdd vdd 0 {vdd}\nVo iout 0 0.9\nxdut vdd 0 iout tsense_ref\n"
+            + f"Vdd vdd 0 {vdd}\nVo iout 0 0.9\nxdut vdd 0 iout vpg vng tsense_ref\n"
             + reference.nodeset("xdut", vdd)
             + ".control\nset appendwrite\nop\nlet iout = -i(vo)\nwrdata iout.txt iout\n"
             + f"foreach name {names}\n  foreach offset {step} {-step}\n    alter v.xdut.$name dc = $offset\n"

@@ -171,9 +171,12 @@ def supply_line(netlist, corner="tt", temp=27.0):
     return line.figures(bench_run(IREF_DECK, netlist, corner, temp, 1.8, "iref"))
 
 
-def nodeset(instance, vdd):
-    """Initial guess of the ON state, for every operating point of the reference."""
-    return (f".nodeset v({instance}.vng)=0.45 v({instance}.vpg)={vdd - 0.95:g} v({instance}.vg)=0.8 "
+def nodeset(instance, vdd, vpg="vpg", vng="vng"):
+    """Initial guess of the ON state, for every operating point of the reference.
+
+    vpg and vng name the outer nets on the instance's bias ports, since a port is no node of its own inside it.
+    """
+    return (f".nodeset v({vng})=0.45 v({vpg})={vdd - 0.95:g} v({instance}.vg)=0.8 "
             f"v({instance}.x)={vdd:g} v({instance}.xb)=0\n")
 
 
@@ -183,7 +186,7 @@ BRANCH = (("mnl", "nfet"), ("mkp", "nfet"), ("mkn", "pfet"), ("mip", "pfet"))
 def operating_point(netlist, corner="tt", temp=27.0, vdd=1.8):
     probes = [f"@m.xdut.x{name}.msky130_fd_pr__{kind}_01v8[id]" for name, kind in BRANCH]
     deck = (f"* tsense_ref operating point\n" + sim.header(corner, temp) + f".include {netlist}\n"
-            + f"Vdd vdd 0 {vdd}\nVo iout 0 0.9\nxdut vdd 0 iout tsense_ref\n"
+            + f"Vdd vdd 0 {vdd}\nVo iout 0 0.9\nxdut vdd 0 iout vpg vng tsense_ref\n"
             + nodeset("xdut", vdd)
             + ".save all " + " ".join(probes) + "\n.op\n.end\n")
     result = sim.run(deck, base="build/sim/sizing", name="op")

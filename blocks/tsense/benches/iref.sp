@@ -3,10 +3,10 @@
 
 Vs vdd 0 {vdd}
 Vo iout 0 0.9
-xdut vdd 0 iout tsense_ref
+xdut vdd 0 iout vpg vng tsense_ref
 
 * ON state for both analyses
-.nodeset v(xdut.vng)=0.45 v(xdut.vpg)={vdd-0.95} v(xdut.vg)=0.8 v(xdut.x)={vdd} v(xdut.xb)=0
+.nodeset v(vng)=0.45 v(vpg)={vdd-0.95} v(xdut.vg)=0.8 v(xdut.x)={vdd} v(xdut.xb)=0
 
 .control
 set num_threads=1

@@ -5,15 +5,15 @@
 
 Vs vdd 0 PWL(0 {vdd*(1-ramp)} 100u {vdd})
 Vo iout 0 0.9
-xdut vdd 0 iout tsense_ref
+xdut vdd 0 iout vpg vng tsense_ref
 
 * Zero-current state at the start of each transient
 * With the supply at 0 V these values are the DC solution anyway, so the ramp run starts from it unchanged.
-.ic v(xdut.vng)=0 v(xdut.vpg)={vdd*(1-ramp)} v(xdut.vg)=0
+.ic v(vng)=0 v(vpg)={vdd*(1-ramp)} v(xdut.vg)=0
 
 * ON state for the operating point
 * The .ic values override these in both transients, and x settles to the same solution with or without them.
-.nodeset v(xdut.vng)=0.45 v(xdut.vpg)={vdd-0.95} v(xdut.vg)=0.8 v(xdut.x)={vdd}
+.nodeset v(vng)=0.45 v(vpg)={vdd-0.95} v(xdut.vg)=0.8 v(xdut.x)={vdd}
 
 * Use Gear integration, because the trapezoidal rule leaves the iout current of the ramp run ringing by a few
 * percent from step to step after the ramp's corner, while every node voltage has settled.

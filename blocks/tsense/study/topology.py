@@ -32,7 +32,7 @@ def unit(name, drain, gate, source, bulk, model, segments, mult=1):
 
 
 def subckt(loop):
-    lines = [".subckt tsense_ref vdd vss iout"]
+    lines = [".subckt tsense_ref vdd vss iout vpg vng"]
     for name, drain in (("mp1", "vng"), ("mp2", "vpg"), ("mp3", "vg"), ("mpx", "x")):
         lines += unit(name, drain, "vpg", "vdd", "vdd", PFET, loop["pmos"])
     lines += unit("mn1", "vng", "vng", "vss", "vss", NFET, loop["nmos"])
