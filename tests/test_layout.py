@@ -135,7 +135,7 @@ def test_sizing_is_read_back_from_a_netlist():
 
 
 def test_cell_has_its_ports(tmp_path):
-    print("tsense_ref is built and labels vdd, vss and iout on metal in its top cell")
+    print("tsense_ref is built and labels vdd, vss, iout, vpg and vng on metal in its top cell")
     module = ref_layout()
     output = tmp_path / "tsense_ref.gds"
     module.build(module.load_sizing(), output)
@@ -143,7 +143,7 @@ def test_cell_has_its_ports(tmp_path):
     layout.read(str(output))
     top = layout.cell("tsense_ref")
     labels = draw.ports(top, deep=True)
-    assert set(labels) == {"vdd", "vss", "iout"}
+    assert set(labels) == {"vdd", "vss", "iout", "vpg", "vng"}
     assert {metal for pieces in labels.values() for metal, _ in pieces} <= {"met1", "met2"}
 
     print("its area is well under the 30000 um2 limit")

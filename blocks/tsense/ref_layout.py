@@ -357,8 +357,9 @@ def build(devices, output=OUTPUT):
     ring_x = pring_box[0] - ring.WIDTH / 2
     upper = join_tracks(top, pieces(["pcascode", "mip", "mkn", "pmos"]),
                         {"vng": [vng_x], "vpg": [vpg_x], "x": [x_x], "xb": [xb_x], "vg": [spine_x]})
+    edge = cell_left + 0.3
     middle = join_tracks(top, pieces(["pair", "ncascode"]),
-                         {"vng": [vng_x], "vpg": [vpg_x], "iout": [cell_left + 0.3], "s": [s_x]})
+                         {"vng": [vng_x, edge], "vpg": [vpg_x, edge], "iout": [edge], "s": [s_x]})
     lower = join_tracks(top, pieces(starts), {"vpg": [vpg_x], "x": [x_x], "xb": [xb_x], "vg": [spine_x]})
     tie_to_ring(top, upper["vdd"], ring_x)
     tie_to_ring(top, middle["vss"], ring_x)
@@ -379,8 +380,10 @@ def build(devices, output=OUTPUT):
     vss_side = ring.sides(*pring_box, ring.WIDTH)[0]
     draw.pin(top, "met1", "vdd", draw.box(nring_box[0], vdd_side[1], nring_box[0] + 2.0, vdd_side[3]))
     draw.pin(top, "met1", "vss", draw.box(pring_box[0], vss_side[1], pring_box[0] + 2.0, vss_side[3]))
-    iout = middle["iout"]
-    draw.pin(top, "met2", "iout", draw.box(iout.left, iout.bottom, iout.left + 1.0, iout.top))
+    # iout and the bias lines vpg and vng leave the middle channel at the left edge of the cell
+    for net in ("iout", "vpg", "vng"):
+        track = middle[net]
+        draw.pin(top, "met2", net, draw.box(track.left, track.bottom, track.left + 1.0, track.top))
 
     # Write the top cell with what it places
     output = Path(output)
