@@ -17,6 +17,8 @@ start-up branch are explained in `doc/design_review.rst`, and pictures of the sc
 | vdd | supply | 1.8 V |
 | vss | supply | ground and substrate |
 | iout | output | sinks a copy of the reference current (12.5 nA at tt and 27 °C on the schematic, run Z2 in `doc/runs.md`) |
+| vpg | output | PMOS mirror gate, bias for copies |
+| vng | output | NMOS pair gate, bias for copies |
 
 ## Sign-off
 
