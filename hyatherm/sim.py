@@ -72,6 +72,8 @@ def _check(netlist, log, returncode):
     bad = [line.strip() for line in log.splitlines()
            if "Fatal" in line or "could not find a valid modelname" in line or line.startswith("Error")]
     if returncode != 0 or bad:
+        # Name a missing model bin first, because ngspice reports it after a generic line
+        bad.sort(key=lambda line: "valid modelname" not in line)
         raise SimulationError(f"{netlist}: {bad[0] if bad else f'ngspice exit {returncode}'}")
 
 
