@@ -147,7 +147,8 @@ def predict(choice, reference, corner):
     rows = []
     for temp in TEMPS:
         iref = reference[corner][temp]["iout"]
-        i1, i2 = equations.core_currents(iref, choice["alpha"], choice["beta"])
+        ratios = reference[corner][temp]["ratios"]
+        i1, i2 = equations.core_currents(iref, ratios[("alpha", choice["alpha"])], ratios[("beta", choice["beta"])])
 
         # CTAT core: equation 15 with each device's own equation 13
         vgs_c = gate_voltage(sized["Mnc"], (N + 1) * i1, corner, temp)
@@ -194,26 +195,55 @@ set num_threads=1
 dc temp -40 85 12.5
 let idd = -i(vs)
 let iout = -i(vo)
-wrdata reference.txt idd iout
+wrdata reference.txt idd iout {copies}
 .endc
 """
 
+# Copies of the reference's units at the core's drain voltages, to read alpha and beta
+P_DRAIN = 0.6
+N_DRAIN = 0.4
+
+
+def copy_units():
+    """A PMOS and an NMOS copy for every width scale that the search may draw."""
+    lines, names = [], []
+    for scale in KNOBS["alpha"]:
+        tag = f"p{len(names)}"
+        lines.append(f"V{tag} {tag} 0 {P_DRAIN}")
+        for segment in range(1, PMOS_UNIT["segments"] + 1):
+            top = "vdd" if segment == 1 else f"{tag}_{segment - 1}"
+            lines.append(f"X{tag}_{segment} {tag}_{segment} vpg {top} vdd sky130_fd_pr__pfet_01v8 "
+                         f"W={PMOS_UNIT['w'] * scale:g} L={PMOS_UNIT['l']:g}")
+        lines.append(f"X{tag}c {tag} vpg {tag}_{PMOS_UNIT['segments']} vdd sky130_fd_pr__pfet_01v8 "
+                     f"W={PMOS_UNIT['cascode_w'] * scale:g} L={PMOS_UNIT['cascode_l']:g}")
+        names.append(("alpha", scale, f"i(v{tag})"))
+    for scale in KNOBS["beta"]:
+        tag = f"n{len(names)}"
+        lines.append(f"V{tag} {tag} 0 {N_DRAIN}")
+        lines.append(f"X{tag}u {tag}m vng 0 0 sky130_fd_pr__nfet_01v8 W={NMOS_UNIT['w'] * scale:g} L={NMOS_UNIT['l']:g}")
+        lines.append(f"X{tag}c {tag} vng {tag}m 0 sky130_fd_pr__nfet_01v8 "
+                     f"W={NMOS_UNIT['cascode_w'] * scale:g} L={NMOS_UNIT['cascode_l']:g}")
+        names.append(("beta", scale, f"-i(v{tag})"))
+    return "\n".join(lines) + "\n", names
+
 
 def reference_sweep(netlist, corner, kit="sky130A"):
-    """Supply current and copy of the reference alone over temperature at one corner, from ngspice."""
+    """Supply current, copy and core-copy ratios of the reference alone over temperature, from ngspice."""
+    units, names = copy_units()
+    vectors = " ".join(f"c{number}" for number in range(len(names)))
+    lets = "".join(f"let c{number} = {probe}\n" for number, (_, _, probe) in enumerate(names))
+    sweep = REFERENCE_SWEEP.replace("wrdata", lets + "wrdata").format(copies=vectors)
     deck = (f"* tsense_ref over temperature\n{sim.header(corner, 27, kit)}.include {netlist}\n"
-            + "Vs vdd 0 1.8\nVo iout 0 0.9\nxdut vdd 0 iout vpg vng tsense_ref\n" + nodeset_ports(1.8)
-            + REFERENCE_SWEEP + ".end\n")
+            + "Vs vdd 0 1.8\nVo iout 0 0.9\nxdut vdd 0 iout vpg vng tsense_ref\n" + units + nodeset("xdut", 1.8)
+            + sweep + ".end\n")
     folder = sim.run_control(deck, base="build/sim/cores", name="reference")
     data = np.loadtxt(folder / "reference.txt")
-    return {float(temp): {"idd": float(idd), "iout": float(iout)} for temp, idd, _, iout in data}
-
-
-def nodeset_ports(vdd, prefix=""):
-    """ON state of a reference whose vpg and vng are ports, for every operating point."""
-    inner = f"{prefix}xref" if prefix else "xdut"
-    return (f".nodeset v({prefix}vng)=0.45 v({prefix}vpg)={vdd - 0.95:g} v({inner}.vg)=0.8 v({inner}.x)={vdd:g} "
-            f"v({inner}.xb)=0\n")
+    table = {}
+    for row in data:
+        temp, idd, iout = float(row[0]), float(row[1]), float(row[3])
+        ratios = {(kind, scale): float(row[5 + 2 * number]) / iout for number, (kind, scale, _) in enumerate(names)}
+        table[temp] = {"idd": idd, "iout": iout, "ratios": ratios}
+    return table
 
 
 CHECK_SWEEP = """.control
@@ -228,7 +258,7 @@ wrdata check.txt v(vp) v(vn) idd iout v(xdut.midn) v(xdut.rail) v(xdut.midp) v(x
 
 def check_deck(netlist, corner, vdd, kit="sky130A"):
     return (f"* tsense cores check\n{sim.header(corner, 27, kit)}.include {netlist}\n"
-            + f"Vs vdd 0 {vdd:g}\nVo iout 0 0.9\nxdut vdd 0 vp vn iout tsense\n" + nodeset_ports(vdd, "xdut.")
+            + f"Vs vdd 0 {vdd:g}\nVo iout 0 0.9\nxdut vdd 0 vp vn iout tsense\n" + nodeset("xdut.xref", vdd, "xdut.vpg", "xdut.vng")
             + CHECK_SWEEP + ".end\n")
 
 
