@@ -11,6 +11,8 @@ all: netlist layout signoff
 netlist:
 	$(PYTHON) -m hyatherm.schematic stamp $(BLOCK)/tsense_ref.sch $(BLOCK)/sizing.json
 	$(PYTHON) -m hyatherm.schematic netlist $(BLOCK)/tsense_ref.sch build/netlist
+	$(PYTHON) -m hyatherm.schematic stamp $(BLOCK)/tsense.sch $(BLOCK)/sizing.json --part cores
+	$(PYTHON) -m hyatherm.schematic netlist $(BLOCK)/tsense.sch build/netlist
 
 layout:
 	$(PYTHON) $(BLOCK)/ref_layout.py
