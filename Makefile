@@ -38,6 +38,13 @@ pictures: netlist layout
 	  $(BLOCK)/tsense_ref.sch; status=$$?; rm -rf $$home; exit $$status
 	@test -s $(PICTURES)/tsense_ref_sch.svg && test -s $(PICTURES)/tsense_ref_sch.png
 	@echo "wrote $(PICTURES)/tsense_ref_sch.svg and .png"
+	home=$$(mktemp -d) && mkdir $$home/.xschem && \
+	HOME=$$home xvfb-run -a xschem --rcfile xschemrc --tcl "set dark_colorscheme 0" \
+	  --command "xschem print svg $(PICTURES)/tsense_sch.svg 2400 2000; \
+	    xschem print png $(PICTURES)/tsense_sch.png 2400 2000; xschem exit closewindow force" \
+	  $(BLOCK)/tsense.sch; status=$$?; rm -rf $$home; exit $$status
+	@test -s $(PICTURES)/tsense_sch.svg && test -s $(PICTURES)/tsense_sch.png
+	@echo "wrote $(PICTURES)/tsense_sch.svg and .png"
 
 test: netlist layout
 	$(PYTHON) -m pytest -v tests
