@@ -1,0 +1,91 @@
+# Cores and the PTAT rail
+
+The sensor block tsense places the reference tsense_ref and two temperature-sensing cores beside it. The CTAT
+core gives V_N above vss, the PTAT core gives V_P below an on-block rail, and the reading is V_diff = V_P - V_N.
+You find the drawing in `blocks/tsense/tsense.sch` and its picture in `doc/pictures/tsense_sch.png`. Sizes are
+stamped from the `cores` part of `blocks/tsense/sizing.json`, written by `python3 -m hyatherm.sizing.cores`.
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | 1.6 V to 2.0 V |
+| vss | supply | ground and substrate |
+| vp | output | PTAT core output V_P |
+| vn | output | CTAT core output V_N |
+| iout | output | sinks a copy of the reference current |
+
+## CTAT core
+
+The core is read from the loop equations of section 2.2 of "A 40 nW CMOS-Based Temperature Sensor with
+Calibration Free Inaccuracy within ±0.6 °C", because the paper's Figure 2 is not in the text.
+
+Equation 8, V_N = V_gsd + V_dsc, puts the source of Mnc on vss and the source of Mnd on the drain of Mnc (node
+midn), with Mnd diode-connected at vn. Equation 10 closes only with the source of Mnb on midn and its drain on the
+source of Mna (node xn), and with the gate of Mna on vn. Equation 9 then puts the gate of Mnc on xn. Mnb and Mnd
+are diodes, I1 enters xn and N * I1 enters vn, and Mnc carries (N + 1) * I1. Equations 13 and 14 give
+V_gsa = eta VT ln(N S_nb / S_nd), and equation 15 gives V_N = V_gsc + V_gsa, which is equation 16.
+
+The drain of Mna is the one terminal the equations leave open. Three readings were tried:
+
+| Mna drain on | result | verdict |
+|---|---|---|
+| the I1 source, in series | Mna's V_gs is fixed near V_gsd - V_gsb (about 0.1 V), so it cannot carry I1 and the branch collapses to 58 pA of 2 nA | rejected |
+| vdd | Mna carries femtoamperes | chosen |
+| vn | the same V_N as vdd within 0.1 mV | equivalent, not chosen |
+
+With its drain on vdd, Mna is off at every corner and temperature, and the core is set by Mnb, Mnc and Mnd alone.
+The currents I1 and N * I1 come from Mp4 and Mp5, PMOS copies of the reference's self-cascode unit on its gate
+line vpg. The PMOS mirror ratio N is the multiplier of Mp5.
+
+Mnc must stay saturated. Its drain sits at V_gsc - V_gsb = eta VT ln((N + 1) S_nb / S_nc) above vss, less the
+body effect of Mnb, whose source is on midn. The sizing keeps S_nb much larger than S_nc for this reason.
+
+## PTAT core
+
+The PTAT core is the PMOS dual. Mpc has its source on the rail and its drain on midp, Mpb and Mpd are diodes at
+xp and vp with their sources on midp, and Mpa has its gate on vp, its source on xp and its drain on vss. The
+currents I2 and K * I2 are drawn out of xp and vp by Mn5 and Mn6, NMOS copies of the reference's self-cascode unit
+on its gate line vng. Equation 17 gives V_P = V_rail - V_sgc - V_sga. The wells of the four core devices are on
+the rail, because a well on vdd would bring the supply back through body effect.
+
+## Rail
+
+On vdd, V_P follows the supply one to one while V_N does not, so the reading moved about 390 C/V and V_diff
+changed sign at 1.6 V (design review R2-1). The PTAT core therefore runs from a rail. A copy of the reference
+(Mpr) feeds a diode-connected stack of four pfet_01v8_hvt segments (Mhv, well on its source), whose source-gate
+voltage rg is referred to vss. A native nfet_03v3_nvt source follower (Mnat), drawn as a series stack of eight
+segments from vdd to the rail, carries the PTAT core's (K + 1) * I2 and sets the rail one V_gs of the native
+below rg. The native's gate-source voltage falls faster with temperature than the diode's, so the rail rises
+slightly and the PTAT slope is kept.
+
+The stack cuts the native's drain dependence. A single segment of L 0.5 um follows vdd through its short channel,
+and each added segment takes a share of the drain-source voltage. The rail study (run R5 in `doc/runs.md`,
+`python3 blocks/tsense/study/rail.py`) gave:
+
+RAIL_TABLE
+
+Every segment is W 10 um, L 0.5 um, inside one bin of the native's model. The native's models are binned at
+fixed sizes only (L 0.5, 0.6 and 0.8 um), with a step of about 75 mV in V_GS between the L 0.5 and 0.6 um bins,
+so a segment length is never mixed within the stack. The hvt diode uses W 0.55 um, L 8 um segments because the
+single W 0.42 um, L 20 um device stops ngspice at ss (DR-11).
+
+Rails rejected by the feasibility runs of the plan: an nfet_01v8 or nfet_01v8_lvt follower needs a gate above
+the 1.6 V supply, a CTAT rail halves the slope, and a rail of diode stacks alone cut the slope to 0.8 mV/C.
+No rail below 1.6 V can hold V_P above V_N, so V_diff is negative over the whole range and its magnitude falls
+with temperature. The slope of V_diff is positive.
+
+## Equations against ngspice
+
+`tests/test_equations.py` compares the equations with one operating point of the block's schematic at tt, 27 C
+and 1.8 V, with the technology parameters of `hyatherm/sizing/techparams.py` at each device's size and the
+simulated branch currents:
+
+EQ_TABLE
+
+The equations leave out the body effect of Mnb, Mnd, Mpb and Mpd, and the paper's closed forms take one device's
+eta, Vth and mu Cox for a whole core, so they agree to about 10 %. The native stack, modelled as one device of the
+summed length, is the worst case. The sizing therefore ranks its choices by the equations and checks them with
+ngspice before it writes anything.
+
+The copies of the reference are scaled by width. A pfet_01v8 unit of W 1.5 um carries 0.55 of the W 6 um unit's
+current, not 0.25, because of the narrow-width effect, so the sizing reads alpha and beta from ngspice copies
+at the cores' drain voltages instead of taking the width ratio.
