@@ -12,14 +12,15 @@ from hyatherm import BuildError, kit, sim
 from hyatherm.sizing.equations import thermal_voltage
 
 CACHE = Path("build/techparams")
-SIZING = Path("blocks/tsense/sizing.json")
+ROOT = Path(__file__).resolve().parents[2]
+SIZING = ROOT / "blocks/tsense/sizing.json"
 TEMPS = tuple(sorted([-40.0 + 12.5 * step for step in range(11)] + [27.0]))
 SHOWN = (-40.0, 27.0, 85.0)
 WORKERS = 3
 DRAIN = 1.0
 STEP = 0.005
 
-# Gate sweep in the n sense; the native conducts at Vgs = 0, so its sweep starts at -1 V
+# Gate sweeps in the n sense. The native conducts at Vgs = 0, so its sweep starts at -1 V.
 SWEEPS = {
     "nfet_01v8": (0.0, 1.8),
     "pfet_01v8": (0.0, 1.8),
@@ -27,7 +28,7 @@ SWEEPS = {
     "nfet_03v3_nvt": (-1.0, 1.8),
 }
 
-# Weak-inversion window, relative to the largest current of the sweep
+# Weak-inversion window against the largest current of the sweep
 WEAK_LOW = 1e-6
 WEAK_HIGH = 1e-3
 
@@ -83,7 +84,7 @@ def fit(vgs, current, temp_c):
     if not np.all(np.isfinite(current)) or np.any(current <= 0):
         raise BuildError("sweep has a zero or negative current")
 
-    # Steepest slope in weak inversion
+    # Take eta from the steepest slope in weak inversion
     top = current.max()
     weak = (current > WEAK_LOW * top) & (current < WEAK_HIGH * top)
     if weak.sum() < 5 or current[0] >= WEAK_LOW * top:
@@ -91,7 +92,7 @@ def fit(vgs, current, temp_c):
     slope = np.gradient(np.log(current), vgs)
     eta = 1.0 / (slope[weak].max() * thermal_voltage(temp_c))
 
-    # Square law at the steepest sqrt(I)
+    # Lay the square law on the steepest sqrt(I)
     root = np.sqrt(current)
     gain = np.gradient(root, vgs)
     peak = int(np.argmax(gain))
@@ -101,7 +102,7 @@ def fit(vgs, current, temp_c):
     return {"eta": float(eta), "vth": float(vth), "k": float(2 * gain[peak] ** 2)}
 
 
-def reduce(model, w, l, corner, temp_c, result):
+def parameters(model, w, l, corner, temp_c, result):
     """eta, Vth and mu*Cox of one sweep result; pfet values are turned into the n sense first."""
     sign = polarity(model)
     try:
@@ -118,7 +119,7 @@ def extract(model, w, l, corner, temp_c, kit="sky130A", base="build/sim/techpara
         result = sim.run(sweep_deck(model, w, l, corner, temp_c, kit), base=base, name="sweep")
     except sim.SimulationError as error:
         raise BuildError(f"{describe(model, w, l, corner, temp_c)}: {error}") from error
-    return reduce(model, w, l, corner, temp_c, result)
+    return parameters(model, w, l, corner, temp_c, result)
 
 
 # Cache
@@ -175,7 +176,7 @@ def table(model, w, l, corners=sim.CORNERS, temps=TEMPS, kit="sky130A", workers=
             if isinstance(result, Exception):
                 failed.append((temp, result))
             else:
-                known[temp_key(temp)] = reduce(model, w, l, corner, temp, result)
+                known[temp_key(temp)] = parameters(model, w, l, corner, temp, result)
         save(path, data)
         if failed:
             temps_text = ", ".join(f"{temp:g}" for temp, _ in failed)
@@ -244,7 +245,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hyatherm.sizing.techparams",
                                      description="eta, Vth and mu*Cox against corner and temperature")
     parser.add_argument("--sizing", type=Path,
-                        help=f"sizing file whose devices name a model, W and L (default {SIZING})")
+                        help="sizing file whose devices name a model, W and L (default blocks/tsense/sizing.json)")
     parser.add_argument("--models", nargs="+", metavar="MODEL[:W:L]",
                         help="a model with its size, or a model name that keeps only those devices of the sizing file")
     parser.add_argument("--corners", nargs="+", choices=sim.CORNERS, default=list(sim.CORNERS))
@@ -253,6 +254,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=WORKERS, help=f"parallel ngspice runs, at most {WORKERS}")
     parser.add_argument("--kit", default=kit.KIT)
     args = parser.parse_args(argv)
+    if unknown := [temp for temp in args.show if temp_key(temp) not in map(temp_key, TEMPS)]:
+        parser.error(f"--show {unknown[0]:g} is not on the grid ({', '.join(f'{temp:g}' for temp in TEMPS)})")
 
     try:
         devices = chosen_devices(args.sizing, args.models)
