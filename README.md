@@ -41,6 +41,14 @@ make pictures  # redraw the schematic and layout pictures in doc/pictures (needs
 `build/`, so it is not part of `make`. Every package the project imports was served by PyPI, so
 nothing stands in for a missing one.
 
+`python3 -m hyatherm.sizing.techparams` fits eta, Vth and mu*Cox of every device size in `blocks/tsense/sizing.json`
+at the five corners, from -40 °C to 85 °C in steps of 12.5 °C and at 27 °C, and prints them at -40, 27 and 85 °C.
+You can name a model and size instead (`--models nfet_03v3_nvt:2:0.905`). Each device is swept in gate voltage at
+a drain-source voltage of 1 V, and the values are cached in `build/techparams/`, one JSON file per kit, model, W
+and L. Vth is signed for nfets and a magnitude for pfets. The models known to the sweep are nfet_01v8, pfet_01v8,
+pfet_01v8_hvt and the native nfet_03v3_nvt, whose model bins cover L from 0.5 µm to 0.908 µm only. A size that the
+kit's model refuses at some corner stops with the model, size and corner named.
+
 CI (`.ci/run`) installs the Python packages, runs `make test` with an empty HOME and prints `signoff/pending` last.
 On a clean clone limited to 2 cores it took 4 min 29 s (run C2 in `doc/runs.md`), against a budget of 45 minutes.
 
