@@ -44,8 +44,10 @@ PMOS_UNIT = {"w": 6.0, "l": 20.0, "segments": 2, "cascode_w": 20.0, "cascode_l":
 NMOS_UNIT = {"w": 4.0, "l": 20.0, "cascode_w": 10.0, "cascode_l": 2.0}
 OFF_DEVICE = {"w": 1.0, "l": 1.0}
 TAIL = {"w": 1.0, "l": 8.0}
-HVT_SEGMENT = {"w": 0.55, "l": 8.0}
-NATIVE_SEGMENT = {"w": 10.0, "l": 0.5}
+
+# Rail stacks, their counts drawn in the schematic and chosen by blocks/tsense/study/rail.py
+HVT_SEGMENT = {"w": 0.55, "l": 8.0, "segments": 4}
+NATIVE_SEGMENT = {"w": 10.0, "l": 0.5, "segments": 16}
 
 # Searched knobs
 KNOBS = {
@@ -55,8 +57,6 @@ KNOBS = {
     "nd": (2.0, 4.0),
     "pb": (4.0, 8.0),
     "pd": (2.0, 4.0),
-    "hvt_segments": (3, 4),
-    "native_segments": (6, 8),
 }
 DIODE_L = 4.0
 
@@ -99,8 +99,8 @@ def devices(choice):
         "Mpd": fet("pfet_01v8", choice["pd"], DIODE_L),
         "Mpr": fet("pfet_01v8", PMOS_UNIT["w"], PMOS_UNIT["l"], segments=PMOS_UNIT["segments"]),
         "Mprc": fet("pfet_01v8", PMOS_UNIT["cascode_w"], PMOS_UNIT["cascode_l"]),
-        "Mhv": fet("pfet_01v8_hvt", HVT_SEGMENT["w"], HVT_SEGMENT["l"], segments=choice["hvt_segments"]),
-        "Mnat": fet("nfet_03v3_nvt", NATIVE_SEGMENT["w"], NATIVE_SEGMENT["l"], segments=choice["native_segments"]),
+        "Mhv": fet("pfet_01v8_hvt", HVT_SEGMENT["w"], HVT_SEGMENT["l"], segments=HVT_SEGMENT["segments"]),
+        "Mnat": fet("nfet_03v3_nvt", NATIVE_SEGMENT["w"], NATIVE_SEGMENT["l"], segments=NATIVE_SEGMENT["segments"]),
     }
 
 

@@ -16,7 +16,7 @@ if str(ROOT) not in sys.path:
 from hyatherm import schematic
 from hyatherm.sizing import cores
 
-SEGMENTS = (1, 2, 4, 8)
+SEGMENTS = (1, 2, 4, 8, 12, 16)
 CORNERS = ("tt", "sf")
 
 
