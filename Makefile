@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
-.PHONY: all netlist layout sizing signoff test pictures clean
+.PHONY: all netlist layout sizing cores signoff test pictures clean
 
 all: netlist layout signoff
 
@@ -17,9 +17,12 @@ netlist:
 layout:
 	$(PYTHON) $(BLOCK)/ref_layout.py
 
-# Sizing is slow and its result is committed, so it is not part of all
+# Sizing is slow and its results are committed, so neither is part of all
 sizing:
 	$(PYTHON) -m hyatherm.sizing.reference
+
+cores: netlist
+	$(PYTHON) -m hyatherm.sizing.cores
 
 signoff: netlist layout
 	$(SIGNOFF) run signoff/tsense.toml

@@ -58,7 +58,8 @@ First review
      - high
      - A ``.op`` in the zero-current state passes idd_typ, and a dead sample can count as within.
      - Row op_on, and within only with lin_err, slope and iout_min all met.
-     - Not built yet (benches op and tempsweep).
+     - Row op_on reads bench op at every corner; ``hyatherm/benches/tempsweep.py`` gives within = 0 to a flat or
+       dead sample (``tests/test_tempsweep.py``); both judged on the schematic in run S4 of ``doc/runs.md``.
    * - DR-8
      - medium
      - abs_err read from another run's curve makes runs depend on each other.
@@ -73,7 +74,8 @@ First review
      - low
      - mc_yield_corners adds 160 runs and gates nothing.
      - Kept as a stretch row; CI time is measured and written in the README.
-     - Not built yet (bench tempsweep).
+     - Bench tempsweep runs it on the schematic in every sign-off run (200 of the block's runs); CI time in the
+       README.
    * - DR-11
      - high
      - nfet_01v8 at W 0.42 um, L 20 um stops ngspice at ss.
@@ -83,7 +85,9 @@ First review
      - high
      - A linear sizing gives V_diff near 4 mV at -40 C at tt and below zero at ss, which the ADC cannot convert.
      - The sizing holds V_diff >= 50 mV at -40 C at every corner.
-     - Not built yet (optimiser).
+     - V_diff is negative over the whole range (``doc/topology.md``). ``hyatherm/sizing/cores.py`` refuses a sizing
+       with |V_diff| under 50 mV or a change of sign at any corner and supply (``tests/test_cores.py``); row
+       vdiff_margin and the goal on vdiff_margin_mc hold it in sign-off, run S4.
 
 Second review
 -------------
@@ -103,7 +107,9 @@ Second review
        1.6 V, ss and -40 C it is negative.
      - The core sizing must hold V_diff >= 50 mV and the temperature reading at 1.6 V and 2.0 V, for example by
        feeding the PTAT core from a regulated rail or referring both outputs to one rail.
-     - Not built yet (cores); the rule stands in the row unbuilt:sizing:optimiser of ``signoff/pending``.
+     - The PTAT core runs from a rail (``doc/topology.md``). Row vdiff_margin holds |V_diff| >= 50 mV at every
+       corner at 1.6 V, 1.8 V and 2.0 V, and the stretch row supply_sens prints the sensitivity (run S4). The rail
+       study (run R5) chose 16 native segments for it.
    * - R2-2
      - high
      - T_dvbe = T0 * dVBE(T) / dVBE(T0) cancels every constant factor, so seven outer units read as eight.
