@@ -90,8 +90,8 @@ def test_reference_is_placed_in_port_order(netlist):
 
 
 def test_wrong_segment_count_is_refused():
-    print("a cores sizing with 7 Mnat segments is refused")
+    print("a cores sizing with 15 Mnat segments is refused")
     wrong = cores()
     wrong["devices"]["Mnat"]["segments"] -= 1
-    with pytest.raises(BuildError, match="Mnat: sizing has 7 segments, the schematic draws 8"):
+    with pytest.raises(BuildError, match="Mnat: sizing has 15 segments, the schematic draws 16"):
         schematic.stamp_text(SCHEMATIC.read_text(), wrong)

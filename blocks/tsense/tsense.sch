@@ -36,15 +36,24 @@ C {lab_pin.sym} 1100 -420 0 1 {name=l26 sig_type=std_logic lab=hv_2}
 C {lab_pin.sym} 1100 -340 0 1 {name=l27 sig_type=std_logic lab=hv_3}
 C {lab_pin.sym} 1100 -240 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1280 -620 0 1 {name=l29 sig_type=std_logic lab=rg}
-C {lab_pin.sym} 1400 -780 0 1 {name=l30 sig_type=std_logic lab=nat_1}
-C {lab_pin.sym} 1400 -700 0 1 {name=l31 sig_type=std_logic lab=nat_2}
-C {lab_pin.sym} 1400 -620 0 1 {name=l32 sig_type=std_logic lab=nat_3}
-C {lab_pin.sym} 1400 -540 0 1 {name=l33 sig_type=std_logic lab=nat_4}
-C {lab_pin.sym} 1400 -460 0 1 {name=l34 sig_type=std_logic lab=nat_5}
-C {lab_pin.sym} 1400 -380 0 1 {name=l35 sig_type=std_logic lab=nat_6}
-C {lab_pin.sym} 1400 -300 0 1 {name=l36 sig_type=std_logic lab=nat_7}
-C {lab_pin.sym} 1490 -220 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1040 -160 0 1 {name=l38 sig_type=std_logic lab=rail}
+C {lab_pin.sym} 1400 -800 0 1 {name=l30 sig_type=std_logic lab=nat_1}
+C {lab_pin.sym} 1400 -720 0 1 {name=l31 sig_type=std_logic lab=nat_2}
+C {lab_pin.sym} 1400 -640 0 1 {name=l32 sig_type=std_logic lab=nat_3}
+C {lab_pin.sym} 1400 -560 0 1 {name=l33 sig_type=std_logic lab=nat_4}
+C {lab_pin.sym} 1400 -480 0 1 {name=l34 sig_type=std_logic lab=nat_5}
+C {lab_pin.sym} 1400 -400 0 1 {name=l35 sig_type=std_logic lab=nat_6}
+C {lab_pin.sym} 1400 -320 0 1 {name=l36 sig_type=std_logic lab=nat_7}
+C {lab_pin.sym} 1680 -880 0 1 {name=l37 sig_type=std_logic lab=nat_9}
+C {lab_pin.sym} 1680 -800 0 1 {name=l38 sig_type=std_logic lab=nat_10}
+C {lab_pin.sym} 1680 -720 0 1 {name=l39 sig_type=std_logic lab=nat_11}
+C {lab_pin.sym} 1680 -640 0 1 {name=l40 sig_type=std_logic lab=nat_12}
+C {lab_pin.sym} 1680 -560 0 1 {name=l41 sig_type=std_logic lab=nat_13}
+C {lab_pin.sym} 1680 -480 0 1 {name=l42 sig_type=std_logic lab=nat_14}
+C {lab_pin.sym} 1680 -400 0 1 {name=l43 sig_type=std_logic lab=nat_15}
+C {lab_wire.sym} 1630 -980 0 1 {name=l44 sig_type=std_logic lab=nat_8}
+C {lab_pin.sym} 1490 -880 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1770 -320 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1040 -160 0 1 {name=l47 sig_type=std_logic lab=rail}
 T {CTAT core} 300 100 0 0 0.4 0.4 {}
 T {PTAT core} 900 440 0 0 0.4 0.4 {}
 T {rail} 1000 -1000 0 0 0.4 0.4 {}
@@ -208,7 +217,7 @@ N 1100 -340 1100 -330 {}
 N 1100 -300 1220 -300 {}
 N 1100 -270 1100 -240 {}
 N 1130 -160 1130 -100 {}
-N 1130 -160 1400 -160 {}
+N 1130 -160 1430 -160 {}
 N 1130 -100 1130 -20 {}
 N 1130 -20 1130 100 {}
 N 1130 100 1220 100 {}
@@ -233,22 +242,24 @@ N 1280 190 1280 250 {}
 N 1280 250 1280 330 {}
 N 1280 250 1300 250 {}
 N 1280 330 1300 330 {}
-N 1340 -820 1340 -740 {}
-N 1340 -820 1360 -820 {}
-N 1340 -740 1340 -660 {}
-N 1340 -740 1360 -740 {}
-N 1340 -660 1340 -620 {}
-N 1340 -660 1360 -660 {}
-N 1340 -620 1340 -580 {}
-N 1340 -580 1340 -500 {}
-N 1340 -580 1360 -580 {}
-N 1340 -500 1340 -420 {}
-N 1340 -500 1360 -500 {}
-N 1340 -420 1340 -340 {}
-N 1340 -420 1360 -420 {}
-N 1340 -340 1340 -260 {}
-N 1340 -340 1360 -340 {}
-N 1340 -260 1360 -260 {}
+N 1340 -840 1340 -760 {}
+N 1340 -840 1360 -840 {}
+N 1340 -760 1340 -680 {}
+N 1340 -760 1360 -760 {}
+N 1340 -680 1340 -620 {}
+N 1340 -680 1360 -680 {}
+N 1340 -620 1340 -600 {}
+N 1340 -600 1340 -520 {}
+N 1340 -600 1360 -600 {}
+N 1340 -520 1340 -440 {}
+N 1340 -520 1360 -520 {}
+N 1340 -440 1340 -360 {}
+N 1340 -440 1360 -440 {}
+N 1340 -360 1340 -280 {}
+N 1340 -360 1360 -360 {}
+N 1340 -280 1340 -190 {}
+N 1340 -280 1360 -280 {}
+N 1340 -190 1620 -190 {}
 N 1340 -60 1340 -50 {}
 N 1340 -20 1430 -20 {}
 N 1340 10 1340 20 {}
@@ -262,42 +273,94 @@ N 1340 290 1340 300 {}
 N 1340 330 1430 330 {}
 N 1340 360 1340 400 {}
 N 1340 400 1430 400 {}
-N 1400 -900 1400 -850 {}
-N 1400 -820 1490 -820 {}
-N 1400 -790 1400 -780 {}
-N 1400 -780 1400 -770 {}
-N 1400 -740 1490 -740 {}
-N 1400 -710 1400 -700 {}
-N 1400 -700 1400 -690 {}
-N 1400 -660 1490 -660 {}
-N 1400 -630 1400 -620 {}
-N 1400 -620 1400 -610 {}
-N 1400 -580 1490 -580 {}
-N 1400 -550 1400 -540 {}
-N 1400 -540 1400 -530 {}
-N 1400 -500 1490 -500 {}
-N 1400 -470 1400 -460 {}
-N 1400 -460 1400 -450 {}
-N 1400 -420 1490 -420 {}
-N 1400 -390 1400 -380 {}
-N 1400 -380 1400 -370 {}
-N 1400 -340 1490 -340 {}
-N 1400 -310 1400 -300 {}
-N 1400 -300 1400 -290 {}
-N 1400 -260 1490 -260 {}
-N 1400 -230 1400 -160 {}
-N 1400 -160 1430 -160 {}
+N 1400 -900 1400 -870 {}
+N 1400 -840 1490 -840 {}
+N 1400 -810 1400 -800 {}
+N 1400 -800 1400 -790 {}
+N 1400 -760 1490 -760 {}
+N 1400 -730 1400 -720 {}
+N 1400 -720 1400 -710 {}
+N 1400 -680 1490 -680 {}
+N 1400 -650 1400 -640 {}
+N 1400 -640 1400 -630 {}
+N 1400 -600 1490 -600 {}
+N 1400 -570 1400 -560 {}
+N 1400 -560 1400 -550 {}
+N 1400 -520 1490 -520 {}
+N 1400 -490 1400 -480 {}
+N 1400 -480 1400 -470 {}
+N 1400 -440 1490 -440 {}
+N 1400 -410 1400 -400 {}
+N 1400 -400 1400 -390 {}
+N 1400 -360 1490 -360 {}
+N 1400 -330 1400 -320 {}
+N 1400 -320 1400 -310 {}
+N 1400 -280 1490 -280 {}
+N 1400 -250 1400 -220 {}
+N 1400 -220 1560 -220 {}
 N 1430 -160 1430 -20 {}
+N 1430 -160 1680 -160 {}
 N 1430 250 1430 330 {}
 N 1430 330 1430 400 {}
-N 1490 -820 1490 -740 {}
-N 1490 -740 1490 -660 {}
-N 1490 -660 1490 -580 {}
-N 1490 -580 1490 -500 {}
-N 1490 -500 1490 -420 {}
-N 1490 -420 1490 -340 {}
-N 1490 -340 1490 -260 {}
-N 1490 -260 1490 -220 {}
+N 1490 -880 1490 -840 {}
+N 1490 -840 1490 -760 {}
+N 1490 -760 1490 -680 {}
+N 1490 -680 1490 -600 {}
+N 1490 -600 1490 -520 {}
+N 1490 -520 1490 -440 {}
+N 1490 -440 1490 -360 {}
+N 1490 -360 1490 -280 {}
+N 1560 -980 1560 -220 {}
+N 1560 -980 1630 -980 {}
+N 1620 -920 1620 -840 {}
+N 1620 -920 1640 -920 {}
+N 1620 -840 1620 -760 {}
+N 1620 -840 1640 -840 {}
+N 1620 -760 1620 -680 {}
+N 1620 -760 1640 -760 {}
+N 1620 -680 1620 -600 {}
+N 1620 -680 1640 -680 {}
+N 1620 -600 1620 -520 {}
+N 1620 -600 1640 -600 {}
+N 1620 -520 1620 -440 {}
+N 1620 -520 1640 -520 {}
+N 1620 -440 1620 -360 {}
+N 1620 -440 1640 -440 {}
+N 1620 -360 1620 -190 {}
+N 1620 -360 1640 -360 {}
+N 1630 -980 1680 -980 {}
+N 1680 -980 1680 -950 {}
+N 1680 -920 1770 -920 {}
+N 1680 -890 1680 -880 {}
+N 1680 -880 1680 -870 {}
+N 1680 -840 1770 -840 {}
+N 1680 -810 1680 -800 {}
+N 1680 -800 1680 -790 {}
+N 1680 -760 1770 -760 {}
+N 1680 -730 1680 -720 {}
+N 1680 -720 1680 -710 {}
+N 1680 -680 1770 -680 {}
+N 1680 -650 1680 -640 {}
+N 1680 -640 1680 -630 {}
+N 1680 -600 1770 -600 {}
+N 1680 -570 1680 -560 {}
+N 1680 -560 1680 -550 {}
+N 1680 -520 1770 -520 {}
+N 1680 -490 1680 -480 {}
+N 1680 -480 1680 -470 {}
+N 1680 -440 1770 -440 {}
+N 1680 -410 1680 -400 {}
+N 1680 -400 1680 -390 {}
+N 1680 -360 1770 -360 {}
+N 1680 -330 1680 -160 {}
+N 1770 -920 1770 -840 {}
+N 1770 -840 1770 -760 {}
+N 1770 -760 1770 -680 {}
+N 1770 -680 1770 -600 {}
+N 1770 -600 1770 -520 {}
+N 1770 -520 1770 -440 {}
+N 1770 -440 1770 -360 {}
+N 1770 -360 1770 -320 {}
 C {tsense/tsense_ref.sym} 0 -300 0 0 {name=xref}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -820 0 0 {name=Mp4_1
 L=20
@@ -499,7 +562,7 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -820 0 0 {name=Mnat_1
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -840 0 0 {name=Mnat_1
 L=0.5
 W=10
 nf=1
@@ -507,7 +570,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -740 0 0 {name=Mnat_2
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -760 0 0 {name=Mnat_2
 L=0.5
 W=10
 nf=1
@@ -515,7 +578,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -660 0 0 {name=Mnat_3
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -680 0 0 {name=Mnat_3
 L=0.5
 W=10
 nf=1
@@ -523,7 +586,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -580 0 0 {name=Mnat_4
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -600 0 0 {name=Mnat_4
 L=0.5
 W=10
 nf=1
@@ -531,7 +594,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -500 0 0 {name=Mnat_5
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -520 0 0 {name=Mnat_5
 L=0.5
 W=10
 nf=1
@@ -539,7 +602,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -420 0 0 {name=Mnat_6
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -440 0 0 {name=Mnat_6
 L=0.5
 W=10
 nf=1
@@ -547,7 +610,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -340 0 0 {name=Mnat_7
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -360 0 0 {name=Mnat_7
 L=0.5
 W=10
 nf=1
@@ -555,7 +618,71 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -260 0 0 {name=Mnat_8
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1380 -280 0 0 {name=Mnat_8
+L=0.5
+W=10
+nf=1
+mult=1
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1660 -920 0 0 {name=Mnat_9
+L=0.5
+W=10
+nf=1
+mult=1
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1660 -840 0 0 {name=Mnat_10
+L=0.5
+W=10
+nf=1
+mult=1
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1660 -760 0 0 {name=Mnat_11
+L=0.5
+W=10
+nf=1
+mult=1
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1660 -680 0 0 {name=Mnat_12
+L=0.5
+W=10
+nf=1
+mult=1
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1660 -600 0 0 {name=Mnat_13
+L=0.5
+W=10
+nf=1
+mult=1
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1660 -520 0 0 {name=Mnat_14
+L=0.5
+W=10
+nf=1
+mult=1
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1660 -440 0 0 {name=Mnat_15
+L=0.5
+W=10
+nf=1
+mult=1
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1660 -360 0 0 {name=Mnat_16
 L=0.5
 W=10
 nf=1

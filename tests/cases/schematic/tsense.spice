@@ -33,5 +33,13 @@ XMnat_4 nat_3 rg nat_4 vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
 XMnat_5 nat_4 rg nat_5 vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
 XMnat_6 nat_5 rg nat_6 vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
 XMnat_7 nat_6 rg nat_7 vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
-XMnat_8 nat_7 rg rail vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
+XMnat_8 nat_7 rg nat_8 vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
+XMnat_9 nat_8 rg nat_9 vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
+XMnat_10 nat_9 rg nat_10 vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
+XMnat_11 nat_10 rg nat_11 vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
+XMnat_12 nat_11 rg nat_12 vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
+XMnat_13 nat_12 rg nat_13 vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
+XMnat_14 nat_13 rg nat_14 vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
+XMnat_15 nat_14 rg nat_15 vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
+XMnat_16 nat_15 rg rail vss sky130_fd_pr__nfet_03v3_nvt L=1 W=1 nf=1 mult=1 m=1
 .ends
