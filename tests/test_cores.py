@@ -75,8 +75,9 @@ def test_slack_picks_the_least_term():
     score, slope = cores.slack(rows)
     assert slope == pytest.approx(3e-3)
     assert score > 0
-    tight = [dict(row, mpc=0.120) for row in rows]
-    assert cores.slack(tight)[0] == pytest.approx((0.120 - 0.130) / 0.100)
+    tight = [dict(row, mpc=0.095) for row in rows]
+    assert cores.slack(tight)[0] == pytest.approx((0.095 - 0.100) / 0.100)
+    assert cores.terms(tight)[0][1] > cores.terms(tight)[0][0]
     flipped = [dict(row, vp=row["vn"] + 0.01 * (row["temp"] - 22.5)) for row in rows]
     assert cores.slack(flipped)[0] == -1.0
 

@@ -32,9 +32,7 @@ SATURATION_MIN = 0.100
 IDD_LIMIT = 150e-9
 HEADROOM_MIN = 0.150
 
-# First-order allowances: Mnb and Mpb see body effect that the equations leave out, and corners and mismatch
-# move V_diff by tens of mV
-BODY_ALLOWANCE = 0.030
+# First-order allowance: corners and mismatch move V_diff by tens of mV
 VDIFF_ALLOWANCE = 0.100
 
 # Topology constants: mirror ratios, and the reference units that the copies scale
@@ -56,12 +54,15 @@ KNOBS = {
     "nb": (4.0, 8.0),
     "nd": (2.0, 4.0),
     "pb": (4.0, 8.0),
-    "pd": (2.0, 4.0),
+    "pd": (2.0, 4.0, 8.0),
 }
 DIODE_L = 4.0
 
+# Hand sizing of the first schematic runs, which calibrates the equations
+START = {"alpha": 0.25, "beta": 0.125, "nb": 8.0, "nd": 4.0, "pb": 8.0, "pd": 4.0}
+
 # Devices whose gate voltages the equations use
-MODELLED = ("Mnb", "Mnc", "Mnd", "Mpb", "Mpc", "Mpd", "Mhv", "Mnat")
+MODELLED = ("Mnb", "Mnc", "Mnd", "Mpb", "Mpc", "Mpd")
 
 
 def log(message):
@@ -141,11 +142,14 @@ def gate_voltage(device, current, corner, temp):
     return float(equations.vgs_saturated(current, point["vth"], point["eta"], point["mucox"], aspect(device), temp))
 
 
-def predict(choice, reference, corner):
-    """V_N, V_P, the rail, the saturation margins and the supply current over temperature, by equations 13 to 18."""
+def predict(choice, reference, corner, offsets=None):
+    """V_N, V_P, the rail, the saturation margins and the supply current over temperature, by equations 13 to 18.
+
+    offsets, where given, add ngspice's difference from the equations at one sizing (calibration()).
+    """
     sized = devices(choice)
     rows = []
-    for temp in TEMPS:
+    for index, temp in enumerate(TEMPS):
         iref = reference[corner][temp]["iout"]
         ratios = reference[corner][temp]["ratios"]
         i1, i2 = equations.core_currents(iref, ratios[("alpha", choice["alpha"])], ratios[("beta", choice["beta"])])
@@ -156,8 +160,8 @@ def predict(choice, reference, corner):
         vgs_d = gate_voltage(sized["Mnd"], N * i1, corner, temp)
         vn = vgs_c + vgs_d - vgs_b
 
-        # Rail: the hvt diode fed by one reference unit, less the native follower
-        rail = gate_voltage(sized["Mhv"], iref, corner, temp) - gate_voltage(sized["Mnat"], (K + 1) * i2, corner, temp)
+        # Rail: read from ngspice, because equation 13 does not hold for the short native segments
+        rail = reference[corner][temp]["rails"][choice["beta"]]
 
         # PTAT core, the dual of the CTAT core under the rail
         vsg_c = gate_voltage(sized["Mpc"], (K + 1) * i2, corner, temp)
@@ -166,26 +170,50 @@ def predict(choice, reference, corner):
         vp = rail - (vsg_c + vsg_d - vsg_b)
 
         idd = reference[corner][temp]["idd"] + (N + 1) * i1 + (K + 1) * i2 + iref
-        rows.append({"temp": temp, "vn": vn, "vp": vp, "rail": rail, "mnc": vgs_c - vgs_b, "mpc": vsg_c - vsg_b,
-                     "idd": idd})
+        row = {"temp": temp, "vn": vn, "vp": vp, "rail": rail, "mnc": vgs_c - vgs_b, "mpc": vsg_c - vsg_b, "idd": idd}
+        for key, values in (offsets or {}).items():
+            row[key] += float(values[index])
+        rows.append(row)
     return rows
 
 
-def slack(rows):
-    """Least normalised distance of a prediction from its limits; negative where a limit is broken."""
+CALIBRATED = ("vn", "vp", "mnc", "mpc")
+
+
+def calibration(base, reference, kit="sky130A"):
+    """ngspice less the equations at each temperature, for the starting choice at tt and 1.8 V.
+
+    The equations leave out body effect and read Vth from a square-law fit, so V_P and the tails' drain voltages
+    come out tens of mV off; one ngspice run of the start corrects every choice by the same amounts.
+    """
+    sizing = dict(base, cores={"ratios": {"N": N, "K": K}, "devices": devices(START)})
+    with tempfile.TemporaryDirectory(prefix="cores-") as work:
+        run = check_run(netlists(sizing, work), "tt", 1.8, kit)
+    rows = predict(START, reference, "tt")
+    return {key: np.asarray(run[key]) - np.array([row[key] for row in rows]) for key in CALIBRATED}
+
+
+def terms(rows):
+    """Normalised distance of a prediction from each limit, least first; negative where a limit is broken."""
     vdiff = np.array([row["vp"] - row["vn"] for row in rows])
     temps = np.array([row["temp"] for row in rows])
     slope = np.polyfit(temps, vdiff, 1)[0]
     one_sign = vdiff.max() < 0 or vdiff.min() > 0
-    terms = [
+    found = [
         (np.abs(vdiff).min() - VDIFF_MIN - VDIFF_ALLOWANCE) / VDIFF_MIN if one_sign else -1.0,
         (slope - SLOPE_MIN) / SLOPE_MIN,
-        (min(row["mnc"] for row in rows) - SATURATION_MIN - BODY_ALLOWANCE) / SATURATION_MIN,
-        (min(row["mpc"] for row in rows) - SATURATION_MIN - BODY_ALLOWANCE) / SATURATION_MIN,
+        (min(row["mnc"] for row in rows) - SATURATION_MIN) / SATURATION_MIN,
+        (min(row["mpc"] for row in rows) - SATURATION_MIN) / SATURATION_MIN,
         (min(row["vp"] for row in rows) - SATURATION_MIN) / SATURATION_MIN,
         (min(SUPPLIES) - max(row["rail"] for row in rows) - HEADROOM_MIN) / HEADROOM_MIN,
     ]
-    return float(min(terms)), float(slope)
+    return sorted(float(term) for term in found), float(slope)
+
+
+def slack(rows):
+    """Least normalised distance of a prediction from its limits, and the predicted slope."""
+    found, slope = terms(rows)
+    return found[0], slope
 
 
 # ngspice checks
@@ -204,18 +232,26 @@ P_DRAIN = 0.6
 N_DRAIN = 0.4
 
 
+def pmos_unit(tag, drain, gate, scale):
+    """A copy of the reference's PMOS self-cascode unit from vddc, its widths scaled."""
+    lines = []
+    for segment in range(1, PMOS_UNIT["segments"] + 1):
+        top = "vddc" if segment == 1 else f"{tag}_{segment - 1}"
+        lines.append(f"X{tag}_{segment} {tag}_{segment} {gate} {top} vddc sky130_fd_pr__pfet_01v8 "
+                     f"W={PMOS_UNIT['w'] * scale:g} L={PMOS_UNIT['l']:g}")
+    lines.append(f"X{tag}c {drain} {gate} {tag}_{PMOS_UNIT['segments']} vddc sky130_fd_pr__pfet_01v8 "
+                 f"W={PMOS_UNIT['cascode_w'] * scale:g} L={PMOS_UNIT['cascode_l']:g}")
+    return lines
+
+
 def copy_units():
     """A PMOS and an NMOS copy for every width scale that the search may draw."""
-    lines, names = [], []
+    # Feed the copies from a supply of their own, so that vdd's current is the reference's alone
+    lines, names = ["Vc vddc 0 1.8"], []
     for scale in KNOBS["alpha"]:
         tag = f"p{len(names)}"
         lines.append(f"V{tag} {tag} 0 {P_DRAIN}")
-        for segment in range(1, PMOS_UNIT["segments"] + 1):
-            top = "vdd" if segment == 1 else f"{tag}_{segment - 1}"
-            lines.append(f"X{tag}_{segment} {tag}_{segment} vpg {top} vdd sky130_fd_pr__pfet_01v8 "
-                         f"W={PMOS_UNIT['w'] * scale:g} L={PMOS_UNIT['l']:g}")
-        lines.append(f"X{tag}c {tag} vpg {tag}_{PMOS_UNIT['segments']} vdd sky130_fd_pr__pfet_01v8 "
-                     f"W={PMOS_UNIT['cascode_w'] * scale:g} L={PMOS_UNIT['cascode_l']:g}")
+        lines += pmos_unit(tag, tag, "vpg", scale)
         names.append(("alpha", scale, f"i(v{tag})"))
     for scale in KNOBS["beta"]:
         tag = f"n{len(names)}"
@@ -224,11 +260,31 @@ def copy_units():
         lines.append(f"X{tag}c {tag} vng {tag}m 0 sky130_fd_pr__nfet_01v8 "
                      f"W={NMOS_UNIT['cascode_w'] * scale:g} L={NMOS_UNIT['cascode_l']:g}")
         names.append(("beta", scale, f"-i(v{tag})"))
+
+    # Rail replicas, each loaded by the PTAT core's (K + 1) sinks
+    for scale in KNOBS["beta"]:
+        tag = f"r{len(names)}"
+        lines += pmos_unit(tag + "p", f"{tag}g", "vpg", 1.0)
+        for segment in range(1, HVT_SEGMENT["segments"] + 1):
+            top = f"{tag}g" if segment == 1 else f"{tag}h{segment - 1}"
+            bottom = "0" if segment == HVT_SEGMENT["segments"] else f"{tag}h{segment}"
+            lines.append(f"X{tag}h_{segment} {bottom} 0 {top} {tag}g sky130_fd_pr__pfet_01v8_hvt "
+                         f"W={HVT_SEGMENT['w']:g} L={HVT_SEGMENT['l']:g}")
+        for segment in range(1, NATIVE_SEGMENT["segments"] + 1):
+            top = "vddc" if segment == 1 else f"{tag}n{segment - 1}"
+            bottom = f"{tag}" if segment == NATIVE_SEGMENT["segments"] else f"{tag}n{segment}"
+            lines.append(f"X{tag}n_{segment} {top} {tag}g {bottom} 0 sky130_fd_pr__nfet_03v3_nvt "
+                         f"W={NATIVE_SEGMENT['w']:g} L={NATIVE_SEGMENT['l']:g}")
+        lines.append(f"X{tag}u {tag}m vng 0 0 sky130_fd_pr__nfet_01v8 W={NMOS_UNIT['w'] * scale:g} L={NMOS_UNIT['l']:g} "
+                     f"m={K + 1}")
+        lines.append(f"X{tag}c {tag} vng {tag}m 0 sky130_fd_pr__nfet_01v8 W={NMOS_UNIT['cascode_w'] * scale:g} "
+                     f"L={NMOS_UNIT['cascode_l']:g} m={K + 1}")
+        names.append(("rail", scale, f"v({tag})"))
     return "\n".join(lines) + "\n", names
 
 
 def reference_sweep(netlist, corner, kit="sky130A"):
-    """Supply current, copy and core-copy ratios of the reference alone over temperature, from ngspice."""
+    """Supply current, copy, core-copy ratios and loaded rails of the reference over temperature, from ngspice."""
     units, names = copy_units()
     vectors = " ".join(f"c{number}" for number in range(len(names)))
     lets = "".join(f"let c{number} = {probe}\n" for number, (_, _, probe) in enumerate(names))
@@ -241,8 +297,10 @@ def reference_sweep(netlist, corner, kit="sky130A"):
     table = {}
     for row in data:
         temp, idd, iout = float(row[0]), float(row[1]), float(row[3])
-        ratios = {(kind, scale): float(row[5 + 2 * number]) / iout for number, (kind, scale, _) in enumerate(names)}
-        table[temp] = {"idd": idd, "iout": iout, "ratios": ratios}
+        values = {(kind, scale): float(row[5 + 2 * number]) for number, (kind, scale, _) in enumerate(names)}
+        ratios = {key: value / iout for key, value in values.items() if key[0] != "rail"}
+        rails = {scale: value for (kind, scale), value in values.items() if kind == "rail"}
+        table[temp] = {"idd": idd, "iout": iout, "ratios": ratios, "rails": rails}
     return table
 
 
@@ -279,7 +337,8 @@ def check_run(netlist, corner, vdd, kit="sky130A"):
     deviation = np.abs(vdiff - np.polyval(fit, temps)).max()
     return {"corner": corner, "vdd": vdd, "vdiff": vdiff, "slope": float(fit[0]),
             "lin_err": float(deviation / abs(fit[0])) if fit[0] else float("inf"),
-            "idd": data[:, 5], "iout": data[:, 7], "rail": data[:, 11], "margins": margins(data, vdd)}
+            "idd": data[:, 5], "iout": data[:, 7], "rail": data[:, 11], "margins": margins(data, vdd),
+            "vp": data[:, 1], "vn": data[:, 3], "mnc": data[:, 9], "mpc": data[:, 11] - data[:, 13]}
 
 
 def netlists(sizing, work):
@@ -326,7 +385,7 @@ def check(sizing, kit="sky130A", workers=WORKERS):
 
 # Search
 
-def size(kit="sky130A", workers=WORKERS, tries=6):
+def size(kit="sky130A", workers=WORKERS, tries=12):
     refuse_failing_models(kit)
     base = schematic.load_sizing(SIZING)
 
@@ -346,11 +405,17 @@ def size(kit="sky130A", workers=WORKERS, tries=6):
     log(f"technology parameters of {len(modelled)} sizes")
     for model, w, l in modelled:
         techparams.table(model, w, l, corners=sim.CORNERS, temps=TEMPS, kit=kit, workers=workers)
+    # Rank by the least term, then the next least (leximin), each the worst over the corners
+    offsets = calibration(base, reference, kit)
+    log("equations calibrated at the start, tt, 1.8 V: " + ", ".join(
+        f"{key} {np.mean(values) * 1e3:+.0f} mV" for key, values in offsets.items()))
     ranked = []
     for choice in choices():
-        scores = [slack(predict(choice, reference, corner)) for corner in sim.CORNERS]
-        ranked.append((min(score for score, _ in scores), choice))
-    ranked.sort(key=lambda item: -item[0])
+        per_corner = [terms(predict(choice, reference, corner, offsets))[0] for corner in sim.CORNERS]
+        worst = [min(values) for values in zip(*per_corner)]
+        ranked.append((worst, choice))
+    ranked.sort(key=lambda item: [-value for value in item[0]])
+    ranked = [(worst[0], choice) for worst, choice in ranked]
     log(f"{len(ranked)} choices ranked by the equations; best slack {ranked[0][0]:.2f}, worst {ranked[-1][0]:.2f}")
 
     # Check the best choices with ngspice until one holds every limit
@@ -360,7 +425,7 @@ def size(kit="sky130A", workers=WORKERS, tries=6):
         runs = check(sizing, kit, workers)
         broken = verdict(runs)
         tried.append((score, choice, broken, runs))
-        log(f"choice {len(tried)} (slack {score:.2f}): " + ("holds every limit" if not broken else "; ".join(broken[:3])))
+        log(f"choice {len(tried)} ({', '.join(f'{k} {v:g}' for k, v in choice.items())}; slack {score:.2f}): " + ("holds every limit" if not broken else "; ".join(broken[:3])))
         if not broken:
             return choice, reference, tried
     raise BuildError(f"none of the {tries} best choices holds every limit")
@@ -373,15 +438,18 @@ def prediction_table(choice, reference):
 
 def write(choice, reference, tried, command):
     today = datetime.date.today().isoformat()
-    stamp = f"{command} (commit {commit_id()}, {today}, {len(tried)} ngspice checks)"
+    stamp = f"{command} (commit {commit_id()}, {today}, {len(tried)} choices checked by ngspice)"
+    measured = reference["tt"][22.5]["ratios"]
     runs = tried[-1][3]
     typical = next(run for run in runs if run["corner"] == "tt" and run["vdd"] == 1.8)
 
     # Sizing file, the reference's part kept as it is
     data = json.loads(SIZING.read_text())
     reference_stamp = data.pop("generated_by").split("; the cores by ")[0]
-    data["cores"] = {"generated_by": stamp, "ratios": {"N": N, "K": K, "alpha": choice["alpha"], "beta": choice["beta"]},
-                     "devices": devices(choice)}
+    ratios = {"N": N, "K": K, "alpha_width": choice["alpha"], "beta_width": choice["beta"],
+              "alpha_tt": round(measured[("alpha", choice["alpha"])], 4),
+              "beta_tt": round(measured[("beta", choice["beta"])], 4)}
+    data["cores"] = {"generated_by": stamp, "ratios": ratios, "devices": devices(choice)}
     body = json.dumps(data, indent=1)
     SIZING.write_text('{"generated_by": "' + reference_stamp + "; the cores by " + stamp + '",\n'
                       + body[1:].lstrip("\n") + "\n")
@@ -389,9 +457,13 @@ def write(choice, reference, tried, command):
     # Report
     lines = ["# Sizing of the cores", "",
              f"Written by `{command}` at commit {commit_id()} on {today}. The reference's sizes are kept as "
-             "they are. Every size was run at all five corners first.", "",
+             "they are. Every size was run at all five corners first. The equations were calibrated by one ngspice "
+             "run of the starting choice at tt and 1.8 V, and the choices were checked with ngspice best first.", "",
              "## Choice", "", "| knob | value |", "|---|---|"]
     lines += [f"| {name} | {value:g} |" for name, value in choice.items()]
+    lines += ["", f"The copies carry alpha = {ratios['alpha_tt']:.3f} and beta = {ratios['beta_tt']:.3f} of the "
+              "reference current at tt and 22.5 C, read from ngspice, because width-scaled copies do not follow "
+              "their width ratio."]
     lines += ["", "## Equations against ngspice at tt, 1.8 V", "",
               "| temp (C) | V_N eq (mV) | V_P eq (mV) | rail eq (mV) | V_diff eq (mV) | V_diff ngspice (mV) |",
               "|---|---|---|---|---|---|"]
@@ -415,10 +487,10 @@ def write(choice, reference, tried, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hyatherm.sizing.cores")
-    parser.add_argument("--tries", type=int, default=6, help="choices checked with ngspice, best first")
+    parser.add_argument("--tries", type=int, default=12, help="choices checked with ngspice, best first")
     parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
-    command = "python3 -m hyatherm.sizing.cores" + (f" --tries {args.tries}" if args.tries != 6 else "")
+    command = "python3 -m hyatherm.sizing.cores" + (f" --tries {args.tries}" if args.tries != 12 else "")
     try:
         choice, reference, tried = size(workers=args.workers, tries=args.tries)
     except BuildError as error:
