@@ -364,7 +364,7 @@ N 1770 -360 1770 -320 {}
 C {tsense/tsense_ref.sym} 0 -300 0 0 {name=xref}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -820 0 0 {name=Mp4_1
 L=20
-W=1.5
+W=3
 nf=1
 mult=1
 model=pfet_01v8
@@ -372,7 +372,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 380 -740 0 0 {name=Mp4_2
 L=20
-W=1.5
+W=3
 nf=1
 mult=1
 model=pfet_01v8
@@ -380,7 +380,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 380 -660 0 0 {name=Mp4c
 L=1
-W=5
+W=10
 nf=1
 mult=1
 model=pfet_01v8
@@ -388,7 +388,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 680 -820 0 0 {name=Mp5_1
 L=20
-W=1.5
+W=3
 nf=1
 mult=8
 model=pfet_01v8
@@ -396,7 +396,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 680 -740 0 0 {name=Mp5_2
 L=20
-W=1.5
+W=3
 nf=1
 mult=8
 model=pfet_01v8
@@ -404,7 +404,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 680 -660 0 0 {name=Mp5c
 L=1
-W=5
+W=10
 nf=1
 mult=8
 model=pfet_01v8
@@ -460,7 +460,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 680 -100 0 0 {name=Mnd
 L=4
-W=4
+W=2
 nf=1
 mult=1
 model=nfet_01v8
@@ -484,7 +484,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1320 -20 0 0 {name=Mpd
 L=4
-W=4
+W=8
 nf=1
 mult=1
 model=pfet_01v8
