@@ -24,13 +24,16 @@ source of Mna (node xn), and with the gate of Mna on vn. Equation 9 then puts th
 are diodes, I1 enters xn and N * I1 enters vn, and Mnc carries (N + 1) * I1. Equations 13 and 14 give
 V_gsa = eta VT ln(N S_nb / S_nd), and equation 15 gives V_N = V_gsc + V_gsa, which is equation 16.
 
-The drain of Mna is the one terminal the equations leave open. Three readings were tried:
+The drain of Mna is the one terminal the equations leave open. Three readings were simulated:
 
-| Mna drain on | result | verdict |
-|---|---|---|
-| the I1 source, in series | Mna's V_gs is fixed near V_gsd - V_gsb (about 0.1 V), so it cannot carry I1 and the branch collapses to 58 pA of 2 nA | rejected |
-| vdd | Mna carries femtoamperes | chosen |
-| vn | the same V_N as vdd within 0.1 mV | equivalent, not chosen |
+| Mna drain on | V_N at tt, 27 C | current in Mnb | verdict |
+|---|---|---|---|
+| vdd | 751.3 mV | 8.98 nA | chosen |
+| vn | 751.3 mV | 8.98 nA | equivalent |
+| the I1 source, in series | 955.5 mV | 0.022 nA | rejected |
+
+In series, Mna's V_gs is held near V_gsd - V_gsb, so it cannot carry I1 and the branch collapses. The table is
+run A1 (`python3 blocks/tsense/study/readings.py`).
 
 With its drain on vdd, Mna is off at every corner and temperature, and the core is set by Mnb, Mnc and Mnd alone.
 The currents I1 and N * I1 come from Mp4 and Mp5, PMOS copies of the reference's self-cascode unit on its gate
@@ -59,9 +62,25 @@ slightly and the PTAT slope is kept.
 
 The stack cuts the native's drain dependence. A single segment of L 0.5 um follows vdd through its short channel,
 and each added segment takes a share of the drain-source voltage. The rail study (run R5 in `doc/runs.md`,
-`python3 blocks/tsense/study/rail.py`) gave:
+`python3 blocks/tsense/study/rail.py`) gave, with the rest of the block as sized:
 
-RAIL_TABLE
+| native segments | corner | rail at 22.5 C, 1.6 V (V) | supply sensitivity at 22.5 C (C/V) | worst over -40 to 85 C (C/V) | least vdd - rail at 1.6 V (mV) |
+|---|---|---|---|---|---|
+| 1 | tt | 1.427 | 28.7 | 37.7 | 118 |
+| 1 | sf | 1.503 | 36.1 | 49.3 | 47 |
+| 2 | tt | 1.393 | 8.29 | 13.0 | 149 |
+| 2 | sf | 1.477 | 12.1 | 20.5 | 68 |
+| 4 | tt | 1.365 | 3.27 | 5.65 | 178 |
+| 4 | sf | 1.453 | 5.12 | 9.72 | 92 |
+| 8 | tt | 1.340 | 1.40 | 2.63 | 207 |
+| 8 | sf | 1.429 | 2.33 | 4.77 | 118 |
+| 12 | tt | 1.326 | 0.85 | 1.69 | 224 |
+| 12 | sf | 1.415 | 1.47 | 3.15 | 134 |
+| 16 | tt | 1.316 | 0.58 | 1.23 | 236 |
+| 16 | sf | 1.405 | 1.04 | 2.34 | 145 |
+
+sf is the corner with the highest rail and the least headroom. Sixteen segments are drawn, the fewest that hold the
+sensitivity at 22.5 C near 1 C/V at sf and keep more than 100 mV across the stack at 1.6 V.
 
 Every segment is W 10 um, L 0.5 um, inside one bin of the native's model. The native's models are binned at
 fixed sizes only (L 0.5, 0.6 and 0.8 um), with a step of about 75 mV in V_GS between the L 0.5 and 0.6 um bins,
@@ -79,13 +98,22 @@ with temperature. The slope of V_diff is positive.
 and 1.8 V, with the technology parameters of `hyatherm/sizing/techparams.py` at each device's size and the
 simulated branch currents:
 
-EQ_TABLE
+| quantity | equation | ngspice | difference |
+|---|---|---|---|
+| V_N, equation 16 with Mnc's parameters | 684 mV | 751 mV | -8.9 % |
+| V_P, equation 17 on the simulated rail | 346 mV | 326 mV | +6.1 % |
+| V_diff, equation 18 | -337 mV | -426 mV | -21 % |
+| rail, equation 13 for the diode and the follower | 1488 mV | 1320 mV | +12.7 % |
+| drain of Mnc, equations 13 and 14 | 190 mV | 178 mV | +6.7 % |
+
+These are from run E1 in `doc/runs.md`.
 
 The equations leave out the body effect of Mnb, Mnd, Mpb and Mpd, and the paper's closed forms take one device's
 eta, Vth and mu Cox for a whole core, so they agree to about 10 %. The native stack, modelled as one device of the
 summed length, is the worst case. The sizing therefore ranks its choices by the equations and checks them with
 ngspice before it writes anything.
 
-The copies of the reference are scaled by width. A pfet_01v8 unit of W 1.5 um carries 0.55 of the W 6 um unit's
-current, not 0.25, because of the narrow-width effect, so the sizing reads alpha and beta from ngspice copies
-at the cores' drain voltages instead of taking the width ratio.
+The copies of the reference are scaled by width. At tt and 22.5 C a pfet_01v8 unit of W 1.5 um carries 0.55 of
+the W 6 um unit's current and one of W 3 um carries 0.72, not 0.25 and 0.5, because of the narrow-width effect.
+The sizing therefore reads alpha and beta from ngspice copies at the cores' drain voltages instead of taking the
+width ratio.
