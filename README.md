@@ -5,20 +5,34 @@ Hyatherm is a sky130 library of matched layout primitives and the all-MOS subthr
 Sensors, 2019), built from them. Sizes are written by code, schematics are drawn in xschem and stamped from the
 sizes, device cells come from Magic's sky130 generators, and blocks are placed and wired with klayout.db.
 
-The block built so far is the reference tsense_ref: a resistorless beta multiplier (Mn1 and Mn2 at 1:8 in weak
-inversion, Mn3 a triode stack of 8 segments, Mn4 its diode-connected driver of 16 segments, a PMOS mirror) with a
-start-up branch and an nfet copy of the reference current on iout. Every unit of the pair, the copy and the PMOS
-mirror is a self-cascode, so the current holds within about 1 %/V from 1.6 V to 2.0 V. The topology and its
-start-up branch are explained in `doc/design_review.rst`, and pictures of the schematic and the layout are in
+The sensor block tsense places the reference tsense_ref beside two temperature-sensing cores. The CTAT core
+(Mna to Mnd, biased by PMOS copies of the reference at a mirror ratio N of 8) gives V_N above vss. The PTAT core
+(Mpa to Mpd, biased by NMOS copies at a ratio K of 4) gives V_P below an on-block rail, which a native source
+follower of 16 segments holds one gate voltage below a diode-connected hvt stack, so V_P does not follow the
+supply. The reading is V_diff = V_P - V_N, negative over -40 to 85 °C and rising about 2.8 mV/°C. The topology,
+its equations and the rail study are in `doc/topology.md`. The block has no layout yet, so its rows are judged on
+the schematic.
+
+The reference tsense_ref is a resistorless beta multiplier (Mn1 and Mn2 at 1:8 in weak inversion, Mn3 a triode
+stack of 8 segments, Mn4 its diode-connected driver of 16 segments, a PMOS mirror) with a start-up branch and an
+nfet copy of the reference current on iout. Every unit of the pair, the copy and the PMOS mirror is a
+self-cascode, so the current holds within about 1 %/V from 1.6 V to 2.0 V. Its topology and start-up branch are
+explained in `doc/design_review.rst`. Pictures of both schematics and of the reference's layout are in
 `doc/pictures/` (`make pictures` draws them again).
 
-| pin | direction | function |
+| pin of tsense | direction | function |
 |---|---|---|
-| vdd | supply | 1.8 V |
+| vdd | supply | 1.8 V (1.6 V to 2.0 V) |
 | vss | supply | ground and substrate |
+| vp | output | PTAT core output V_P |
+| vn | output | CTAT core output V_N |
 | iout | output | sinks a copy of the reference current (12.5 nA at tt and 27 °C on the schematic, run Z2 in `doc/runs.md`) |
-| vpg | output | PMOS mirror gate, bias for copies |
-| vng | output | NMOS pair gate, bias for copies |
+
+tsense_ref has the pins vdd, vss and iout, and exports the gates of its PMOS mirror (vpg) and of its NMOS pair
+(vng) to bias the cores' copies.
+
+On the schematic (run S4 in `doc/runs.md`), the block draws 138 nA at tt and 27 °C, and V_diff deviates at most
+0.87 °C from its own line at tt. |V_diff| stays at least 194 mV over every corner at 1.6 V, 1.8 V and 2.0 V.
 
 ## Sign-off
 
@@ -40,7 +54,10 @@ make pictures  # redraw the schematic and layout pictures in doc/pictures (needs
 
 `make sizing` sizes the reference again and rewrites `blocks/tsense/sizing.json` and its report. It runs about
 320 ngspice simulations, most of them the model checks of every size at every corner, which are cached in
-`build/`, so it is not part of `make`. Every package the project imports was served by PyPI, so
+`build/`, so it is not part of `make`. `make cores` sizes the cores from the equations and rewrites the cores part
+of the same file and `blocks/tsense/cores-report.md`. It ranks 96 choices by the equations, calibrated by one
+ngspice run, and checks them best first at every corner and supply until one holds every limit (run K1 took
+8 choices). Every package the project imports was served by PyPI, so
 nothing stands in for a missing one.
 
 `python3 -m hyatherm.sizing.techparams` fits eta, Vth and mu*Cox of every device size in `blocks/tsense/sizing.json`
@@ -59,7 +76,7 @@ On a clean clone limited to 2 cores it took 4 min 29 s (run C2 in `doc/runs.md`)
 | path | contents |
 |---|---|
 | `hyatherm/` | the Python library: simulation, schematic stamp, sizing, primitives, drawing |
-| `blocks/tsense/` | schematic, sizing, layout script, benches and the topology study of the sensor block |
+| `blocks/tsense/` | schematics, sizing, layout script, benches and the studies of the sensor block |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | unit tests, their inputs (`cases/`) and the planted faults (`faults/`) |
-| `doc/` | design review and run records |
+| `doc/` | topology of the cores, design review and run records |

@@ -18,6 +18,12 @@ with a clean build of the named commit.
 | S3 | 13b609b | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v` | SIGNOFF OPEN; tsense_ref passes drc, lvs (48 devices) and pex (8491 um2, 958 fF of wiring); every start-up row, startup_mc, iref_sigma and iref_line met; fault open_startup caught at 99.99 % |
 | M3 | 13b609b | 2026-12-24 | `signoff sim signoff/tsense.toml iref --samples 20 --corner tt`, and the review's `signoff sim signoff/tsense.toml startup --samples 20 --seed 278061066 --corner tt --at temp=-40 --at vdd=1.6` | after the change: iref_sigma 2.94 % (iout 11.80 to 12.93 nA), line 1.00 to 1.08 %/V over the samples; settle_err 0.00074 % to 0.0058 % over the review's 20 samples |
 | C2 | 179b023 | 2026-12-24 | `git clone` to a new folder, then `taskset -c 0,1 env -u HOME CI=true bash .ci/run` | exit 0 in 4 min 29 s; 99 tests passed, 1 listed miss (equation 7); SIGNOFF OPEN |
+| K1 | 22d5973 | 2026-12-24 | `python3 -m hyatherm.sizing.cores --workers 5` | `blocks/tsense/sizing.json` (cores part) and `cores-report.md`: 96 choices ranked, the 8th checked (alpha width 0.5, beta width 0.125, Mnb W 8, Mnd W 2, Mpb W 8, Mpd W 8) holds every limit at every corner and supply; the first 7 missed Mpc's 100 mV at fs. |
+| A1 | 8ad77f4 | 2026-12-24 | `python3 blocks/tsense/study/readings.py` | Mna's drain on vdd or vn: V_N 751.3 mV, 8.98 nA in Mnb; in series with I1: 955.5 mV, 0.022 nA |
+| R5 | 8ad77f4 | 2026-12-24 | `python3 blocks/tsense/study/rail.py` | supply sensitivity against 1 to 16 native segments at tt and sf, in `doc/topology.md` |
+| E1 | 8ad77f4 | 2026-12-24 | `python3 -m pytest -s tests/test_equations.py -k "16 or 17 or 18 or rail or margin"` | equations 16, 17, 18, the rail and Mnc's drain against the block's operating point at tt, 27 C, in `doc/topology.md` |
+| S4 | 9c37c66 | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v` | SIGNOFF OPEN; tsense_ref as in S3; the block's rows met on the schematic (table below); goal vdiff_margin_mc met at 250 mV (least of 40 samples) |
+| X1 | 9c37c66 | 2026-12-24 | `signoff sim signoff/tsense.toml op --corner ss --at temp=-40 --at vdd=1.6`, the same at 2.0 V, and `--corner ff --at temp=85` at 1.6 V and 2.0 V | crossings of the schematic: ss, -40 C, 1.6 V: idd 115.6 nA, iout 10.16 nA, V_P 119 mV, V_N 781 mV; ff, 85 C, 1.6 V: idd 167.2 nA, iout 15.38 nA, V_P 505 mV, V_N 730 mV; 2.0 V within 2 mV of 1.6 V. tempsweep at both corners and supplies is run by row vdiff_margin in S4 |
 
 ## S1: start-up rows after extraction
 
@@ -48,3 +54,22 @@ With the fault open_startup planted, startup reads 99.99 % at every corner.
 | iref_line_temp (stretch) | none | 1.82 %/V | sf, -40 C |
 
 At 85 C the line sensitivity is 0.72 to 0.80 %/V over the corners.
+
+## S4: the block's rows on the schematic
+
+| row | limit | value on the schematic | where |
+|---|---|---|---|
+| idd_typ | <= 200 nA | 138.0 nA | tt, 27 C |
+| op_on | >= 1 nA | 11.32 nA (least) | ss |
+| idd_max | <= 500 nA | 167.4 nA (largest) | ff |
+| lin_err | <= 1.0 C | 0.869 C | tt |
+| slope_min | >= 1.0 mV/C | 2.837 mV/C (least) | ff |
+| mc_yield | mean >= 0.9 | 1 (40 of 40) | tt |
+| ref_on | >= 1 nA | 10.19 nA (least) | ss |
+| vdiff_margin | >= 50 mV | 194.3 mV (least of 15) | sf, 2.0 V |
+| vdiff_margin_mc (goal) | >= 50 mV | 250.1 mV (least of 40) | tt |
+| supply_sens (stretch) | goal 2 C/V | 0.605 C/V at tt, 1.095 C/V at sf (worst) | 27 C |
+| lin_err_corners (stretch) | | 0.49 to 1.21 C (ss worst) | |
+| iref_tc (stretch) | | 1692 to 1767 ppm/C | |
+
+tf_err is not measured yet, because the published transfer function comes with the optimiser.

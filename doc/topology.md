@@ -92,6 +92,43 @@ the 1.6 V supply, a CTAT rail halves the slope, and a rail of diode stacks alone
 No rail below 1.6 V can hold V_P above V_N, so V_diff is negative over the whole range and its magnitude falls
 with temperature. The slope of V_diff is positive.
 
+## Sizing
+
+`python3 -m hyatherm.sizing.cores` (`make cores`) keeps N = 8 and K = 4 and searches the widths of the copies
+and of the diodes Mnb, Mnd, Mpb and Mpd. It reads the reference current, the copies' ratios and the loaded rail
+from ngspice at every corner, predicts V_N, V_P and the tails' drain voltages from equations 13 to 18, corrects
+them by one ngspice run of a starting choice, and ranks the choices. It then runs the best ones at every corner
+and at 1.6 V, 1.8 V and 2.0 V from -40 to 85 C until one holds every limit:
+
+| limit | value |
+|---|---|
+| V_diff | one sign, \|V_diff\| >= 50 mV |
+| slope of V_diff | >= 2 mV/C |
+| Vds of every unit that must saturate (Mnc, Mpc, Mp4, Mp5, Mn5, Mn6, Mpr, the native stack) | >= 100 mV |
+| supply current at tt and 27 C | <= 150 nA |
+
+Run K1 checked 8 choices. The first 7 left Mpc 100 mV or less at fs, and the 8th holds every limit. Its
+results, one table row per corner and supply, are in `blocks/tsense/cores-report.md`. The block's rows on the
+schematic are run S4 in `doc/runs.md`.
+
+| device | W (um) | L (um) | count |
+|---|---|---|---|
+| Mp4, Mp5 units | 3 | 20, two segments | Mp5: 8 |
+| Mp4c, Mp5c | 10 | 1 | Mp5c: 8 |
+| Mnb, Mnd | 8, 2 | 4 | |
+| Mnc | 1 | 8 | |
+| Mn5, Mn6 units | 0.5 | 20 | Mn6: 4 |
+| Mn5c, Mn6c | 1.25 | 2 | Mn6c: 4 |
+| Mpb, Mpd | 8, 8 | 4 | |
+| Mpc | 1 | 8 | |
+| Mna, Mpa | 1 | 1 | |
+| Mpr | 6, cascode 20 | 20 (two segments), cascode 1 | |
+| Mhv (pfet_01v8_hvt) | 0.55 | 8 | 4 segments |
+| Mnat (nfet_03v3_nvt) | 10 | 0.5 | 16 segments |
+
+The sizing is a first one. Linearity at tt (0.87 C) is inside the limit of 1.0 C but not yet at the goal of
+0.3 C, and the optimiser that chooses N, K and the currents for it is the next step.
+
 ## Equations against ngspice
 
 `tests/test_equations.py` compares the equations with one operating point of the block's schematic at tt, 27 C
