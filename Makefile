@@ -27,27 +27,27 @@ cores: netlist
 signoff: netlist layout
 	$(SIGNOFF) run signoff/tsense.toml
 
-# Draw the schematic and the layout for the documents, on request only
+# Draw the schematics and the layout for the documents, on request only
 # xschem writes PNG only through an X display, so it runs under xvfb-run with a HOME of its own.
 PICTURES := doc/pictures
+
+# Print one schematic: $(1) its name, $(2) the picture's width and height
+define draw_schematic
+	home=$$(mktemp -d) && mkdir $$home/.xschem && \
+	HOME=$$home xvfb-run -a xschem --rcfile xschemrc --tcl "set dark_colorscheme 0" \
+	  --command "xschem print svg $(PICTURES)/$(1)_sch.svg $(2); \
+	    xschem print png $(PICTURES)/$(1)_sch.png $(2); xschem exit closewindow force" \
+	  $(BLOCK)/$(1).sch; status=$$?; rm -rf $$home; exit $$status
+	@test -s $(PICTURES)/$(1)_sch.svg && test -s $(PICTURES)/$(1)_sch.png
+	@echo "wrote $(PICTURES)/$(1)_sch.svg and .png"
+endef
+
 pictures: netlist layout
 	$(PYTHON) $(PICTURES)/draw_layout.py
 	@command -v xvfb-run > /dev/null || { echo "error: xvfb-run is missing (apt-get install xvfb)" >&2; exit 1; }
 	mkdir -p $(PICTURES)
-	home=$$(mktemp -d) && mkdir $$home/.xschem && \
-	HOME=$$home xvfb-run -a xschem --rcfile xschemrc --tcl "set dark_colorscheme 0" \
-	  --command "xschem print svg $(PICTURES)/tsense_ref_sch.svg 2400 2250; \
-	    xschem print png $(PICTURES)/tsense_ref_sch.png 2400 2250; xschem exit closewindow force" \
-	  $(BLOCK)/tsense_ref.sch; status=$$?; rm -rf $$home; exit $$status
-	@test -s $(PICTURES)/tsense_ref_sch.svg && test -s $(PICTURES)/tsense_ref_sch.png
-	@echo "wrote $(PICTURES)/tsense_ref_sch.svg and .png"
-	home=$$(mktemp -d) && mkdir $$home/.xschem && \
-	HOME=$$home xvfb-run -a xschem --rcfile xschemrc --tcl "set dark_colorscheme 0" \
-	  --command "xschem print svg $(PICTURES)/tsense_sch.svg 2400 2000; \
-	    xschem print png $(PICTURES)/tsense_sch.png 2400 2000; xschem exit closewindow force" \
-	  $(BLOCK)/tsense.sch; status=$$?; rm -rf $$home; exit $$status
-	@test -s $(PICTURES)/tsense_sch.svg && test -s $(PICTURES)/tsense_sch.png
-	@echo "wrote $(PICTURES)/tsense_sch.svg and .png"
+	$(call draw_schematic,tsense_ref,2400 2250)
+	$(call draw_schematic,tsense,2400 2000)
 
 test: netlist layout
 	$(PYTHON) -m pytest -v tests

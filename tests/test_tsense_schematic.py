@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from hyatherm import BuildError, schematic
+from test_schematic import connections, ports
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "blocks/tsense/tsense.sch"
@@ -18,34 +19,11 @@ def cores():
     return json.loads(SIZING.read_text())["cores"]
 
 
-def connections(text):
-    """Drain, gate, source, bulk, model and sizes of every X line."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found = set()
-    for line in lines:
-        if not line.startswith("X"):
-            continue
-        name, drain, gate, source, bulk, model = line.split()[:6]
-        params = dict(re.findall(r"(\w+)=('[^']*'|\S+)", line))
-        sizes = tuple(float(params[key]) for key in ("L", "W", "nf", "mult", "m"))
-        found.add((name, drain, gate, source, bulk, model, sizes))
-    return found
-
-
 def subckt(text, name):
     """The body of one .subckt in a netlist, up to its .ends."""
     found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
     assert found, f"no .subckt {name}"
     return found.group(0)
-
-
-def ports(text):
-    return re.search(r"^\.subckt (.*)$", text, re.M).group(1).split()
 
 
 @pytest.fixture(scope="module")
