@@ -98,3 +98,33 @@ def test_a_size_whose_model_fails_is_refused(monkeypatch):
                         lambda model, w, l, kit="sky130A": ["ss"] if (model, w, l) == ("nfet_01v8", 8.0, 4.0) else [])
     with pytest.raises(BuildError, match="nfet_01v8 W=8 L=4 fails at ss"):
         cores.refuse_failing_models()
+
+
+# Readings of the sizing against the block itself, tt, 1.8 V
+
+@pytest.fixture(scope="module")
+def readings(tmp_path_factory):
+    print("reference sweep with copies and rail replicas, and the block's own check run, at tt")
+    from hyatherm import schematic
+    work = tmp_path_factory.mktemp("cores")
+    sizing = schematic.load_sizing(cores.SIZING)
+    reference = cores.reference_sweep(cores.ROOT / "build/netlist/tsense_ref.spice", "tt")
+    block = cores.check_run(cores.netlists(sizing, work), "tt", 1.8)
+    return sizing["cores"], reference, block
+
+
+def test_rail_replica_matches_the_block(readings):
+    part, reference, block = readings
+    replica = np.array([reference[temp]["rails"][part["ratios"]["beta_width"]] for temp in cores.TEMPS])
+    print(f"rail at 22.5 C: replica {replica[5] * 1e3:.1f} mV, block {block['rail'][5] * 1e3:.1f} mV")
+    assert np.max(np.abs(replica - block["rail"])) < 0.005
+
+
+def test_copy_ratio_matches_the_block(readings):
+    part, reference, block = readings
+    choice = {"alpha": part["ratios"]["alpha_width"], "beta": part["ratios"]["beta_width"]}
+    choice.update({knob: part["devices"][f"M{knob}"]["w"] for knob in ("nb", "nd", "pb", "pd")})
+    predicted = cores.predict(choice, {"tt": reference}, "tt")
+    supply = np.array([row["idd"] for row in predicted])
+    print(f"supply current at 22.5 C: from the copies' ratios {supply[5] * 1e9:.1f} nA, block {block['idd'][5] * 1e9:.1f} nA")
+    assert np.max(np.abs(supply / block["idd"] - 1)) < 0.05
