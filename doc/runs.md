@@ -24,6 +24,7 @@ with a clean build of the named commit.
 | E1 | 8ad77f4 | 2026-12-24 | `python3 -m pytest -s tests/test_equations.py -k "16 or 17 or 18 or rail or margin"` | equations 16, 17, 18, the rail and Mnc's drain against the block's operating point at tt, 27 C, in `doc/topology.md` |
 | S4 | 9c37c66 | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v` | SIGNOFF OPEN; tsense_ref as in S3; the block's rows met on the schematic (table below); goal vdiff_margin_mc met at 250 mV (least of 40 samples) |
 | X1 | 9c37c66 | 2026-12-24 | `signoff sim signoff/tsense.toml op --corner ss --at temp=-40 --at vdd=1.6`, the same at 2.0 V, and `--corner ff --at temp=85` at 1.6 V and 2.0 V | crossings of the schematic: ss, -40 C, 1.6 V: idd 115.6 nA, iout 10.16 nA, V_P 119 mV, V_N 781 mV; ff, 85 C, 1.6 V: idd 167.2 nA, iout 15.38 nA, V_P 505 mV, V_N 730 mV; 2.0 V within 2 mV of 1.6 V. tempsweep at both corners and supplies is run by row vdiff_margin in S4 |
+| C3 | f206431 | 2026-12-24 | `git clone` to a new folder in /work, then `taskset -c 0,1 env -u HOME CI=true bash .ci/run` | exit 0 in 9 min 29 s; 182 tests passed, 1 listed miss (equation 7); SIGNOFF OPEN with the lock check passing |
 
 ## S1: start-up rows after extraction
 
