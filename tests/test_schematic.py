@@ -100,21 +100,23 @@ def test_netlist_holds_every_drawn_device(tmp_path):
     assert ports(text) == ["tsense_ref", "vdd", "vss", "iout", "vpg", "vng"]
 
 
-def test_netlist_matches_contract(tmp_path):
-    print("xschem netlist of tsense_ref against the connectivity contract and the committed sizes")
-    text = schematic.netlist(SCHEMATIC, tmp_path).read_text()
-    expected = CONTRACT.read_text()
+def assert_matches_contract(text, contract, sized):
+    """Ports and every device's terminals as in the contract; sizes as in the sizing, never the contract's."""
+    expected = contract.read_text()
     assert ports(text) == ports(expected)
     got = {entry[:6] for entry in connections(text)}
     want = {entry[:6] for entry in connections(expected)}
     print(f"{len(got)} instances drawn, {len(want)} in the contract")
     assert sorted(got - want) == [] and sorted(want - got) == []
-
-    # Sizes come from sizing.json, never from the contract
-    sizes = schematic.instance_sizes(sizing())
+    sizes = schematic.instance_sizes(sized)
     for name, *_, (length, width, fingers, mult, m) in connections(text):
         size = sizes[name[1:]]
         assert (length, width, fingers, mult, m) == (size["L"], size["W"], size["nf"], size["mult"], size["mult"]), name
+
+
+def test_netlist_matches_contract(tmp_path):
+    print("xschem netlist of tsense_ref against the connectivity contract and the committed sizes")
+    assert_matches_contract(schematic.netlist(SCHEMATIC, tmp_path).read_text(), CONTRACT, sizing())
 
 
 def test_symbol_places_the_subckt_in_port_order(tmp_path):

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from hyatherm import BuildError, schematic
-from test_schematic import connections, ports
+from test_schematic import assert_matches_contract, ports
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "blocks/tsense/tsense.sch"
@@ -45,19 +45,7 @@ def test_netlist_ports(netlist):
 
 def test_netlist_matches_contract(netlist):
     print("every tsense device against the connectivity contract and the cores sizing")
-    text = subckt(netlist, "tsense")
-    expected = CONTRACT.read_text()
-    assert ports(text) == ports(expected)
-    got = {entry[:6] for entry in connections(text)}
-    want = {entry[:6] for entry in connections(expected)}
-    print(f"{len(got)} instances drawn, {len(want)} in the contract")
-    assert sorted(got - want) == [] and sorted(want - got) == []
-
-    # Compare sizes with sizing.json, never with the contract
-    sizes = schematic.instance_sizes(cores())
-    for name, *_, (length, width, fingers, mult, m) in connections(text):
-        size = sizes[name[1:]]
-        assert (length, width, fingers, mult, m) == (size["L"], size["W"], size["nf"], size["mult"], size["mult"]), name
+    assert_matches_contract(subckt(netlist, "tsense"), CONTRACT, cores())
 
 
 def test_reference_is_placed_in_port_order(netlist):
