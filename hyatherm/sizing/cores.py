@@ -13,10 +13,9 @@ import numpy as np
 
 from hyatherm import BuildError, schematic, sim
 from hyatherm.sizing import equations, techparams
-from hyatherm.sizing.reference import commit_id, failing_corners, nodeset
+from hyatherm.sizing.reference import commit_id, failing_corners, netlist_for, nodeset
 
 ROOT = Path(__file__).resolve().parents[2]
-REFERENCE = ROOT / "blocks/tsense/tsense_ref.sch"
 BLOCK = ROOT / "blocks/tsense/tsense.sch"
 SIZING = ROOT / "blocks/tsense/sizing.json"
 REPORT = ROOT / "blocks/tsense/cores-report.md"
@@ -392,9 +391,7 @@ def size(kit="sky130A", workers=WORKERS, tries=12):
     # Reference current and supply current at every corner, from ngspice
     log("reference alone over temperature at every corner")
     with tempfile.TemporaryDirectory(prefix="cores-") as work:
-        stamped = Path(work) / REFERENCE.name
-        stamped.write_text(schematic.stamp_text(REFERENCE.read_text(), base))
-        netlist = schematic.netlist(stamped, work)
+        netlist = netlist_for(base, work)
         with ThreadPoolExecutor(max_workers=workers) as pool:
             reference = dict(zip(sim.CORNERS, pool.map(lambda corner: reference_sweep(netlist, corner, kit),
                                                        sim.CORNERS)))
@@ -405,10 +402,11 @@ def size(kit="sky130A", workers=WORKERS, tries=12):
     log(f"technology parameters of {len(modelled)} sizes")
     for model, w, l in modelled:
         techparams.table(model, w, l, corners=sim.CORNERS, temps=TEMPS, kit=kit, workers=workers)
-    # Rank by the least term, then the next least (leximin), each the worst over the corners
     offsets = calibration(base, reference, kit)
     log("equations calibrated at the start, tt, 1.8 V: " + ", ".join(
         f"{key} {np.mean(values) * 1e3:+.0f} mV" for key, values in offsets.items()))
+
+    # Rank by the least term, then the next least (leximin), each the worst over the corners
     ranked = []
     for choice in choices():
         per_corner = [terms(predict(choice, reference, corner, offsets))[0] for corner in sim.CORNERS]
@@ -429,11 +427,6 @@ def size(kit="sky130A", workers=WORKERS, tries=12):
         if not broken:
             return choice, reference, tried
     raise BuildError(f"none of the {tries} best choices holds every limit")
-
-
-def prediction_table(choice, reference):
-    """Equation values at tt over temperature, for the report."""
-    return predict(choice, reference, "tt")
 
 
 def write(choice, reference, tried, command):
@@ -467,7 +460,7 @@ def write(choice, reference, tried, command):
     lines += ["", "## Equations against ngspice at tt, 1.8 V", "",
               "| temp (C) | V_N eq (mV) | V_P eq (mV) | rail eq (mV) | V_diff eq (mV) | V_diff ngspice (mV) |",
               "|---|---|---|---|---|---|"]
-    for row, simulated in zip(prediction_table(choice, reference), typical["vdiff"]):
+    for row, simulated in zip(predict(choice, reference, "tt"), typical["vdiff"]):
         lines.append(f"| {row['temp']:g} | {row['vn'] * 1e3:.0f} | {row['vp'] * 1e3:.0f} | {row['rail'] * 1e3:.0f} | "
                      f"{(row['vp'] - row['vn']) * 1e3:.0f} | {simulated * 1e3:.0f} |")
     lines += ["", "## ngspice checks over -40 to 85 C", "",

@@ -9,7 +9,7 @@ The sensor block tsense places the reference tsense_ref beside two temperature-s
 (Mna to Mnd, biased by PMOS copies of the reference at a mirror ratio N of 8) gives V_N above vss. The PTAT core
 (Mpa to Mpd, biased by NMOS copies at a ratio K of 4) gives V_P below an on-block rail, which a native source
 follower of 16 segments holds one gate voltage below a diode-connected hvt stack, so V_P does not follow the
-supply. The reading is V_diff = V_P - V_N, negative over -40 to 85 °C and rising about 2.8 mV/°C. The topology,
+supply. The reading is V_diff = V_P - V_N, negative over -40 to 85 °C and rising about 2.8 mV/°C (run S4). The topology,
 its equations and the rail study are in `doc/topology.md`. The block has no layout yet, so its rows are judged on
 the schematic.
 

@@ -82,10 +82,10 @@ and each added segment takes a share of the drain-source voltage. The rail study
 sf is the corner with the highest rail and the least headroom. Sixteen segments are drawn, the fewest that hold the
 sensitivity at 22.5 C near 1 C/V at sf and keep more than 100 mV across the stack at 1.6 V.
 
-Every segment is W 10 um, L 0.5 um, inside one bin of the native's model. The native's models are binned at
-fixed sizes only (L 0.5, 0.6 and 0.8 um), with a step of about 75 mV in V_GS between the L 0.5 and 0.6 um bins,
-so a segment length is never mixed within the stack. The hvt diode uses W 0.55 um, L 8 um segments because the
-single W 0.42 um, L 20 um device stops ngspice at ss (DR-11).
+Every segment is W 10 um, L 0.5 um, inside one bin of the native's model. The kit's native model covers L from
+0.5 um to 0.908 um only, with bin edges at 0.5, 0.6 and 0.908 um, and the plan reports a step of about 75 mV in
+V_GS at the 0.6 um edge, so the stack never mixes segment lengths. The hvt diode uses W 0.55 um, L 8 um segments
+because the single W 0.42 um, L 20 um device stops ngspice at ss (DR-11).
 
 Rails rejected by the feasibility runs of the plan: an nfet_01v8 or nfet_01v8_lvt follower needs a gate above
 the 1.6 V supply, a CTAT rail halves the slope, and a rail of diode stacks alone cut the slope to 0.8 mV/C.
@@ -150,7 +150,7 @@ eta, Vth and mu Cox for a whole core, so they agree to about 10 %. The native st
 summed length, is the worst case. The sizing therefore ranks its choices by the equations and checks them with
 ngspice before it writes anything.
 
-The copies of the reference are scaled by width. At tt and 22.5 C a pfet_01v8 unit of W 1.5 um carries 0.55 of
-the W 6 um unit's current and one of W 3 um carries 0.72, not 0.25 and 0.5, because of the narrow-width effect.
+The copies of the reference are scaled by width. At tt and 22.5 C a pfet_01v8 unit of W 3 um carries 0.72 of the
+W 6 um unit's current, not 0.5, because of the narrow-width effect (run K1).
 The sizing therefore reads alpha and beta from ngspice copies at the cores' drain voltages instead of taking the
 width ratio.
