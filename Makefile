@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
-.PHONY: all netlist layout sizing cores signoff test pictures clean
+.PHONY: all netlist layout sizing cores optimise signoff test pictures clean
 
 all: netlist layout signoff
 
@@ -23,6 +23,9 @@ sizing:
 
 cores: netlist
 	$(PYTHON) -m hyatherm.sizing.cores
+
+optimise: netlist
+	$(PYTHON) -m hyatherm.sizing.optimise
 
 signoff: netlist layout
 	$(SIGNOFF) run signoff/tsense.toml

@@ -70,11 +70,11 @@ def log(message):
 
 # Devices of one choice
 
-def devices(choice):
-    """The cores part of sizing.json for one choice of the knobs."""
+def devices(choice, n=N, k=K):
+    """The cores part of sizing.json for one choice of the knobs, widths on a 10 nm grid."""
     def fet(model, w, l, **extra):
         return {"model": model, **({"segments": extra["segments"]} if "segments" in extra else {}),
-                "w": float(w), "l": float(l), **({"mult": extra["mult"]} if "mult" in extra else {})}
+                "w": round(float(w), 2), "l": float(l), **({"mult": extra["mult"]} if "mult" in extra else {})}
 
     p_width = PMOS_UNIT["w"] * choice["alpha"]
     p_cascode = PMOS_UNIT["cascode_w"] * choice["alpha"]
@@ -83,19 +83,19 @@ def devices(choice):
     return {
         "Mp4": fet("pfet_01v8", p_width, PMOS_UNIT["l"], segments=PMOS_UNIT["segments"]),
         "Mp4c": fet("pfet_01v8", p_cascode, PMOS_UNIT["cascode_l"]),
-        "Mp5": fet("pfet_01v8", p_width, PMOS_UNIT["l"], segments=PMOS_UNIT["segments"], mult=N),
-        "Mp5c": fet("pfet_01v8", p_cascode, PMOS_UNIT["cascode_l"], mult=N),
+        "Mp5": fet("pfet_01v8", p_width, PMOS_UNIT["l"], segments=PMOS_UNIT["segments"], mult=n),
+        "Mp5c": fet("pfet_01v8", p_cascode, PMOS_UNIT["cascode_l"], mult=n),
         "Mna": fet("nfet_01v8", OFF_DEVICE["w"], OFF_DEVICE["l"]),
         "Mnb": fet("nfet_01v8", choice["nb"], DIODE_L),
-        "Mnc": fet("nfet_01v8", TAIL["w"], TAIL["l"]),
+        "Mnc": fet("nfet_01v8", choice.get("nc", TAIL["w"]), TAIL["l"]),
         "Mnd": fet("nfet_01v8", choice["nd"], DIODE_L),
         "Mn5": fet("nfet_01v8", n_width, NMOS_UNIT["l"]),
         "Mn5c": fet("nfet_01v8", n_cascode, NMOS_UNIT["cascode_l"]),
-        "Mn6": fet("nfet_01v8", n_width, NMOS_UNIT["l"], mult=K),
-        "Mn6c": fet("nfet_01v8", n_cascode, NMOS_UNIT["cascode_l"], mult=K),
+        "Mn6": fet("nfet_01v8", n_width, NMOS_UNIT["l"], mult=k),
+        "Mn6c": fet("nfet_01v8", n_cascode, NMOS_UNIT["cascode_l"], mult=k),
         "Mpa": fet("pfet_01v8", OFF_DEVICE["w"], OFF_DEVICE["l"]),
         "Mpb": fet("pfet_01v8", choice["pb"], DIODE_L),
-        "Mpc": fet("pfet_01v8", TAIL["w"], TAIL["l"]),
+        "Mpc": fet("pfet_01v8", choice.get("pc", TAIL["w"]), TAIL["l"]),
         "Mpd": fet("pfet_01v8", choice["pd"], DIODE_L),
         "Mpr": fet("pfet_01v8", PMOS_UNIT["w"], PMOS_UNIT["l"], segments=PMOS_UNIT["segments"]),
         "Mprc": fet("pfet_01v8", PMOS_UNIT["cascode_w"], PMOS_UNIT["cascode_l"]),
