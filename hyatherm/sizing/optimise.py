@@ -248,7 +248,7 @@ class Evaluator:
         self.kit = kit
         self.workers = workers
         self.simulate_sizing = simulate_sizing or (lambda sizing: simulate(sizing, kit, workers))
-        self.refuse = refuse or (lambda sizing: refused_sizes(sizing, kit))
+        self.refuse = refuse or (lambda sizing: [])
         self.evaluations = []
         self.known = {}
         self.runs = {}
@@ -267,6 +267,7 @@ class Evaluator:
                 try:
                     runs = self.simulate_sizing(sizing)
                 except sim.SimulationError as error:
+                    # Every size is in every corner's deck, so a model that fails stops a deck
                     entry.update(cost=REFUSED, failed=str(error).splitlines()[0])
                 else:
                     found = figures(runs, area_estimate(sizing))
@@ -438,7 +439,8 @@ def report_text(start, final, evaluator, runs, paper_rows, command):
              "schematic, transistor reference and rail included, from -40 to 85 C in 12.5 C steps at every corner "
              "and at 1.6 V, 1.8 V and 2.0 V. The cost is lin_err at tt and 1.8 V in C, plus "
              f"{PENALTY:g} for every scale of excess past a limit below. A size whose model stops ngspice at some "
-             f"corner is refused (cost {REFUSED:g}). N and K are searched as real multipliers, then the whole numbers "
+             f"corner stops that corner's deck, so the sizing is refused (cost {REFUSED:g}), and every size of the final sizing "
+             "was run alone at every corner, and none fails. N and K are searched as real multipliers, then the whole numbers "
              "either side of the best are evaluated and the least cost of those is kept.", "",
              "## Knobs", "", "| knob | sets | bounds | start | result |", "|---|---|---|---|---|"]
     for name, (low, high, _) in KNOBS.items():
@@ -520,6 +522,9 @@ def main(argv=None):
         if final["cost"] >= REFUSED:
             raise BuildError("no sizing with whole N and K could be run")
         runs = evaluator.runs[json.dumps(final["sizing"]["cores"], sort_keys=True)]
+        log("every size of the final sizing alone at every corner")
+        if bad := refused_sizes(final["sizing"]):
+            raise BuildError("the final sizing draws sizes whose model fails: " + "; ".join(bad))
         log("the paper's figures from the equations and from ngspice")
         paper_rows = (equation_figures(final["sizing"]), simulated_figures(final["sizing"], runs))
     except BuildError as error:
