@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
-.PHONY: all netlist layout sizing cores signoff test pictures clean
+.PHONY: all netlist layout sizing cores transfer signoff test pictures clean
 
 all: netlist layout signoff
 
@@ -23,6 +23,10 @@ sizing:
 
 cores: netlist
 	$(PYTHON) -m hyatherm.sizing.cores
+
+# The published transfer function is committed, so it is fitted again on request only
+transfer: netlist
+	$(PYTHON) -m hyatherm.benches.transfer
 
 signoff: netlist layout
 	$(SIGNOFF) run signoff/tsense.toml

@@ -9,6 +9,11 @@ from hyatherm.benches import tempsweep
 from hyatherm.benches.settle import BenchDataError
 
 CASES = Path(__file__).parent / "cases" / "tempsweep"
+TRANSFER = Path(__file__).parent / "cases" / "transfer" / "published.spice"
+
+
+def figures(case):
+    return tempsweep.figures(CASES / case, transfer=TRANSFER)
 
 
 def vdiff_of(case):
@@ -21,7 +26,7 @@ def test_fit_against_numpy():
     temp, vdiff = vdiff_of("parabola")
     slope, intercept = np.polyfit(temp, vdiff, 1)
     deviation = np.abs(vdiff - np.polyval([slope, intercept], temp)).max()
-    result = tempsweep.figures(CASES / "parabola")
+    result = figures("parabola")
     assert result["slope"] == pytest.approx(1e3 * slope, rel=1e-9)
     assert result["lin_err"] == pytest.approx(deviation / slope, rel=1e-9)
     assert result["slope"] == pytest.approx(2.0, rel=1e-6)
@@ -39,7 +44,7 @@ def test_explicit_least_squares():
 
 def test_falling_curve_has_negative_slope():
     print("falling: -2 mV/C with the parabola of the parabola case")
-    result = tempsweep.figures(CASES / "falling")
+    result = figures("falling")
     assert result["slope"] == pytest.approx(-2.0, rel=1e-6)
     assert result["lin_err"] == pytest.approx(1.171875, rel=1e-6)
     assert result["within"] == 0
@@ -48,7 +53,7 @@ def test_falling_curve_has_negative_slope():
 @pytest.mark.parametrize("case, lin_err", [("inside", 0.99), ("past", 1.01)])
 def test_linearity_either_side_of_limit(case, lin_err):
     print(f"{case}: lin_err {lin_err} C against the 1.0 C limit")
-    result = tempsweep.figures(CASES / case)
+    result = figures(case)
     assert result["lin_err"] == pytest.approx(lin_err, rel=1e-6)
     assert (result["lin_err"] <= 1.0) == (case == "inside")
 
@@ -56,7 +61,7 @@ def test_linearity_either_side_of_limit(case, lin_err):
 @pytest.mark.parametrize("case", ["flat", "dead"])
 def test_flat_curve_fails_without_exception(case):
     print(f"{case}: V_diff does not move with temperature")
-    result = tempsweep.figures(CASES / case)
+    result = figures(case)
     assert result["lin_err"] == tempsweep.FLAT_LINEARITY
     assert result["within"] == 0
     assert all(np.isfinite(value) for value in result.values())
@@ -77,8 +82,8 @@ def test_worst_deviation_at_either_end():
         deviation = np.abs(vdiff - np.polyval(np.polyfit(temp, vdiff, 1), temp))
         assert deviation.argmax() == worst
         assert deviation[worst] > 1.5 * deviation[other]
-    cold = tempsweep.figures(CASES / "cold")
-    hot = tempsweep.figures(CASES / "hot")
+    cold = figures("cold")
+    hot = figures("hot")
     assert cold["lin_err"] == pytest.approx(hot["lin_err"], rel=1e-9)
     assert cold["slope"] == pytest.approx(hot["slope"], rel=1e-9)
 
@@ -86,7 +91,7 @@ def test_worst_deviation_at_either_end():
 @pytest.mark.parametrize("case", ["cold", "hot"])
 def test_current_extremes_at_either_end(case):
     print(f"{case}: idd peaks and iout dips at opposite ends of the sweep")
-    result = tempsweep.figures(CASES / case)
+    result = figures(case)
     assert result["idd_max"] == pytest.approx(150.0)
     assert result["iout_min"] == pytest.approx(8.0)
 
@@ -94,7 +99,7 @@ def test_current_extremes_at_either_end(case):
 @pytest.mark.parametrize("case, least", [("negative", 100.0), ("crossing", 0.0), ("touching", 0.0), ("margin", 49.0)])
 def test_least_magnitude(case, least):
     print(f"{case}: vdiff_min {least} mV")
-    assert tempsweep.figures(CASES / case)["vdiff_min"] == pytest.approx(least, abs=1e-6)
+    assert figures(case)["vdiff_min"] == pytest.approx(least, abs=1e-6)
 
 
 @pytest.mark.parametrize("case, within", [
@@ -105,7 +110,7 @@ def test_least_magnitude(case, least):
     ("inside", 1),
 ])
 def test_within(case, within):
-    result = tempsweep.figures(CASES / case)
+    result = figures(case)
     print(f"{case}: lin_err {result['lin_err']:.4g} C, slope {result['slope']:.4g} mV/C, "
           f"iout_min {result['iout_min']:.4g} nA, within {within}")
     assert result["within"] == within
@@ -113,20 +118,20 @@ def test_within(case, within):
 
 def test_within_limits_of_each_case():
     print("within cases: each sits 0.01 past or inside one limit")
-    assert tempsweep.figures(CASES / "within_inside")["lin_err"] == pytest.approx(1.49, rel=1e-6)
-    assert tempsweep.figures(CASES / "within_past")["lin_err"] == pytest.approx(1.51, rel=1e-6)
-    assert tempsweep.figures(CASES / "shallow")["slope"] == pytest.approx(0.99, rel=1e-6)
-    assert tempsweep.figures(CASES / "weak")["iout_min"] == pytest.approx(0.99, rel=1e-6)
+    assert figures("within_inside")["lin_err"] == pytest.approx(1.49, rel=1e-6)
+    assert figures("within_past")["lin_err"] == pytest.approx(1.51, rel=1e-6)
+    assert figures("shallow")["slope"] == pytest.approx(0.99, rel=1e-6)
+    assert figures("weak")["iout_min"] == pytest.approx(0.99, rel=1e-6)
 
 
 def test_reference_tc_against_hand_value():
     print("parabola: iout = 10 nA * (1 + 1500 ppm/C * (T - 27 C))")
-    assert tempsweep.figures(CASES / "parabola")["iref_tc"] == pytest.approx(1500.0, rel=1e-6)
+    assert figures("parabola")["iref_tc"] == pytest.approx(1500.0, rel=1e-6)
 
 
 def test_dead_reference_tc_reads_zero():
     print("dead: iout of pA")
-    assert tempsweep.figures(CASES / "dead")["iref_tc"] == 0.0
+    assert figures("dead")["iref_tc"] == 0.0
 
 
 @pytest.mark.parametrize("case, reason", [
@@ -141,25 +146,26 @@ def test_dead_reference_tc_reads_zero():
 def test_bad_input_fails(case, reason, monkeypatch, capsys):
     print(f"{case}: must fail ({reason})")
     with pytest.raises(BenchDataError, match=reason):
-        tempsweep.figures(CASES / case)
+        figures(case)
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / case))
-    assert tempsweep.main() == 1
+    assert tempsweep.main(transfer=TRANSFER) == 1
     assert " = " not in capsys.readouterr().out
 
 
 def test_printed_figures(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "inside"))
-    assert tempsweep.main() == 0
+    assert tempsweep.main(transfer=TRANSFER) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     print(f"inside: printed {', '.join(printed)}")
-    assert list(printed) == ["idd_max", "iout_min", "slope", "lin_err", "within", "vdiff_min", "iref_tc"]
+    assert list(printed) == ["idd_max", "iout_min", "slope", "lin_err", "within", "vdiff_min", "iref_tc",
+                             "tf_err", "abs_err"]
     assert float(printed["lin_err"]) == pytest.approx(0.99)
     assert printed["within"] == "1"
 
 
 def test_flat_prints_finite_figures(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "flat"))
-    assert tempsweep.main() == 0
+    assert tempsweep.main(transfer=TRANSFER) == 0
     out = capsys.readouterr().out
     print("flat: printed figures are finite")
     assert "lin_err = 1000" in out and "within = 0" in out

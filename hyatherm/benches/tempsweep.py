@@ -1,5 +1,6 @@
 """Temperature sweep figures"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -16,6 +17,12 @@ ON_THRESHOLD = 1e-9
 # noise rather than an exact zero, and dividing by it would give an arbitrary lin_err.
 FLAT_SLOPE = 1e-9
 FLAT_LINEARITY = 1000.0
+
+# Published transfer function, read from the project's root where signoff starts the post
+TRANSFER = Path("blocks/tsense/transfer.spice")
+TRANSFER_PARAMETERS = ("tf_v0", "tf_s")
+PARAM_LINE = re.compile(r"\.param\s+(\w+)\s*=\s*(\S+)", re.IGNORECASE)
+PLAIN_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 # Limits of one mismatch sample for the within figure
 WITHIN_LINEARITY = 1.5
@@ -72,15 +79,57 @@ def current_tc(temp, current):
     return float(1e6 * slope / middle)
 
 
-def figures(folder):
+def read_transfer(path=TRANSFER):
+    """tf_v0 in V and tf_s in V/C of the published transfer function."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path}: missing")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+
+        # Take plain numbers only, so that a SPICE suffix is refused rather than misread
+        match = PARAM_LINE.fullmatch(line)
+        if not match:
+            raise BenchDataError(f"{path}:{number}: not a .param line: {line}")
+        name, value = match.group(1).lower(), match.group(2)
+        if name not in TRANSFER_PARAMETERS:
+            raise BenchDataError(f"{path}:{number}: unknown parameter {name}")
+        if name in found:
+            raise BenchDataError(f"{path}:{number}: {name} given twice")
+        if not PLAIN_NUMBER.fullmatch(value):
+            raise BenchDataError(f"{path}:{number}: not a number: {value}")
+        found[name] = float(value)
+
+    for name in TRANSFER_PARAMETERS:
+        if name not in found:
+            raise BenchDataError(f"{path}: no {name}")
+    if abs(found["tf_s"]) < FLAT_SLOPE:
+        raise BenchDataError(f"{path}: tf_s {found['tf_s']:g} V/C is flat")
+    return found["tf_v0"], found["tf_s"]
+
+
+def transfer_error(temp, vdiff, v0, slope):
+    """Largest |T_read - T| in C, where T_read = 27 + (V_diff - v0) / slope."""
+    temp, vdiff = np.asarray(temp, dtype=float), np.asarray(vdiff, dtype=float)
+    reading = REFERENCE_TEMP + (vdiff - v0) / slope
+    return float(np.abs(reading - temp).max())
+
+
+def figures(folder, transfer=TRANSFER):
     temp, vp, vn, idd, iout = read_sweep(folder)
     vdiff = vp - vn
     slope = 1e3 * fit_line(temp, vdiff)[0]
     lin_err = linearity_error(temp, vdiff)
+    tf_err = transfer_error(temp, vdiff, *read_transfer(transfer))
     iout_min = 1e9 * float(iout.min())
 
     # Judge one sample against the mismatch limits
     within = lin_err <= WITHIN_LINEARITY and slope >= WITHIN_SLOPE and iout_min >= WITHIN_CURRENT
+
+    # Print the one error under two names: tf_err is judged at tt and abs_err on every mismatch sample
     return {
         "idd_max": 1e9 * float(idd.max()),
         "iout_min": iout_min,
@@ -89,11 +138,13 @@ def figures(folder):
         "within": int(within),
         "vdiff_min": least_magnitude(vdiff),
         "iref_tc": current_tc(temp, iout),
+        "tf_err": tf_err,
+        "abs_err": tf_err,
     }
 
 
-def main():
-    return report("tempsweep", figures, [
+def main(transfer=TRANSFER):
+    return report("tempsweep", lambda folder: figures(folder, transfer), [
         ("idd_max", ".5g"),
         ("iout_min", ".5g"),
         ("slope", ".6g"),
@@ -101,6 +152,8 @@ def main():
         ("within", "d"),
         ("vdiff_min", ".5g"),
         ("iref_tc", ".5g"),
+        ("tf_err", ".6g"),
+        ("abs_err", ".6g"),
     ])
 
 

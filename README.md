@@ -60,6 +60,12 @@ ngspice run, and checks them best first at every corner and supply until one hol
 8 choices). Every package the project imports was served by PyPI, so
 nothing stands in for a missing one.
 
+`make transfer` fits the published transfer function T = 27 °C + (V_diff - tf_v0) / tf_s to a run of the
+tempsweep bench at tt and 1.8 V, and rewrites `blocks/tsense/transfer.spice`. tf_s is the least-squares slope of
+V_diff from -40 °C to 85 °C, and tf_v0 is that line's value at 27 °C. The file is committed, and the tempsweep bench
+reads it to print tf_err and abs_err, so you remake it only when the block changes. For the extracted block, you
+pass the netlist with `python3 -m hyatherm.benches.transfer --netlist PATH --view extracted`.
+
 `python3 -m hyatherm.sizing.techparams` fits eta, Vth and mu*Cox of every device size in `blocks/tsense/sizing.json`
 at the five corners, from -40 °C to 85 °C in steps of 12.5 °C and at 27 °C, and prints them at -40, 27 and 85 °C.
 You can name a model and size instead (`--models nfet_03v3_nvt:2:0.905`). Each device is swept in gate voltage at

@@ -26,3 +26,5 @@ The curves are built to give known figures. The parabola cases add a*(T - 22.5 C
 | margin | 49 mV to 299 mV | vdiff_min 49 mV |
 
 The remaining cases must be rejected as bad data: `missing` holds no `tempsweep.txt`, `garbled` has a character in a number, `nan` has a nan, `columns` has six columns, `coarse` is on a 25 C grid, `backwards` has two rows swapped and `disagree` has one temperature column off by 0.5 C.
+
+The tests read every sweep with the transfer function in `tests/cases/transfer/published.spice`, so that they do not depend on the committed `blocks/tsense/transfer.spice`.
