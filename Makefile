@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
-.PHONY: all netlist layout sizing cores optimise signoff test pictures clean
+.PHONY: all netlist layout sizing cores optimise transfer signoff test pictures clean
 
 all: netlist layout signoff
 
@@ -26,6 +26,10 @@ cores: netlist
 
 optimise: netlist
 	$(PYTHON) -m hyatherm.sizing.optimise
+
+# The published transfer function is committed, so it is fitted again on request only
+transfer: netlist
+	$(PYTHON) -m hyatherm.benches.transfer
 
 signoff: netlist layout
 	$(SIGNOFF) run signoff/tsense.toml
