@@ -14,8 +14,9 @@ from hyatherm import BuildError, kit
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
-# Plain ngspice, as sign-off runs it; spicelib would add an ngbehavior mode that changes model checks
+# Set the kit's compatibility mode in .spiceinit, as sign-off does, and keep spicelib from adding its own
 NGspiceSimulator.set_compatibility_mode(None)
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 _folder_lock = threading.Lock()
 _folder_count = 0
 
@@ -62,7 +63,7 @@ def _prepare(deck, base, name):
     if shutil.which("ngspice") is None:
         raise BuildError("ngspice is not on PATH")
     folder = _new_folder(base)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     netlist = folder / f"{name}.cir"
     netlist.write_text(deck)
     return folder, netlist

@@ -107,7 +107,11 @@ def readings(tmp_path_factory):
     print("reference sweep with copies and rail replicas, and the block's own check run, at tt")
     from hyatherm import schematic
     work = tmp_path_factory.mktemp("cores")
-    sizing = schematic.load_sizing(cores.SIZING)
+    # Take the equations' own choice (run K1), since the optimiser moves the committed widths off the knobs' values
+    choice = {"alpha": 0.5, "beta": 0.125, "nb": 8.0, "nd": 2.0, "pb": 8.0, "pd": 8.0}
+    sizing = dict(schematic.load_sizing(cores.SIZING), cores={"ratios": {"N": cores.N, "K": cores.K},
+                                                              "devices": cores.devices(choice)})
+    sizing["cores"]["ratios"].update(alpha_width=choice["alpha"], beta_width=choice["beta"])
     reference = cores.reference_sweep(cores.ROOT / "build/netlist/tsense_ref.spice", "tt")
     block = cores.check_run(cores.netlists(sizing, work), "tt", 1.8)
     return sizing["cores"], reference, block
