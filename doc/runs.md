@@ -26,6 +26,7 @@ with a clean build of the named commit.
 | X1 | 9c37c66 | 2026-12-24 | `signoff sim signoff/tsense.toml op --corner ss --at temp=-40 --at vdd=1.6`, the same at 2.0 V, and `--corner ff --at temp=85` at 1.6 V and 2.0 V | crossings of the schematic: ss, -40 C, 1.6 V: idd 115.6 nA, iout 10.16 nA, V_P 119 mV, V_N 781 mV; ff, 85 C, 1.6 V: idd 167.2 nA, iout 15.38 nA, V_P 505 mV, V_N 730 mV; 2.0 V within 2 mV of 1.6 V. tempsweep at both corners and supplies is run by row vdiff_margin in S4 |
 | C3 | f206431 | 2026-12-24 | `git clone` to a new folder in /work, then `taskset -c 0,1 env -u HOME CI=true bash .ci/run` | exit 0 in 9 min 29 s; 182 tests passed, 1 listed miss (equation 7); SIGNOFF OPEN with the lock check passing |
 | C4 | a93fed4 | 2026-12-24 | the same as C3 | exit 0 in 14 min 15 s, of which pytest took 8 min 6 s; 184 tests passed, 1 listed miss (equation 7); SIGNOFF OPEN with the lock check passing |
+| T2 | 87fa884 | 2026-12-24 | `python3 blocks/tsense/study/ratio_one.py` | K = 4 against K = 1 at tt, 1.8 V: V_diff at 27 C moves +149.8 mV (equation 18 +82.9 mV), slope +0.269 mV/C; tf_err through the K = 4 line 56.53 C, lin_err 0.845 to 1.149 C, slope and least \|V_diff\| inside their limits; in `doc/topology.md` |
 
 ## S1: start-up rows after extraction
 

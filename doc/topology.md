@@ -154,3 +154,71 @@ The copies of the reference are scaled by width. At tt and 22.5 C a pfet_01v8 un
 W 6 um unit's current, not 0.5, because of the narrow-width effect (run K1).
 The sizing therefore reads alpha and beta from ngspice copies at the cores' drain voltages instead of taking the
 width ratio.
+
+## Mirror ratio cut to one
+
+The mirror ratio K is the multiplier of Mn6 and its cascode Mn6c. Equation 17 holds it in
+eta VT ln[K (K + 1) S_pb I2 / (2 eta mu Cox VT^2 S_pc S_pd)], where K comes from Mpa's V_sg (equation 14) and
+K + 1 from Mpc, which carries (K + 1) * I2. A K of 1 in place of 4, with I2 and the sizes held, cuts the argument
+from 20 to 2, so V_P rises by eta VT ln 10. This is the paper's eta VT ln(K (K + 1) / 2) at K = 4. V_N does not
+depend on K, so V_diff rises by the same amount. V_diff is negative in this design, so the cut moves it toward
+zero and |V_diff| falls. The change grows with VT, so the slope of V_diff rises as well. The curve hardly bends,
+and the row that must catch a lost multiplier is tf_err, the reading through the published transfer function
+T = 27 + (V_diff - V0) / S.
+
+You can run the study from the project's root with `python3 blocks/tsense/study/ratio_one.py`, or name another
+sizing file as its one argument. It makes a K = 1 copy of the sizing in memory (ratios.K and the mult of Mn6 and
+Mn6c, nothing else), stamps and netlists both variants in a temporary folder, and runs one sweep of each at tt
+and 1.8 V from -40 C to 85 C in 12.5 C steps. Every figure of a variant comes from its own sweep. Only the
+cores part of the file is read, because the reference keeps its committed sizes through its symbol. Run the study
+again after every sizing of the cores, because the sizes and the margins below will move. It uses the sizing's
+check deck rather than the sign-off tempsweep bench, so its lin_err at K = 4 (0.845 C) differs a little from
+the 0.869 C of run S4.
+
+The published transfer function is not generated yet, so the study reads the K = 1 curve through the K = 4
+run's own least-squares line (V0 = -426.7 mV at 27 C, S = 2.863 mV/C). Its 27 C values are read from the fitted
+lines, because 27 C is not on the grid. The tables are from run T2 in `doc/runs.md`.
+
+| K | V_diff at -40 C (mV) | V_diff at 27 C, fitted (mV) | V_diff at 85 C (mV) | slope (mV/C) | lin_err (C) |
+|---|---|---|---|---|---|
+| 4 (as built) | -619.3 | -426.7 | -263.1 | 2.863 | 0.845 |
+| 1 | -490.1 | -276.9 | -98.8 | 3.132 | 1.149 |
+| change, 1 less 4 | +129.2 | +149.8 | +164.3 | +0.269 | +0.304 |
+
+The equations give about half of the simulated change. Equation 18 on the built rail, with Mpc's technology
+parameters for the whole PTAT core (eta 1.368 at tt, 27 C), gives +82.9 mV at 27 C and +0.151 mV/C. The paper's
+hand figure with the same eta gives +81.5 mV.
+
+| source | change of V_diff at 27 C (mV) | change of slope (mV/C) |
+|---|---|---|
+| ngspice | +149.8 | +0.269 |
+| equation 18 on the built rail | +82.9 | +0.151 |
+| equation 18 and the rail's rise by equation 13 | +118.8 | +0.270 |
+| paper's eta VT ln(20/2) | +81.5 | |
+
+Equation 18 takes the rail as fixed, but the native follower carries (K + 1) * I2, so at K = 1 its V_gs falls
+and the rail rises by 30 mV. With V_P = rail - V_sd(Mpc) - V_sg(Mpd), the change splits as follows:
+
+| part of the change of V_diff | ngspice (mV) | equation 13 (mV) | ngspice slope (mV/C) | equation 13 slope (mV/C) |
+|---|---|---|---|---|
+| rise of the rail (native at 2 I2 in place of 5 I2) | +30.1 | +35.9 | +0.099 | +0.119 |
+| fall of Mpc's V_sd (2 I2 in place of 5 I2) | +40.8 | +33.0 | +0.113 | +0.060 |
+| fall of Mpd's V_sg (I2 in place of 4 I2) | +78.9 | +48.6 | +0.057 | +0.099 |
+| V_N | 0.0 | 0 | 0.000 | 0 |
+| V_diff | +149.8 | +117.5 | +0.269 | +0.279 |
+
+Mpd's V_sg falls 30 mV more than equation 13 gives. The equations leave out body effect, and at K = 1 Mpd's
+source (midp) sits 41 mV closer to its well on the rail, but the study does not separate the causes.
+
+| row | reading | limit | K = 4 | K = 1 | catches the cut |
+|---|---|---|---|---|---|
+| tf_err | through the K = 4 line | <= 1 C | 0.85 | 56.53 | yes |
+| lin_err | own line | <= 1 C | 0.845 | 1.149 | yes |
+| slope_min | least squares | >= 1 mV/C | 2.863 | 3.132 | no |
+| vdiff_margin | least \|V_diff\|, 1.8 V only | >= 50 mV | 263.1 | 98.8 | no |
+
+tf_err catches the cut 56 times over, worst at 85 C. lin_err also fails at this sizing, because the deviation
+from the own line grows from about 2.4 mV to 3.6 mV and K = 4 leaves only 0.155 C of margin. Do not count on it,
+because a sizing nearer the 0.3 C goal can leave lin_err inside its limit at K = 1. slope_min does not catch the
+cut, since the slope rises. vdiff_margin holds at tt and 1.8 V, where |V_diff| falls to 98.8 mV at 85 C. The
+sign-off row also runs the other corners and 1.6 V and 2.0 V, which the study does not.
