@@ -32,12 +32,14 @@ First review
      - high
      - K cut from 4 to 1 moves V_diff by about 77 mV without bending it, so no linearity row fails.
      - Binding row tf_err through the published transfer function.
-     - Not built yet (PTAT core, transfer function).
+     - Row tf_err reads ``blocks/tsense/transfer.spice`` in bench ``tempsweep``; fault ptat_ratio_one
+       (``tests/faults/ptat_ratio_one.patch``) must fail it; the K = 1 study in ``doc/topology.md`` (run T3).
    * - DR-3
      - high
      - Codes fall with temperature at ff when the ramp current rises faster than V_diff.
      - Clock from the same current, or a margin of 1000 ppm/C held by the sizing.
-     - Not built yet (optimiser, ADC).
+     - Not built yet (ADC). V_diff is negative over the whole range, so the optimiser's term for a positive
+       V_diff does not apply, and the choice of clock falls to the ADC.
    * - DR-4
      - high
      - A 208 um device has no model bin and LVS never merges series transistors.
@@ -64,12 +66,13 @@ First review
      - medium
      - abs_err read from another run's curve makes runs depend on each other.
      - tf_err and abs_err read a two-parameter generated transfer function.
-     - Not built yet (transfer function).
+     - ``blocks/tsense/transfer.spice`` (written by ``make transfer``) is read by the post of bench
+       ``tempsweep`` in every run; ``tests/test_transfer.py``.
    * - DR-9
      - high
      - A fault patch without a build leaves the clean views in the copy, so nothing can be caught.
      - Every fault that patches a source has a build that remakes what it touches.
-     - Fault open_startup has ``build = "make netlist layout"``.
+     - Faults open_startup, wide_triode and ptat_ratio_one each have ``build = "make netlist layout"``.
    * - DR-10
      - low
      - mc_yield_corners adds 160 runs and gates nothing.
@@ -80,14 +83,17 @@ First review
      - high
      - nfet_01v8 at W 0.42 um, L 20 um stops ngspice at ss.
      - Every size the sizing may choose is run at all five corners first and refused where the model fails.
-     - ``tests/test_models.py``; the refusal is listed in ``blocks/tsense/sizing-report.md``.
+     - ``tests/test_models.py``; the refusal is listed in ``blocks/tsense/sizing-report.md``. The optimiser runs
+       every size of a sizing in every corner's deck and refuses the sizing where a deck stops
+       (``tests/test_optimise.py``), then runs each size of its result alone at every corner.
    * - DR-12
      - high
      - A linear sizing gives V_diff near 4 mV at -40 C at tt and below zero at ss, which the ADC cannot convert.
      - The sizing holds V_diff >= 50 mV at -40 C at every corner.
      - V_diff is negative over the whole range (``doc/topology.md``). ``hyatherm/sizing/cores.py`` refuses a sizing
-       with |V_diff| under 50 mV or a change of sign at any corner and supply (``tests/test_cores.py``); row
-       vdiff_margin and the goal on vdiff_margin_mc hold it in sign-off, run S4.
+       with |V_diff| under 50 mV or a change of sign at any corner and supply (``tests/test_cores.py``), and the
+       optimiser penalises one (see below); row vdiff_margin and the goal on vdiff_margin_mc hold it in
+       sign-off.
 
 Second review
 -------------
@@ -185,6 +191,43 @@ Review of the changed plan
      - An ADC ramp reset to vp hands its current to vp's sink and flips V_diff.
      - The ramp starts at vss, and only comparator gates touch vp and vn.
      - Not built yet (ADC).
+
+Optimiser penalties
+-------------------
+
+The optimiser of the cores (``hyatherm/sizing/optimise.py``) adds a penalty past each limit below to lin_err at
+tt and 1.8 V. Each penalty is zero at its limit and rises from there, and ``tests/test_optimise.py`` holds every
+one of them zero 1 % inside and positive 1 % past. The figures of the chosen sizing are in
+``blocks/tsense/sizing-report.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - penalty
+     - from
+     - covered in sign-off by
+   * - supply current over 150 nA at tt, 27 C
+     - power budget (architecture section 4)
+     - row idd_typ (limit 200 nA) and idd_max
+   * - slope under 2 mV/C at any corner and supply
+     - plan section 4
+     - row slope_min (limit 1.0 mV/C)
+   * - area estimate over 20000 um2 (gate area times 3.6, the ratio of tsense_ref's layout)
+     - plan section 4
+     - row area, once the block's layout exists
+   * - \|V_diff\| under 50 mV, or a change of sign, at any corner at 1.6 V, 1.8 V or 2.0 V
+     - DR-12, R2-1
+     - rows vdiff_margin and vdiff_margin_mc
+   * - Vds under 100 mV on a device that must saturate
+     - plan section 6
+     - none directly; a device out of saturation moves lin_err and the supply sensitivity
+   * - supply sensitivity over 2 C/V at any corner
+     - R2-1
+     - stretch row supply_sens (bench ``supply``)
+   * - a size whose model stops ngspice at some corner
+     - DR-11
+     - every bench at that corner fails
 
 Reference topology
 ------------------

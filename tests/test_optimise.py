@@ -236,8 +236,9 @@ def test_optimise_ends_on_whole_ratios():
 
     evaluator = optimise.Evaluator(schematic.load_sizing(optimise.SIZING), simulate_sizing=simulate,
                                    refuse=lambda s: [])
-    final = optimise.optimise(evaluator, optimise.start_choice(evaluator.base), maxfev=40)
-    assert final["stage"] == "rounded"
+    final = optimise.optimise(evaluator, optimise.start_choice(evaluator.base), maxfev=40, refine=10)
+    assert final["stage"] in ("rounded", "refined")
+    assert all(float(entry["choice"]["N"]).is_integer() for entry in evaluator.evaluations if entry["stage"] == "refined")
     assert float(final["choice"]["N"]).is_integer() and float(final["choice"]["K"]).is_integer()
     assert final["sizing"]["cores"]["devices"]["Mn6"]["mult"] == final["choice"]["K"]
 

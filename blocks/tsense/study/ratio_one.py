@@ -18,7 +18,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from hyatherm import BuildError, schematic
-from hyatherm.benches.tempsweep import fit_line, least_magnitude, linearity_error
+from hyatherm.benches.settle import BenchDataError
+from hyatherm.benches.tempsweep import fit_line, least_magnitude, linearity_error, read_transfer
 from hyatherm.sizing import cores, equations, techparams
 from hyatherm.sizing.reference import commit_id
 
@@ -177,7 +178,8 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=2) as pool:
             built, one = pool.map(sweep, (sizing, cut))
         predicted, eta, hand = predictions(sizing, built)
-    except (BuildError, OSError, KeyError) as error:
+        published_v0, published_slope = read_transfer()
+    except (BuildError, BenchDataError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -235,12 +237,13 @@ def main(argv=None):
     print(f"| V_diff | {middle_change * 1e3:+.1f} | {(model[0] * MIDDLE + model[1]) * 1e3:+.1f} | "
           f"{slope_change * 1e3:+.3f} | {model[0] * 1e3:+.3f} |", flush=True)
 
-    # Rows against the cut
-    tf_built = transfer_error(TEMPS, built["vdiff"], built["line"])
-    tf_one = transfer_error(TEMPS, one["vdiff"], built["line"])
-    worst = TEMPS[int(np.argmax(np.abs(one["vdiff"] - np.polyval(built["line"], TEMPS))))]
+    # Read both curves through the published transfer function
+    published = (published_slope, published_v0 - published_slope * MIDDLE)
+    tf_built = transfer_error(TEMPS, built["vdiff"], published)
+    tf_one = transfer_error(TEMPS, one["vdiff"], published)
+    worst = TEMPS[int(np.argmax(np.abs(one["vdiff"] - np.polyval(published, TEMPS))))]
     figures = {
-        "tf_err": (f"through the K = {built_ratio} line", "C", tf_built, tf_one, ".2f"),
+        "tf_err": ("through the published function", "C", tf_built, tf_one, ".2f"),
         "lin_err": ("own line", "C", built["lin_err"], one["lin_err"], ".3f"),
         "slope_min": ("least squares", "mV/C", built["line"][0] * 1e3, one["line"][0] * 1e3, ".3f"),
         "vdiff_margin": (f"least \\|V_diff\\|, {SUPPLY:g} V only", "mV", built["least"], one["least"], ".1f"),
@@ -253,7 +256,7 @@ def main(argv=None):
         sign = "<=" if kind == "max" else ">="
         caught = "no" if not broken(after, rules[name]) else "fails at both" if broken(before, rules[name]) else "yes"
         print(f"| {name} | {reading} | {sign} {limit:g} {unit} | {before:{form}} | {after:{form}} | {caught} |")
-    print(f"\nThe K = {CUT} curve read through the K = {built_ratio} line is worst at {worst:g} C.")
+    print(f"\nThe K = {CUT} curve read through the published function is worst at {worst:g} C.")
 
     print(f"\nrun: `{command}` at commit {commit_id()}, {datetime.date.today().isoformat()}")
     return 0
