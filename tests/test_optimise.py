@@ -241,6 +241,8 @@ def test_optimise_ends_on_whole_ratios():
     assert all(float(entry["choice"]["N"]).is_integer() for entry in evaluator.evaluations if entry["stage"] == "refined")
     assert float(final["choice"]["N"]).is_integer() and float(final["choice"]["K"]).is_integer()
     assert final["sizing"]["cores"]["devices"]["Mn6"]["mult"] == final["choice"]["K"]
+    assert isinstance(final["sizing"]["cores"]["ratios"]["K"], int)
+    assert isinstance(final["sizing"]["cores"]["devices"]["Mp5"]["mult"], int)
 
 
 def test_deck_runs_three_supplies():

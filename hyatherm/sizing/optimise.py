@@ -99,7 +99,8 @@ def rounded(choice):
 
 def sizing_for(base, choice):
     """The block's sizing with the cores of one choice."""
-    n, k = choice["N"], choice["K"]
+    # Write whole ratios as integers, so that the file and the drawing read 5 and not 5.0
+    n, k = (int(value) if float(value).is_integer() else float(value) for value in (choice["N"], choice["K"]))
     ratios = {"N": n, "K": k, "alpha_width": round(choice["alpha"], 4), "beta_width": round(choice["beta"], 4)}
     return dict(base, cores={"ratios": ratios, "devices": cores.devices(choice, n=n, k=k)})
 
