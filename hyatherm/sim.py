@@ -14,7 +14,8 @@ from hyatherm import BuildError, kit
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
-# Set the kit's compatibility mode in .spiceinit, as sign-off does, and keep spicelib from adding its own
+# Run in the kit's compatibility mode, as sign-off does. Sign-off also sets ng_nomodcheck, which is left out
+# here so that a size whose model parameters are out of range stops the run and is refused (DR-11).
 NGspiceSimulator.set_compatibility_mode(None)
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 _folder_lock = threading.Lock()

@@ -243,16 +243,16 @@ def pmos_unit(tag, drain, gate, scale):
     return lines
 
 
-def copy_units():
-    """A PMOS and an NMOS copy for every width scale that the search may draw."""
+def copy_units(alphas=KNOBS["alpha"], betas=KNOBS["beta"]):
+    """A PMOS and an NMOS copy for every width scale given, by default every one that the search may draw."""
     # Feed the copies from a supply of their own, so that vdd's current is the reference's alone
     lines, names = ["Vc vddc 0 1.8"], []
-    for scale in KNOBS["alpha"]:
+    for scale in alphas:
         tag = f"p{len(names)}"
         lines.append(f"V{tag} {tag} 0 {P_DRAIN}")
         lines += pmos_unit(tag, tag, "vpg", scale)
         names.append(("alpha", scale, f"i(v{tag})"))
-    for scale in KNOBS["beta"]:
+    for scale in betas:
         tag = f"n{len(names)}"
         lines.append(f"V{tag} {tag} 0 {N_DRAIN}")
         lines.append(f"X{tag}u {tag}m vng 0 0 sky130_fd_pr__nfet_01v8 W={NMOS_UNIT['w'] * scale:g} L={NMOS_UNIT['l']:g}")
@@ -261,7 +261,7 @@ def copy_units():
         names.append(("beta", scale, f"-i(v{tag})"))
 
     # Rail replicas, each loaded by the PTAT core's (K + 1) sinks
-    for scale in KNOBS["beta"]:
+    for scale in betas:
         tag = f"r{len(names)}"
         lines += pmos_unit(tag + "p", f"{tag}g", "vpg", 1.0)
         for segment in range(1, HVT_SEGMENT["segments"] + 1):
@@ -282,9 +282,9 @@ def copy_units():
     return "\n".join(lines) + "\n", names
 
 
-def reference_sweep(netlist, corner, kit="sky130A"):
+def reference_sweep(netlist, corner, kit="sky130A", alphas=KNOBS["alpha"], betas=KNOBS["beta"]):
     """Supply current, copy, core-copy ratios and loaded rails of the reference over temperature, from ngspice."""
-    units, names = copy_units()
+    units, names = copy_units(alphas, betas)
     vectors = " ".join(f"c{number}" for number in range(len(names)))
     lets = "".join(f"let c{number} = {probe}\n" for number, (_, _, probe) in enumerate(names))
     sweep = REFERENCE_SWEEP.replace("wrdata", lets + "wrdata").format(copies=vectors)

@@ -117,9 +117,11 @@ def predictions(sizing, built):
     tail_n, tail_p = params(devices["Mnc"], TEMPS), params(devices["Mpc"], TEMPS)
     diode_p, follower = params(devices["Mpd"], TEMPS), params(devices["Mnat"], TEMPS)
 
-    # Take I1 and I2 from the built block's reference copy; they cancel in every difference below
-    i1 = ratios["alpha_tt"] * built["iout"]
-    i2 = ratios["beta_tt"] * built["iout"]
+    # Take I1 and I2 from copies of the reference's units at the core's widths; they cancel in every difference below
+    alpha, beta = ratios["alpha_width"], ratios["beta_width"]
+    copies = cores.reference_sweep(cores.ROOT / "build/netlist/tsense_ref.spice", CORNER, alphas=(alpha,), betas=(beta,))
+    i1 = np.array([copies[temp]["ratios"][("alpha", alpha)] for temp in TEMPS]) * built["iout"]
+    i2 = np.array([copies[temp]["ratios"][("beta", beta)] for temp in TEMPS]) * built["iout"]
 
     def vgs(point, device, current, temp):
         return equations.vgs_saturated(current, point["vth"], point["eta"], point["mucox"],
