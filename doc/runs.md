@@ -27,6 +27,9 @@ with a clean build of the named commit.
 | C3 | f206431 | 2026-12-24 | `git clone` to a new folder in /work, then `taskset -c 0,1 env -u HOME CI=true bash .ci/run` | exit 0 in 9 min 29 s; 182 tests passed, 1 listed miss (equation 7); SIGNOFF OPEN with the lock check passing |
 | C4 | a93fed4 | 2026-12-24 | the same as C3 | exit 0 in 14 min 15 s, of which pytest took 8 min 6 s; 184 tests passed, 1 listed miss (equation 7); SIGNOFF OPEN with the lock check passing |
 | T2 | 87fa884 | 2026-12-24 | `python3 blocks/tsense/study/ratio_one.py` | K = 4 against K = 1 at tt, 1.8 V: V_diff at 27 C moves +149.8 mV (equation 18 +82.9 mV), slope +0.269 mV/C; tf_err through the K = 4 line 56.53 C, lin_err 0.845 to 1.149 C, slope and least \|V_diff\| inside their limits; in `doc/topology.md` |
+| O1 | 9597b2b | 2026-12-24 | `python3 -m hyatherm.sizing.optimise` in a fresh worktree, after `make netlist` | `blocks/tsense/sizing.json` (cores part) and `sizing-report.md`: 164 evaluations (120 search, 4 rounded, 40 with N = 5 and K = 4 held), 17 refused because a model failed its parameter check at some corner; lin_err at tt 0.277 C, least \|V_diff\| 66.5 mV, Mpc Vds 100.3 mV at fs, 2.0 V; 31 min on 5 cores. The same search at 3f70426 gave the same costs in every evaluation but wrote N and K as 5.0 and 4.0, so its files were not kept |
+| T3 | 72cffd2 | 2026-12-24 | `python3 blocks/tsense/study/ratio_one.py` | K = 4 against K = 1 on the optimised sizing at tt, 1.8 V: V_diff at 27 C moves +153.4 mV (equation 18 +84.0 mV), slope +0.301 mV/C; tf_err through the published function 0.28 to 53.47 C; lin_err 0.277 to 0.812 C; V_diff crosses zero at 85 C; in `doc/topology.md` |
+| S5 | dcf0046 | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v` | SIGNOFF OPEN; tsense_ref as in S3; the block's rows met on the schematic with the optimised cores (table below); faults open_startup (99.99 %), wide_triode (idd_typ 2312 nA) and ptat_ratio_one (tf_err 53.5 C) caught |
 
 ## S1: start-up rows after extraction
 
@@ -76,3 +79,26 @@ At 85 C the line sensitivity is 0.72 to 0.80 %/V over the corners.
 | iref_tc (stretch) | | 1692 to 1767 ppm/C | |
 
 tf_err is not measured yet, because the published transfer function comes with the optimiser.
+
+## S5: the block's rows on the schematic after the optimiser
+
+| row | limit | value on the schematic | where |
+|---|---|---|---|
+| idd_typ | <= 200 nA | 103.8 nA | tt, 27 C |
+| op_on | >= 1 nA | 11.32 nA (least) | ss |
+| tf_err | <= 1.0 C | 0.277 C | tt |
+| idd_max | <= 500 nA | 127.0 nA (largest) | ff |
+| lin_err | <= 1.0 C | 0.277 C | tt |
+| slope_min | >= 1.0 mV/C | 3.120 mV/C (least) | ff |
+| mc_yield | mean >= 0.9 | 1 (40 of 40) | tt |
+| ref_on | >= 1 nA | 10.19 nA (least) | ss |
+| vdiff_margin | >= 50 mV | 66.5 mV (least of 15) | sf, 2.0 V |
+| vdiff_margin_mc (goal) | >= 50 mV | 115.7 mV (least of 40) | tt |
+| supply_sens (stretch) | goal 2 C/V | 0.59 C/V at tt, 1.04 C/V at sf (worst) | 27 C |
+| lin_err_corners (stretch) | | 0.28 to 0.57 C (fs worst) | |
+| mc_abs_err (stretch) | | 0.34 to 4.46 C over 40 samples | tt |
+| iref_tc (stretch) | | 1692 to 1767 ppm/C | |
+
+tf_err equals lin_err at tt because the published transfer function was fitted to this schematic at tt. Under
+mismatch, the temperature read through the same function is off by up to 4.46 C (mc_abs_err), so a part read
+without trimming does not reach the paper's 0.6 C on this schematic.

@@ -94,11 +94,18 @@ with temperature. The slope of V_diff is positive.
 
 ## Sizing
 
-`python3 -m hyatherm.sizing.cores` (`make cores`) keeps N = 8 and K = 4 and searches the widths of the copies
-and of the diodes Mnb, Mnd, Mpb and Mpd. It reads the reference current, the copies' ratios and the loaded rail
-from ngspice at every corner, predicts V_N, V_P and the tails' drain voltages from equations 13 to 18, corrects
-them by one ngspice run of a starting choice, and ranks the choices. It then runs the best ones at every corner
-and at 1.6 V, 1.8 V and 2.0 V from -40 to 85 C until one holds every limit:
+The cores are sized in two steps. The first step, `python3 -m hyatherm.sizing.cores` (`make cores`), keeps N = 8
+and K = 4 and searches the widths of the copies and of the diodes Mnb, Mnd, Mpb and Mpd. It reads the reference
+current, the copies' ratios and the loaded rail from ngspice at every corner, predicts V_N, V_P and the tails'
+drain voltages from equations 13 to 18, corrects them by one ngspice run of a starting choice, and ranks the
+choices. It then runs the best ones at every corner and at 1.6 V, 1.8 V and 2.0 V from -40 to 85 C until one
+holds every limit. Run K1 checked 8 choices and gave lin_err 0.85 C at tt (`blocks/tsense/cores-report.md`).
+
+The second step, `python3 -m hyatherm.sizing.optimise` (`make optimise`), starts from that sizing and minimises
+lin_err at tt and 1.8 V with scipy's Nelder-Mead over ten knobs: the width scales alpha and beta of the copies,
+N and K, and the widths of Mnb, Mnd, Mpb, Mpd, Mnc and Mpc. Every evaluation runs the block's schematic, with the
+transistor reference and the rail in the loop, at every corner and supply over the temperature grid, so that a
+sizing that breaks a limit anywhere pays a penalty:
 
 | limit | value |
 |---|---|
@@ -106,28 +113,33 @@ and at 1.6 V, 1.8 V and 2.0 V from -40 to 85 C until one holds every limit:
 | slope of V_diff | >= 2 mV/C |
 | Vds of every unit that must saturate (Mnc, Mpc, Mp4, Mp5, Mn5, Mn6, Mpr, the native stack) | >= 100 mV |
 | supply current at tt and 27 C | <= 150 nA |
+| supply sensitivity at 27 C | <= 2 C/V |
+| area estimate (gate area times 3.6) | <= 20000 um2 |
 
-Run K1 checked 8 choices. The first 7 left Mpc 100 mV or less at fs, and the 8th holds every limit. Its
-results, one table row per corner and supply, are in `blocks/tsense/cores-report.md`. The block's rows on the
-schematic are run S4 in `doc/runs.md`.
+The search is limited to 120 evaluations. N and K are then rounded either way, and the other knobs are searched
+again with the best whole ratios held, in 40 more evaluations. A sizing whose models stop ngspice at some corner
+is refused. Run O1 refused 17 of its 164 sizings for that reason, the starting one among them, because
+pfet_01v8 at W 1 um, L 8 um (the first Mpc) fails the model's parameter check at ss. The run, its evaluations and
+the final figures at every corner are in `blocks/tsense/sizing-report.md`.
 
 | device | W (um) | L (um) | count |
 |---|---|---|---|
-| Mp4, Mp5 units | 3 | 20, two segments | Mp5: 8 |
-| Mp4c, Mp5c | 10 | 1 | Mp5c: 8 |
-| Mnb, Mnd | 8, 2 | 4 | |
-| Mnc | 1 | 8 | |
-| Mn5, Mn6 units | 0.5 | 20 | Mn6: 4 |
-| Mn5c, Mn6c | 1.25 | 2 | Mn6c: 4 |
-| Mpb, Mpd | 8, 8 | 4 | |
-| Mpc | 1 | 8 | |
+| Mp4, Mp5 units | 2.23 | 20, two segments | Mp5: 5 |
+| Mp4c, Mp5c | 7.43 | 1 | Mp5c: 5 |
+| Mnb, Mnd | 11.7, 4.23 | 4 | |
+| Mnc | 2.36 | 8 | |
+| Mn5, Mn6 units | 0.49 | 20 | Mn6: 4 |
+| Mn5c, Mn6c | 1.24 | 2 | Mn6c: 4 |
+| Mpb, Mpd | 4.73, 4.95 | 4 | |
+| Mpc | 0.88 | 8 | |
 | Mna, Mpa | 1 | 1 | |
 | Mpr | 6, cascode 20 | 20 (two segments), cascode 1 | |
 | Mhv (pfet_01v8_hvt) | 0.55 | 8 | 4 segments |
 | Mnat (nfet_03v3_nvt) | 10 | 0.5 | 16 segments |
 
-The sizing is a first one. Linearity at tt (0.87 C) is inside the limit of 1.0 C but not yet at the goal of
-0.3 C, and the optimiser that chooses N, K and the currents for it is the next step.
+The optimiser brought lin_err at tt from 0.85 C to 0.28 C and the supply current at tt and 27 C from 138 nA to
+104 nA. Its margins are thinner than the first sizing's. The least |V_diff| is 67 mV (sf, 85 C), and Mpc keeps
+100 mV of Vds at fs and 2.0 V, exactly the limit. The block's rows on the schematic are run S5 in `doc/runs.md`.
 
 ## Equations against ngspice
 
@@ -143,7 +155,8 @@ simulated branch currents:
 | rail, equation 13 for the diode and the follower | 1488 mV | 1320 mV | +12.7 % |
 | drain of Mnc, equations 13 and 14 | 190 mV | 178 mV | +6.7 % |
 
-These are from run E1 in `doc/runs.md`.
+These are from run E1 in `doc/runs.md`, on the first sizing of run K1. The same tests hold the same bounds on the
+optimised sizing in every CI run.
 
 The equations leave out the body effect of Mnb, Mnd, Mpb and Mpd, and the paper's closed forms take one device's
 eta, Vth and mu Cox for a whole core, so they agree to about 10 %. The native stack, modelled as one device of the
@@ -169,56 +182,48 @@ T = 27 + (V_diff - V0) / S.
 You can run the study from the project's root with `python3 blocks/tsense/study/ratio_one.py`, or name another
 sizing file as its one argument. It makes a K = 1 copy of the sizing in memory (ratios.K and the mult of Mn6 and
 Mn6c, nothing else), stamps and netlists both variants in a temporary folder, and runs one sweep of each at tt
-and 1.8 V from -40 C to 85 C in 12.5 C steps. Every figure of a variant comes from its own sweep. Only the
-cores part of the file is read, because the reference keeps its committed sizes through its symbol. Run the study
-again after every sizing of the cores, because the sizes and the margins below will move. It uses the sizing's
-check deck rather than the sign-off tempsweep bench, so its lin_err at K = 4 (0.845 C) differs a little from
-the 0.869 C of run S4.
-
-The published transfer function is not generated yet, so the study reads the K = 1 curve through the K = 4
-run's own least-squares line (V0 = -426.7 mV at 27 C, S = 2.863 mV/C). Its 27 C values are read from the fitted
-lines, because 27 C is not on the grid. The tables are from run T2 in `doc/runs.md`.
+and 1.8 V from -40 C to 85 C in 12.5 C steps. Every figure of a variant comes from its own sweep, and both are
+read through `blocks/tsense/transfer.spice`. I1 and I2 for the equations come from copies of the reference's
+units at the cores' widths. Run the study again after every sizing of the cores. The tables below are from run
+T3 in `doc/runs.md`, on the optimised sizing. The 27 C values are read from the fitted lines, because 27 C is not
+on the grid.
 
 | K | V_diff at -40 C (mV) | V_diff at 27 C, fitted (mV) | V_diff at 85 C (mV) | slope (mV/C) | lin_err (C) |
 |---|---|---|---|---|---|
-| 4 (as built) | -619.3 | -426.7 | -263.1 | 2.863 | 0.845 |
-| 1 | -490.1 | -276.9 | -98.8 | 3.132 | 1.149 |
-| change, 1 less 4 | +129.2 | +149.8 | +164.3 | +0.269 | +0.304 |
-
-The equations give about half of the simulated change. Equation 18 on the built rail, with Mpc's technology
-parameters for the whole PTAT core (eta 1.368 at tt, 27 C), gives +82.9 mV at 27 C and +0.151 mV/C. The paper's
-hand figure with the same eta gives +81.5 mV.
+| 4 (as built) | -519.4 | -309.7 | -128.2 | 3.143 | 0.277 |
+| 1 | -389.3 | -156.3 | 40.7 | 3.444 | 0.812 |
+| change, 1 less 4 | +130.1 | +153.4 | +168.9 | +0.301 | +0.536 |
 
 | source | change of V_diff at 27 C (mV) | change of slope (mV/C) |
 |---|---|---|
-| ngspice | +149.8 | +0.269 |
-| equation 18 on the built rail | +82.9 | +0.151 |
-| equation 18 and the rail's rise by equation 13 | +118.8 | +0.270 |
-| paper's eta VT ln(20/2) | +81.5 | |
+| ngspice | +153.4 | +0.301 |
+| equation 18 on the built rail, Mpc's eta for the PTAT core | +84.0 | +0.135 |
+| equation 18 and the rail's rise by equation 13 | +119.8 | +0.255 |
+| paper's eta VT ln(20/2), eta 1.381 (Mpc at tt, 27 C) | +82.3 | |
 
-Equation 18 takes the rail as fixed, but the native follower carries (K + 1) * I2, so at K = 1 its V_gs falls
-and the rail rises by 30 mV. With V_P = rail - V_sd(Mpc) - V_sg(Mpd), the change splits as follows:
+The equations give about half of the simulated change. Equation 18 takes the rail as fixed, but the native
+follower carries (K + 1) * I2, so at K = 1 its V_gs falls and the rail rises. With
+V_P = rail - V_sd(Mpc) - V_sg(Mpd), the change splits as follows:
 
 | part of the change of V_diff | ngspice (mV) | equation 13 (mV) | ngspice slope (mV/C) | equation 13 slope (mV/C) |
 |---|---|---|---|---|
-| rise of the rail (native at 2 I2 in place of 5 I2) | +30.1 | +35.9 | +0.099 | +0.119 |
-| fall of Mpc's V_sd (2 I2 in place of 5 I2) | +40.8 | +33.0 | +0.113 | +0.060 |
-| fall of Mpd's V_sg (I2 in place of 4 I2) | +78.9 | +48.6 | +0.057 | +0.099 |
-| V_N | 0.0 | 0 | 0.000 | 0 |
-| V_diff | +149.8 | +117.5 | +0.269 | +0.279 |
+| rail (equation 13, native at 2 I2 in place of 5 I2) | +30.1 | +35.9 | +0.099 | +0.119 |
+| Vsd of Mpc, less (equation 13, Mpc at 2 I2 in place of 5 I2) | +40.7 | +33.4 | +0.112 | +0.054 |
+| Vsg of Mpd, less (equation 13, Mpd at 1 I2 in place of 4 I2) | +82.6 | +49.2 | +0.089 | +0.096 |
+| V_N, less (not moved by K) | +0.0 | 0 | +0.000 | 0 |
+| V_diff | +153.4 | +118.5 | +0.301 | +0.269 |
 
-Mpd's V_sg falls 30 mV more than equation 13 gives. The equations leave out body effect, and at K = 1 Mpd's
-source (midp) sits 41 mV closer to its well on the rail, but the study does not separate the causes.
+Mpd's V_sg falls more than equation 13 gives. The equations leave out body effect, and at K = 1 Mpd's source
+(midp) sits closer to its well on the rail, but the study does not separate the causes.
 
 | row | reading | limit | K = 4 | K = 1 | catches the cut |
 |---|---|---|---|---|---|
-| tf_err | through the K = 4 line | <= 1 C | 0.85 | 56.53 | yes |
-| lin_err | own line | <= 1 C | 0.845 | 1.149 | yes |
-| slope_min | least squares | >= 1 mV/C | 2.863 | 3.132 | no |
-| vdiff_margin | least \|V_diff\|, 1.8 V only | >= 50 mV | 263.1 | 98.8 | no |
+| tf_err | through the published function | <= 1 C | 0.28 | 53.47 | yes |
+| lin_err | own line | <= 1 C | 0.277 | 0.812 | no |
+| slope_min | least squares | >= 1 mV/C | 3.143 | 3.444 | no |
+| vdiff_margin | least \|V_diff\|, 1.8 V only | >= 50 mV | 128.2 | 0.0 | yes |
 
-tf_err catches the cut 56 times over, worst at 85 C. lin_err also fails at this sizing, because the deviation
-from the own line grows from about 2.4 mV to 3.6 mV and K = 4 leaves only 0.155 C of margin. Do not count on it,
-because a sizing nearer the 0.3 C goal can leave lin_err inside its limit at K = 1. slope_min does not catch the
-cut, since the slope rises. vdiff_margin holds at tt and 1.8 V, where |V_diff| falls to 98.8 mV at 85 C. The
-sign-off row also runs the other corners and 1.6 V and 2.0 V, which the study does not.
+tf_err catches the cut 53 times over, worst at 85 C, where V_diff of the K = 1 circuit has crossed zero (+40.7 mV).
+vdiff_margin catches it too at tt and 1.8 V for that reason. lin_err stays inside its limit (0.81 C), and slope_min
+does not catch the cut, since the slope rises. Fault ptat_ratio_one plants this cut in a copy of the project and
+must fail tf_err on the schematic (run S5).
