@@ -429,6 +429,18 @@ def size(kit="sky130A", workers=WORKERS, tries=12):
     raise BuildError(f"none of the {tries} best choices holds every limit")
 
 
+def corner_table(runs, digits=2):
+    """One row per corner and supply: V_diff at the ends, slope, lin_err, the least Vds and the largest idd."""
+    lines = ["| corner | supply (V) | V_diff -40 / 85 C (mV) | slope (mV/C) | lin_err (C) | least Vds (mV) | idd max (nA) |",
+             "|---|---|---|---|---|---|---|"]
+    for run in runs:
+        name, least = min(run["margins"].items(), key=lambda item: item[1])
+        lines.append(f"| {run['corner']} | {run['vdd']:g} | {run['vdiff'][0] * 1e3:.0f} / {run['vdiff'][-1] * 1e3:.0f} | "
+                     f"{run['slope'] * 1e3:.{digits}f} | {run['lin_err']:.{digits}f} | {least * 1e3:.0f} ({name}) | "
+                     f"{run['idd'].max() * 1e9:.0f} |")
+    return lines
+
+
 def write(choice, reference, tried, command):
     today = datetime.date.today().isoformat()
     stamp = f"{command} (commit {commit_id()}, {today}, {len(tried)} choices checked by ngspice)"
@@ -463,14 +475,7 @@ def write(choice, reference, tried, command):
     for row, simulated in zip(predict(choice, reference, "tt"), typical["vdiff"]):
         lines.append(f"| {row['temp']:g} | {row['vn'] * 1e3:.0f} | {row['vp'] * 1e3:.0f} | {row['rail'] * 1e3:.0f} | "
                      f"{(row['vp'] - row['vn']) * 1e3:.0f} | {simulated * 1e3:.0f} |")
-    lines += ["", "## ngspice checks over -40 to 85 C", "",
-              "| corner | supply (V) | V_diff -40 / 85 C (mV) | slope (mV/C) | lin_err (C) | least Vds (mV) | idd max (nA) |",
-              "|---|---|---|---|---|---|---|"]
-    for run in runs:
-        name, least = min(run["margins"].items(), key=lambda item: item[1])
-        lines.append(f"| {run['corner']} | {run['vdd']:g} | {run['vdiff'][0] * 1e3:.0f} / {run['vdiff'][-1] * 1e3:.0f} | "
-                     f"{run['slope'] * 1e3:.2f} | {run['lin_err']:.2f} | {least * 1e3:.0f} ({name}) | "
-                     f"{run['idd'].max() * 1e9:.0f} |")
+    lines += ["", "## ngspice checks over -40 to 85 C", ""] + corner_table(runs)
     lines += ["", "## Choices checked", "", "| slack | choice | broken limits |", "|---|---|---|"]
     for score, tried_choice, broken, _ in tried:
         lines.append(f"| {score:.2f} | {', '.join(f'{k} {v:g}' for k, v in tried_choice.items())} | "

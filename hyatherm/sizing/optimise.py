@@ -481,14 +481,7 @@ def report_text(start, final, evaluator, runs, paper_rows, command):
         lines.append(f"| {text} | {scale} | {value} | {where} | {final['penalties'][key]:.3g} |")
 
     # Corners
-    lines += ["", "## Final sizing over the corners", "",
-              "| corner | supply (V) | V_diff -40 / 85 C (mV) | slope (mV/C) | lin_err (C) | least Vds (mV) | idd max (nA) |",
-              "|---|---|---|---|---|---|---|"]
-    for run in runs:
-        name, least = min(run["margins"].items(), key=lambda item: item[1])
-        lines.append(f"| {run['corner']} | {run['vdd']:g} | {run['vdiff'][0] * 1e3:.0f} / {run['vdiff'][-1] * 1e3:.0f} | "
-                     f"{run['slope'] * 1e3:.3f} | {run['lin_err']:.3f} | {least * 1e3:.0f} ({name}) | "
-                     f"{run['idd'].max() * 1e9:.0f} |")
+    lines += ["", "## Final sizing over the corners", ""] + cores.corner_table(runs, digits=3)
 
     # Paper's figures
     equations, simulated = paper_rows
