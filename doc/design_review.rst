@@ -33,7 +33,8 @@ First review
      - K cut from 4 to 1 moves V_diff by about 77 mV without bending it, so no linearity row fails.
      - Binding row tf_err through the published transfer function.
      - Row tf_err reads ``blocks/tsense/transfer.spice`` in bench ``tempsweep``; fault ptat_ratio_one
-       (``tests/faults/ptat_ratio_one.patch``) must fail it; the K = 1 study in ``doc/topology.md`` (run T3).
+       (``tests/faults/ptat_ratio_one.patch``) fails it at 53.5 C on the schematic (run S5); the K = 1 study in
+       ``doc/topology.md`` (run T3).
    * - DR-3
      - high
      - Codes fall with temperature at ff when the ramp current rises faster than V_diff.
@@ -72,7 +73,8 @@ First review
      - high
      - A fault patch without a build leaves the clean views in the copy, so nothing can be caught.
      - Every fault that patches a source has a build that remakes what it touches.
-     - Faults open_startup, wide_triode and ptat_ratio_one each have ``build = "make netlist layout"``.
+     - Faults open_startup, wide_triode and ptat_ratio_one each have ``build = "make netlist layout"``, and all
+       three are caught in run S5 (wide_triode by idd_typ at 2312 nA).
    * - DR-10
      - low
      - mc_yield_corners adds 160 runs and gates nothing.
