@@ -192,20 +192,12 @@ def test_bad_run_fails(case):
 
 # Evaluations
 
-def test_refused_size_is_not_simulated():
-    print("a size whose model fails costs the refusal and runs nothing")
-    calls = []
-    evaluator = optimise.Evaluator(schematic.load_sizing(optimise.SIZING), simulate_sizing=calls.append,
-                                   refuse=lambda sizing: ["Mnb at ss"])
-    assert evaluator(optimise.start_choice(evaluator.base)) == optimise.REFUSED
-    assert calls == []
-
-
 def test_failed_simulation_costs_the_refusal():
     def fail(sizing):
         raise sim.SimulationError("deck: Fatal")
 
-    evaluator = optimise.Evaluator(schematic.load_sizing(optimise.SIZING), simulate_sizing=fail, refuse=lambda s: [])
+    print("a deck stopped by a failing model costs the refusal")
+    evaluator = optimise.Evaluator(schematic.load_sizing(optimise.SIZING), simulate_sizing=fail)
     assert evaluator(optimise.start_choice(evaluator.base)) == optimise.REFUSED
     assert "failed" in evaluator.evaluations[0]
 
@@ -218,8 +210,7 @@ def test_repeated_sizing_runs_once():
         calls.append(sizing)
         return all_runs()
 
-    evaluator = optimise.Evaluator(schematic.load_sizing(optimise.SIZING), simulate_sizing=simulate,
-                                   refuse=lambda s: [])
+    evaluator = optimise.Evaluator(schematic.load_sizing(optimise.SIZING), simulate_sizing=simulate)
     choice = optimise.start_choice(evaluator.base)
     assert evaluator(choice) == evaluator(choice)
     assert len(calls) == 1
@@ -234,8 +225,7 @@ def test_optimise_ends_on_whole_ratios():
         bend = 1e-7 * ((ratios["N"] - 6.3) ** 2 + (ratios["K"] - 3.6) ** 2)
         return all_runs({("tt", 1.8): {"bend": bend}})
 
-    evaluator = optimise.Evaluator(schematic.load_sizing(optimise.SIZING), simulate_sizing=simulate,
-                                   refuse=lambda s: [])
+    evaluator = optimise.Evaluator(schematic.load_sizing(optimise.SIZING), simulate_sizing=simulate)
     final = optimise.optimise(evaluator, optimise.start_choice(evaluator.base), maxfev=40, refine=10)
     assert final["stage"] in ("rounded", "refined")
     assert all(float(entry["choice"]["N"]).is_integer() for entry in evaluator.evaluations if entry["stage"] == "refined")
@@ -267,3 +257,14 @@ def test_area_estimate_against_the_reference_layout():
     estimate = optimise.area_estimate(reference)
     print(f"estimate {estimate:.0f} um2, drawn {box.width() * box.height():.0f} um2")
     assert estimate == pytest.approx(box.width() * box.height(), rel=0.15)
+
+
+def test_final_check_names_a_failing_size(monkeypatch):
+    print("the final sizing's own check names a size whose model fails at ss")
+    sizing = schematic.load_sizing(optimise.SIZING)
+    tail = sizing["cores"]["devices"]["Mpc"]
+    monkeypatch.setattr(optimise, "failing_corners",
+                        lambda model, w, l, kit="sky130A": ["ss"] if (model, w, l) == (tail["model"], tail["w"], tail["l"]) else [])
+    assert optimise.refused_sizes(sizing) == [f"Mpc pfet_01v8 W={tail['w']:g} L={tail['l']:g} at ss"]
+    monkeypatch.setattr(optimise, "failing_corners", lambda model, w, l, kit="sky130A": [])
+    assert optimise.refused_sizes(sizing) == []

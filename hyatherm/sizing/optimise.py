@@ -245,15 +245,13 @@ def best(evaluations):
 class Evaluator:
     """Cost of a choice from ngspice, each drawn sizing run once."""
 
-    def __init__(self, base, kit="sky130A", workers=WORKERS, simulate_sizing=None, refuse=None, maxfev=MAXFEV,
-                 refine=REFINE):
+    def __init__(self, base, kit="sky130A", workers=WORKERS, simulate_sizing=None, maxfev=MAXFEV, refine=REFINE):
         self.base = base
         self.maxfev = maxfev
         self.refine = refine
         self.kit = kit
         self.workers = workers
         self.simulate_sizing = simulate_sizing or (lambda sizing: simulate(sizing, kit, workers))
-        self.refuse = refuse or (lambda sizing: [])
         self.evaluations = []
         self.known = {}
         self.runs = {}
@@ -266,18 +264,15 @@ class Evaluator:
         else:
             entry = {"index": len(self.evaluations) + 1, "stage": stage, "repeat": False,
                      "choice": {name: float(value) for name, value in choice.items()}}
-            if bad := self.refuse(sizing):
-                entry.update(cost=REFUSED, refused=bad)
+            try:
+                runs = self.simulate_sizing(sizing)
+            except sim.SimulationError as error:
+                # Every size is in every corner's deck, so a model that fails stops a deck
+                entry.update(cost=REFUSED, failed=str(error).splitlines()[0])
             else:
-                try:
-                    runs = self.simulate_sizing(sizing)
-                except sim.SimulationError as error:
-                    # Every size is in every corner's deck, so a model that fails stops a deck
-                    entry.update(cost=REFUSED, failed=str(error).splitlines()[0])
-                else:
-                    found = figures(runs, area_estimate(sizing))
-                    entry.update(figures=found, penalties=penalties(found), cost=cost(found))
-                    self.runs[key] = runs
+                found = figures(runs, area_estimate(sizing))
+                entry.update(figures=found, penalties=penalties(found), cost=cost(found))
+                self.runs[key] = runs
             self.known[key] = {name: value for name, value in entry.items() if name not in ("index", "stage")}
         entry["sizing"] = sizing
         self.evaluations.append(entry)
@@ -291,7 +286,7 @@ def describe(entry):
         found = entry["figures"]
         broken = [name for name, value in entry["penalties"].items() if value > 0]
         return f"({choice}): lin_err {found['lin_err']:.3f} C" + (f", past {', '.join(broken)}" if broken else "")
-    return f"({choice}): " + ("refused " + "; ".join(entry["refused"]) if "refused" in entry else entry["failed"])
+    return f"({choice}): {entry['failed']}"
 
 
 def refused_sizes(sizing, kit="sky130A"):
@@ -506,7 +501,7 @@ def report_text(start, final, evaluator, runs, paper_rows, command):
             past = ", ".join(name for name, value in entry["penalties"].items() if value > 0) or "none"
             lin = f"{entry['figures']['lin_err']:.3f}"
         else:
-            past, lin = ("refused size" if "refused" in entry else "ngspice failed"), ""
+            past, lin = "ngspice failed", ""
         stage = entry["stage"] + (" (repeat)" if entry["repeat"] else "")
         lines.append(f"| {entry['index']} | {stage} | {knobs} | {lin} | {past} | {entry['cost']:.3f} |")
     return "\n".join(lines) + "\n"
