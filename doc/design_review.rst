@@ -215,7 +215,8 @@ one of them zero 1 % inside and positive 1 % past. The figures of the chosen siz
    * - slope under 2 mV/C at any corner and supply
      - plan section 4
      - row slope_min (limit 1.0 mV/C)
-   * - area estimate over 20000 um2 (gate area times 3.6, the ratio of tsense_ref's layout)
+   * - area estimate over 20000 um2 (gate area times 3.6, the ratio of tsense_ref's layout, 8491 um2 for
+       2359 um2 of gate in run S3)
      - plan section 4
      - row area, once the block's layout exists
    * - \|V_diff\| under 50 mV, or a change of sign, at any corner at 1.6 V, 1.8 V or 2.0 V

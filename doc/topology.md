@@ -138,7 +138,7 @@ the final figures at every corner are in `blocks/tsense/sizing-report.md`.
 | Mnat (nfet_03v3_nvt) | 10 | 0.5 | 16 segments |
 
 The optimiser brought lin_err at tt from 0.85 C to 0.28 C and the supply current at tt and 27 C from 138 nA to
-104 nA. Its margins are thinner than the first sizing's. The least |V_diff| is 67 mV (sf, 85 C), and Mpc keeps
+104 nA (run O1). Its margins are thinner than the first sizing's. The least |V_diff| is 67 mV (sf, 85 C), and Mpc keeps
 100 mV of Vds at fs and 2.0 V, exactly the limit. The block's rows on the schematic are run S5 in `doc/runs.md`.
 
 ## Equations against ngspice
