@@ -31,6 +31,7 @@ with a clean build of the named commit.
 | T3 | 72cffd2 | 2026-12-24 | `python3 blocks/tsense/study/ratio_one.py` | K = 4 against K = 1 on the optimised sizing at tt, 1.8 V: V_diff at 27 C moves +153.4 mV (equation 18 +84.0 mV), slope +0.301 mV/C; tf_err through the published function 0.28 to 53.47 C; lin_err 0.277 to 0.812 C; V_diff crosses zero at 85 C; in `doc/topology.md` |
 | S5 | dcf0046 | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v` | SIGNOFF OPEN; tsense_ref as in S3; the block's rows met on the schematic with the optimised cores (table below); faults open_startup (99.99 %), wide_triode (idd_typ 2312 nA) and ptat_ratio_one (tf_err 53.5 C) caught |
 | C5 | 113cd12 | 2026-12-24 | the same as C3 | exit 0 in 13 min 3 s, of which pytest took 7 min 16 s; 242 tests passed, 1 listed miss (equation 7); SIGNOFF OPEN with the lock check passing and the faults open_startup, wide_triode and ptat_ratio_one caught |
+| C6 | c5594d4 | 2026-12-24 | the same as C3 | exit 0 in 14 min 4 s, of which pytest took 7 min 58 s; 242 tests passed, 1 listed miss (equation 7); SIGNOFF OPEN with the lock check passing and the faults open_startup, wide_triode and ptat_ratio_one caught |
 
 ## S1: start-up rows after extraction
 
