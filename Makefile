@@ -16,6 +16,7 @@ netlist:
 
 layout:
 	$(PYTHON) $(BLOCK)/ref_layout.py
+	$(PYTHON) blocks/primitives/layout.py
 
 # Sizing is slow and its results are committed, so neither is part of all
 sizing:
@@ -58,6 +59,7 @@ pictures: netlist layout
 
 test: netlist layout
 	$(PYTHON) -m pytest -v tests
+	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/tsense.toml
 
 clean:

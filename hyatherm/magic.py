@@ -15,17 +15,27 @@ CACHE = kit.ROOT / "build" / "devices"
 GENERATORS = {
     "nfet_01v8": "sky130::sky130_fd_pr__nfet_01v8",
     "pfet_01v8": "sky130::sky130_fd_pr__pfet_01v8",
+    "cap_mim_m3_1": "sky130::sky130_fd_pr__cap_mim_m3_1",
+    "res_xhigh_po_0p35": "sky130::sky130_fd_pr__res_xhigh_po_0p35",
+    "res_xhigh_po_0p69": "sky130::sky130_fd_pr__res_xhigh_po_0p69",
+    "res_xhigh_po_1p41": "sky130::sky130_fd_pr__res_xhigh_po_1p41",
+    "pnp_05v5_W3p40L3p40": "sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40",
+    "pnp_05v5_W0p68L0p68": "sky130::sky130_fd_pr__pnp_05v5_W0p68L0p68",
 }
 
 # Single finger, no guard ring, gate contact below the channel, metal over every contact
 DEFAULTS = {"nf": 1, "m": 1, "guard": 0, "topc": 0, "botc": 1, "full_metal": 1,
             "viasrc": 100, "viadrn": 100, "viagate": 100}
+FETS = ("nfet_01v8", "pfet_01v8")
+FIXED = ("pnp_05v5_W3p40L3p40", "pnp_05v5_W0p68L0p68")
 
 
-def parameters(model, w, l, **options):
+def parameters(model, w=None, l=None, **options):
+    """Generator parameters: the transistor defaults above, or only what is given for other devices."""
     if model not in GENERATORS:
         raise BuildError(f"no Magic generator is used for {model}")
-    values = dict(DEFAULTS) | {"w": kit.snap(w), "l": kit.snap(l)} | options
+    values = dict(DEFAULTS) if model in FETS else {}
+    values |= {key: kit.snap(value) for key, value in (("w", w), ("l", l)) if value is not None} | options
     return {"model": model, "kit": kit.KIT, **{key: values[key] for key in sorted(values)}}
 
 
@@ -37,6 +47,16 @@ def name_of(params):
 
 def script(params, name, gds):
     pairs = " ".join(f"{key} {value}" for key, value in params.items() if key not in ("model", "kit"))
+
+    # A fixed device is the kit's read-only cell, so the cell that holds it becomes the device cell
+    if params["model"] in FIXED:
+        made = f"""set made [lindex [cellname list children {name}_hold] 0]
+    if {{$made eq ""}} {{ error "the generator made no cell" }}
+    cellname rename {name}_hold {name}"""
+    else:
+        made = f"""set made [lindex [cellname list children {name}_hold] 0]
+    if {{$made eq ""}} {{ error "the generator made no cell" }}
+    cellname rename $made {name}"""
     # The generator places its cell in the edit cell only while a box is set, so a zero box is set first
     return f"""crashbackups stop
 drc off
@@ -44,9 +64,7 @@ if {{[catch {{
     load {name}_hold
     box 0 0 0 0
     magic::gencell {GENERATORS[params['model']]} device {pairs}
-    set made [lindex [cellname list children {name}_hold] 0]
-    if {{$made eq ""}} {{ error "the generator made no cell" }}
-    cellname rename $made {name}
+    {made}
     load {name}
     gds write {gds}
 }} problem]}} {{
@@ -58,7 +76,7 @@ quit -noprompt
 """
 
 
-def device(model, w, l, folder=None, **options):
+def device(model, w=None, l=None, folder=None, **options):
     """The GDS of one generated device, made once for each parameter set."""
     params = parameters(model, w, l, **options)
     name = name_of(params)
@@ -68,7 +86,8 @@ def device(model, w, l, folder=None, **options):
         return gds
 
     # Write the script and run Magic in the cache folder
-    print(f"magic: making {name} ({model} W={params['w']:g} L={params['l']:g})", flush=True)
+    sizes = " ".join(f"{key.upper()}={params[key]:g}" for key in ("w", "l") if key in params)
+    print(f"magic: making {name} ({model} {sizes})".replace(" )", ")"), flush=True)
     folder.mkdir(parents=True, exist_ok=True)
     tcl, log = folder / f"{name}.tcl", folder / f"{name}.log"
     tcl.write_text(script(params, name, gds.name))
@@ -85,7 +104,7 @@ def device(model, w, l, folder=None, **options):
     return gds
 
 
-def place(layout, model, w, l, folder=None, **options):
+def place(layout, model, w=None, l=None, folder=None, **options):
     """The device's cell in layout, read from the cache the first time."""
     gds = device(model, w, l, folder, **options)
     name = gds.stem
