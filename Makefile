@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
-.PHONY: all netlist layout sizing cores optimise transfer signoff test pictures clean
+.PHONY: all netlist layout rings sizing cores optimise transfer signoff test pictures clean
 
 all: netlist layout signoff
 
@@ -17,6 +17,10 @@ netlist:
 layout:
 	$(PYTHON) $(BLOCK)/ref_layout.py
 	$(PYTHON) blocks/primitives/layout.py
+
+# Every pair and PNP array inside a closed tap ring
+rings: layout
+	$(PYTHON) -m hyatherm.rules.rings --expect pair --expect pnp8 build/gds/*.gds
 
 # Sizing is slow and its results are committed, so neither is part of all
 sizing:
@@ -57,7 +61,7 @@ pictures: netlist layout
 	$(call draw_schematic,tsense_ref,2400 2250)
 	$(call draw_schematic,tsense,2400 2000)
 
-test: netlist layout
+test: netlist layout rings
 	$(PYTHON) -m pytest -v tests
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/tsense.toml

@@ -104,6 +104,25 @@ def run_control(deck, base="build/sim", name="deck"):
     return folder
 
 
+def bench_deck(deck, netlist, corner="tt", temp=27, supply=1.8):
+    """A sign-off bench deck made runnable alone: its title, the models, the supply and the netlist, then its body."""
+    deck = kit.existing(deck, "bench deck")
+    title, *body = deck.read_text().splitlines()
+    netlist = kit.existing(netlist, "netlist").resolve()
+    return "\n".join([title, header(corner, temp).rstrip(), f".param vdd={supply:g}", f".include {netlist}", *body]) + "\n"
+
+
+def printed(log, name):
+    """The value that ngspice's print gave a vector, as 'name = value' in its output."""
+    found = [line.split("=", 1)[1] for line in log.splitlines() if line.strip().startswith(f"{name} =")]
+    if len(found) != 1:
+        raise SimulationError(f"ngspice printed {name} {len(found)} times, once expected")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SimulationError(f"ngspice printed {name} as {found[0].strip()}") from None
+
+
 def run_many(decks, base="build/sim", workers=2):
     """Run decks in parallel, each in its own folder; results in the same order."""
     with ThreadPoolExecutor(max_workers=workers) as pool:

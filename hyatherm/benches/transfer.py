@@ -46,11 +46,7 @@ def transfer_text(folder, command, run):
 
 def deck(netlist, corner=CORNER, supply=SUPPLY):
     """The bench deck on netlist, with the models and supply that signoff gives it."""
-    if not DECK.is_file():
-        raise BuildError(f"{DECK}: missing, run from the project's root")
-    title, *body = DECK.read_text().splitlines()
-    return "\n".join([title, sim.header(corner, REFERENCE_TEMP).rstrip(), f".param vdd={supply:g}",
-                      f".include {Path(netlist).resolve()}", *body]) + "\n"
+    return sim.bench_deck(DECK, netlist, corner, REFERENCE_TEMP, supply)
 
 
 def commit_id():
