@@ -21,6 +21,8 @@ SHOWN = [
     ("met2", "69/20", "#e08a20", 1),
     ("via1", "68/44", "#202020", 0),
     ("met3", "70/20", "#20b0b0", 1),
+    ("capm", "89/44", "#c040a0", 1),
+    ("met4", "71/20", "#606060", 1),
 ]
 
 
@@ -60,4 +62,4 @@ def main(gds=GDS, png=PNG, width=1000):
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:2]))
+    sys.exit(main(*sys.argv[1:3]))
