@@ -27,10 +27,13 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
 }
 LABEL_PURPOSE = 5
 PIN_PURPOSE = 16
-METALS = ("li", "met1", "met2", "met3")
+METALS = ("li", "met1", "met2", "met3", "met4")
 CUTS = {"mcon": ("li", "met1"), "via1": ("met1", "met2"), "via2": ("met2", "met3")}
 
 # Rules in um and um2, the few that the drawing code relies on
