@@ -26,5 +26,5 @@ python3 tests/cases/mim/make_cases.py
 | deck | the bench's own output, 2 x 2 units of 10 x 10 um at tt | 824.18 fF |
 | hand | 1 pF at 1 MHz: Im(i(vtop)) = -2 pi 1e6 1e-12 A | 1000 fF |
 
-The remaining cases must be rejected as bad data: `missing` holds no `mim_ac.txt` (only a log), `garbled` has a
+The remaining cases must be rejected as bad data: `missing` holds no `mim_ac.txt` (only `run.txt`, as if ngspice stopped before wrdata), `garbled` has a
 character in a number, `columns` has three columns and `two_rows` has two frequencies.
