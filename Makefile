@@ -54,8 +54,12 @@ define draw_schematic
 	@echo "wrote $(PICTURES)/$(1)_sch.svg and .png"
 endef
 
+PRIMITIVES := prim_mirror prim_stack prim_nring prim_pring prim_pair prim_mim prim_xres prim_pnp8
+
 pictures: netlist layout
 	$(PYTHON) $(PICTURES)/draw_layout.py
+	for cell in $(PRIMITIVES); do \
+	  $(PYTHON) $(PICTURES)/draw_layout.py build/gds/$$cell.gds $(PICTURES)/$${cell}_layout.png 600 || exit 1; done
 	@command -v xvfb-run > /dev/null || { echo "error: xvfb-run is missing (apt-get install xvfb)" >&2; exit 1; }
 	mkdir -p $(PICTURES)
 	$(call draw_schematic,tsense_ref,2400 2250)

@@ -62,4 +62,4 @@ def main(gds=GDS, png=PNG, width=1000):
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:3]))
+    sys.exit(main(*sys.argv[1:3], *map(int, sys.argv[3:4])))
