@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 HERE = ROOT / "blocks/primitives"
 GDS = ROOT / "build/gds"
 NETLIST = ROOT / "build/netlist"
-CELLS = ["prim_mirror", "prim_stack", "prim_nring", "prim_pring"]
+CELLS = ["prim_mirror", "prim_stack", "prim_nring", "prim_pring", "prim_pnp8"]
 
 
 def log(message):
