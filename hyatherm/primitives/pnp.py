@@ -68,9 +68,9 @@ def positions(params):
     return [CENTRE] + others
 
 
-def pitch(unit, params):
-    """Unit pitch: the device's own cell abutted, unless a larger one is asked for."""
-    return max(kit.snap(unit.extent.width()), params.get("pitch") or 0.0)
+def pitch(unit):
+    """Unit pitch: the device's own cells abutted, their implant edges shared."""
+    return kit.snap(unit.extent.width())
 
 
 def cuts_along(start, stop, step):
@@ -129,9 +129,8 @@ E8_CHAIN = [(1, 2), (0, 2), (0, 1), (0, 0), (1, 0), (2, 0), (2, 1), (2, 2)]
 def draw(layout, params):
     device, unit = unit_device(layout, params)
     cell = layout.create_cell(params["name"])
-    step = pitch(unit, params)
+    step = pitch(unit)
     size = SIDE * step
-    gap = step - unit.extent.width()
 
     # Place the units on a square grid, the device cells abutted
     origins = {}
@@ -142,13 +141,11 @@ def draw(layout, params):
 
     # Join the collector rings of neighbours with tap, because two tap rings closer than 0.27 um break the rule
     ring = unit.collector_outer
-    reach = unit.extent.width() - ring.right + gap / 2 + 0.2
+    reach = unit.extent.width() - ring.right + 0.2
     for k in range(1, SIDE):
-        middle = k * step - gap / 2
-        shapes.rect(cell, "tap", middle - reach, ring.bottom, middle + reach, size - gap - ring.bottom)
-        shapes.rect(cell, "tap", ring.left, middle - reach, size - gap - ring.left, middle + reach)
-    if gap > 0:
-        shapes.rect(cell, "psdm", 0, 0, size - gap, size - gap)
+        middle = k * step
+        shapes.rect(cell, "tap", middle - reach, ring.bottom, middle + reach, size - ring.bottom)
+        shapes.rect(cell, "tap", ring.left, middle - reach, size - ring.left, middle + reach)
 
     # Strap every base ring on met1 and join neighbours across the collector rings
     bases = {key: base_ring(cell, unit, x, y) for key, (x, y) in origins.items()}
@@ -172,7 +169,7 @@ def draw(layout, params):
     # Run e1 right from the centre pad, then up between the top middle and top right units to the array's edge
     centre = pads[CENTRE]
     lane = kit.snap((pads[1, 2].right + pads[2, 2].left) / 2)
-    edge = size - gap
+    edge = size
     shapes.rect(cell, "met2", centre.right - 0.01, centre.center().y - STRAP / 2, lane + ESCAPE / 2,
                 centre.center().y + STRAP / 2)
     shapes.rect(cell, "met2", lane - ESCAPE / 2, centre.center().y - STRAP / 2, lane + ESCAPE / 2, edge)
