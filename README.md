@@ -31,6 +31,12 @@ explained in `doc/design_review.rst`. Pictures of both schematics and of the ref
 tsense_ref has the pins vdd, vss and iout, and exports the gates of its PMOS mirror (vpg) and of its NMOS pair
 (vng) to bias the cores' copies.
 
+The primitives that the blocks are drawn from (ratioed mirror, series stack, n-tap and p-tap rings,
+common-centroid pair, MIM array, segmented xhigh_po resistor and the 1:8 PNP array) each have a test instance in
+`blocks/primitives/`, signed off alone by `signoff/primitives.toml`. Their parameters, characterisation and
+pictures are in `doc/primitives.md`. A pair or PNP array that a layout places must sit inside a closed tap ring,
+which `make rings` checks on every built layout.
+
 On the schematic (run S5 in `doc/runs.md`), the block draws 104 nA at tt and 27 °C, and V_diff deviates at most
 0.28 °C from its own line at tt. |V_diff| stays at least 66 mV over every corner at 1.6 V, 1.8 V and 2.0 V. Read
 through the published transfer function (`blocks/tsense/transfer.spice`), 40 mismatch samples at tt are off by
@@ -50,7 +56,8 @@ You need Magic, netgen, KLayout, xschem, ngspice, the sky130A PDK under `$PDK_RO
 ```
 python3 -m pip install -e '.[test]'
 make         # build every netlist and layout, then sign off tsense
-make test    # unit tests, then every signoff run
+make rings   # check that every pair and PNP array sits inside a closed tap ring
+make test    # unit tests, the ring check, then every signoff run
 make pictures  # redraw the schematic and layout pictures in doc/pictures (needs xvfb-run)
 ```
 
@@ -90,7 +97,8 @@ stretch row mc_yield_corners, which the rows mc_yield and vdiff_margin_mc share 
 | path | contents |
 |---|---|
 | `hyatherm/` | the Python library: simulation, schematic stamp, sizing, primitives, drawing |
+| `blocks/primitives/` | test instances of the primitives, their parameters and benches |
 | `blocks/tsense/` | schematics, sizing, layout script, benches and the studies of the sensor block |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | unit tests, their inputs (`cases/`) and the planted faults (`faults/`) |
-| `doc/` | topology of the cores, design review and run records |
+| `doc/` | primitives, topology of the cores, design review and run records |
