@@ -1,4 +1,4 @@
-"""MIM capacitor array: its netlist, its joined plates, and its capacitance bench against a hand value"""
+"""MIM capacitor array"""
 
 import json
 import re

@@ -1,4 +1,4 @@
-"""MIM array test instance: 2 x 2 units of 10 x 10 um"""
+"""MIM array test instance"""
 
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Capacitance of a MIM array from the AC current into its top plate"""
+"""MIM array capacitance"""
 
 import math
 import sys

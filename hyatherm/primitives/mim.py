@@ -1,4 +1,4 @@
-"""Array of MIM capacitors: rows by columns of cap_mim_m3_1 units, top plates joined on met4, bottom plates on met3"""
+"""MIM capacitor array"""
 
 import dataclasses
 
