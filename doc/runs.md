@@ -32,6 +32,9 @@ with a clean build of the named commit.
 | S5 | dcf0046 | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v` | SIGNOFF OPEN; tsense_ref as in S3; the block's rows met on the schematic with the optimised cores (table below); faults open_startup (99.99 %), wide_triode (idd_typ 2312 nA) and ptat_ratio_one (tf_err 53.5 C) caught |
 | C5 | 113cd12 | 2026-12-24 | the same as C3 | exit 0 in 13 min 3 s, of which pytest took 7 min 16 s; 242 tests passed, 1 listed miss (equation 7); SIGNOFF OPEN with the lock check passing and the faults open_startup, wide_triode and ptat_ratio_one caught |
 | C6 | c5594d4 | 2026-12-24 | the same as C3 | exit 0 in 14 min 4 s, of which pytest took 7 min 58 s; 242 tests passed, 1 listed miss (equation 7); SIGNOFF OPEN with the lock check passing and the faults open_startup, wide_triode and ptat_ratio_one caught |
+| P1 | 0b0231e | 2026-12-24 | `git clone` to a new folder in /work, then `make netlist layout && signoff run signoff/primitives.toml -v` | SIGNOFF PASS; the eight test instances pass drc, lvs and pex; mirror_ratio_err 5.3e-8 % (tt worst), dvbe_temp_err 0.39 C (ss worst); both ring faults caught; the stretch rows and areas in `doc/primitives.md` |
+| X2 | 0b0231e | 2026-12-24 | in the clone of P1, `signoff sim signoff/primitives.toml BENCH --corner ss --at temp=-40` for every bench, and `--corner ff --at temp=85 --at vdd=1.6` (without `--at vdd` for pair, mim, xres and dvbe, which take no supply) | crossings of the primitives, in `doc/primitives.md`; every bench ran and mirror_ratio_err and dvbe_temp_err held. No bench of the primitives sets a passive beside a transistor, so the pairing of res and cap with the other device corner has no circuit to act on; the ss and ff corners set res and cap high and low with their own devices |
+| I1 | 0b0231e | 2026-12-24 | in the clone of P1, `python3 -m hyatherm.benches.ideality` | n = 1.011826 from one pnp_05v5_W3p40L3p40 at tt, 27 C, 125 nA to 1 uA; wrote `blocks/primitives/dvbe_ideality.json` unchanged |
 
 ## S1: start-up rows after extraction
 
