@@ -56,7 +56,9 @@ First review
      - high
      - The delta-VBE bench fed equal densities, normalised at a temperature off the grid and printed the wrong name.
      - I into the centre unit and I in total into the eight outer units, T0 at 22.5 C, print temp_err.
-     - Not built yet (bench dvbe).
+     - Bench ``dvbe`` in ``signoff/primitives.toml`` feeds 1 uA into the centre unit and 1 uA in total into the
+       eight outer units and prints temp_err, which row dvbe_temp_err holds (0.39 C at ss, run P1). The reading is
+       absolute since R2-2, so no T0 is used. ``tests/test_dvbe.py``.
    * - DR-7
      - high
      - A ``.op`` in the zero-current state passes idd_typ, and a dead sample can count as within.
@@ -122,7 +124,9 @@ Second review
      - high
      - T_dvbe = T0 * dVBE(T) / dVBE(T0) cancels every constant factor, so seven outer units read as eight.
      - The bench reads T = q dVBE / (n k ln 8) with one committed ideality n from a separate single-device sweep.
-     - Not built yet (bench dvbe); the rule stands in the row unbuilt:primitives:bench/dvbe.
+     - Bench ``dvbe`` reads n = 1.011826 from ``blocks/primitives/dvbe_ideality.json``, fitted on one unit
+       (run I1). ``tests/test_dvbe.py`` reads seven outer units 23.0 C off through it, and 22.7 C in an ngspice
+       run of the schematic with one outer unit removed.
    * - R2-3
      - high
      - No run starts the reference hot, where leakage can stop a sub-nanoampere start-up branch.
@@ -193,6 +197,49 @@ Review of the changed plan
      - An ADC ramp reset to vp hands its current to vp's sink and flips V_diff.
      - The ramp starts at vss, and only comparator gates touch vp and vn.
      - Not built yet (ADC).
+
+Primitives
+----------
+
+Found while the primitives were characterised alone (runs P1 and X2). None of them moves a row of the
+specification, and each is stated in ``doc/primitives.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - P-1
+     - medium
+     - ngspice 45 does not apply the temperature coefficient of the xhigh_po body. prim_xres reads 107.26 kOhm
+       at 27 C and 107.22 kOhm at 85 C at ff, where the model's tc1 of about -2.5e-3/K would give about 14 % less.
+       The body resistor's value depends on its own voltage, and the model's tc1 and tc2 are not applied to it.
+     - No temperature coefficient of this resistor is taken from simulation. The sensor uses no resistor.
+     - ``doc/primitives.md``; stretch row xres_res.
+   * - P-2
+     - low
+     - The extracted MIM array reads 870 fF against 824 fF on the schematic and by hand (5.6 %), because Magic adds
+       43 fF of met4-over-met3 wiring between the plates, part of it likely where the model already counts it.
+     - The extracted figure is stated as an upper bound beside the schematic's.
+     - Stretch row mim_cap; ``tests/test_mim.py`` (schematic against the hand value within 0.5 %).
+   * - P-3
+     - medium
+     - Four L 5 um segments carry 23 % less current than one L 20 um device in weak inversion at ss and -40 C
+       (10 % at tt), so a stack sized from the single device's current is wrong by that much.
+     - Stacks are sized from their own simulation, as the block's sizing does.
+     - Stretch rows stack_ratio_weak and stack_ratio_strong; ``tests/test_stack_bench.py``.
+   * - P-4
+     - low
+     - mirror_ratio_err on the extracted mirror is 5e-8 %, because the extraction adds only capacitance and no
+       layout effect of the kit (diffusion length, well proximity) reaches the netlist. The row cannot see a
+       systematic error of the drawing.
+     - The spread over mismatch is printed beside it (2.6 % at 10 nA, 3.3 % at ss and -40 C), which is the
+       figure to budget for.
+     - Stretch row mirror_ratio_sigma.
 
 Optimiser penalties
 -------------------
