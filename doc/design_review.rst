@@ -216,8 +216,8 @@ specification, and each is stated in ``doc/primitives.md``.
    * - P-1
      - medium
      - ngspice 45 does not apply the temperature coefficient of the xhigh_po body. prim_xres reads 107.26 kOhm
-       at 27 C and 107.22 kOhm at 85 C at ff, where the model's tc1 of about -2.5e-3/K would give about 14 % less.
-       The body resistor's value depends on its own voltage, and the model's tc1 and tc2 are not applied to it.
+       at 27 C and 107.22 kOhm at 85 C at ff, where the model's tc1 of -2.3e-3/K at ff would give about 13 % less.
+       The body resistor's value depends on its own voltage, and ngspice 45 applies no tc1 or tc2 to it.
      - No temperature coefficient of this resistor is taken from simulation. The sensor uses no resistor.
      - ``doc/primitives.md``; stretch row xres_res.
    * - P-2
