@@ -218,10 +218,11 @@ specification, and each is stated in ``doc/primitives.md``.
      - ngspice 45 does not apply the temperature coefficient of the xhigh_po body. prim_xres reads 107.26 kOhm
        at 27 C and 107.22 kOhm at 85 C at ff, where the model's tc1 of -2.3e-3/K at ff would give about 13 % less.
        The body resistor's value depends on its own voltage, and ngspice 45 applies no tc1 or tc2 to such a
-       resistor. A check deck run here (2026-12-24) gave a resistor of 1 kOhm with tc1 = -2e-3/K 0.880 kOhm at
-       85 C, and the same resistor written as 1 kOhm times an expression of a node voltage 1.000 kOhm.
+       resistor. At 85 C a resistor of 1 kOhm with tc1 = -2e-3/K reads 0.880 kOhm, and the same resistor written
+       as 1 kOhm times an expression of a node voltage reads 1.000 kOhm.
      - No temperature coefficient of this resistor is taken from simulation. The sensor uses no resistor.
-     - ``doc/primitives.md``; stretch row xres_res.
+     - ``doc/primitives.md``; stretch row xres_res; ``tests/test_xres.py`` holds the simulator's behaviour on
+       the two resistors above.
    * - P-2
      - low
      - The extracted MIM array reads 870 fF against 824 fF on the schematic and by hand (5.6 %), because Magic adds

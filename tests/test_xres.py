@@ -169,3 +169,25 @@ def test_bench_sees_a_lost_segment(tmp_path):
     print(f"bench: {measured:.2f} kOhm from three segments")
     assert measured == pytest.approx(hand_value(params), rel=TOLERANCE)
     assert measured != pytest.approx(hand_value(settings()), rel=TOLERANCE)
+
+
+def test_ngspice_drops_the_temperature_coefficient_of_a_voltage_dependent_resistor():
+    # The kit's xhigh_po body is such a resistor, so its tempco never reaches a simulation
+    print("a constant resistor follows tc1, the same value written through a node voltage does not")
+    deck = """* tc1 of a constant and of a voltage-dependent resistor
+I1 0 a 1m
+I2 0 b 1m
+R1 a 0 rm r=1000
+R2 b 0 rm r={1000*(1+0*v(b))}
+.model rm r tc1=-2e-3 tnom=25
+.control
+set temp=85
+op
+print v(a) v(b)
+.endc
+.end
+"""
+    folder = sim.run_control(deck, base=ROOT / "build/sim/xres", name="tc")
+    log = (folder / "tc.log").read_text()
+    assert sim.printed(log, "v(a)") == pytest.approx(0.880, rel=1e-3)
+    assert sim.printed(log, "v(b)") == pytest.approx(1.000, rel=1e-3)
