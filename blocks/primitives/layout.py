@@ -13,6 +13,7 @@ import klayout.db as db
 
 from hyatherm import BuildError, draw, kit
 
+# Let the instance scripts import common
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 HERE = ROOT / "blocks/primitives"
@@ -26,7 +27,7 @@ def log(message):
 
 
 def instance(name):
-    """The script of one test instance, which gives draw(layout) and netlist()."""
+    """The script of one test instance, which gives draw_cell(layout) and netlist()."""
     path = kit.existing(HERE / f"{name}.py", "test instance")
     spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
