@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from hyatherm import sim
-from hyatherm.sizing import equations, reference, techparams
+from hyatherm.sizing import equations, pelgrom, reference, techparams
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/netlist/tsense_ref.spice"
@@ -94,7 +94,7 @@ def block_point():
     probes = {key: f"@m.xdut.x{name}.msky130_fd_pr__{model}[id]" for key, (name, model) in PROBES.items()}
     deck = ("* tsense operating point\n" + sim.header("tt", 27.0) + f".include {BLOCK}\n"
             + "Vs vdd 0 1.8\nVo iout 0 0.9\nxdut vdd 0 vp vn iout tsense\n"
-            + reference.nodeset("xdut.xref", 1.8, "xdut.vpg", "xdut.vng")
+            + pelgrom.nodeset("xdut.xref", 1.8, "xdut.vpg", "xdut.vng")
             + ".save all " + " ".join(probes.values()) + "\n.op\n.end\n")
     result = sim.run(deck, base="build/sim/tests", name="block")
     point = {name: result.value(f"v({node})") for name, node in

@@ -18,7 +18,7 @@ AGREEMENT = 1.4
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     print("netlist of the committed sizing")
-    return reference.netlist_for(schematic.load_sizing(reference.SIZING), tmp_path_factory.mktemp("pelgrom"))
+    return pelgrom.netlist_for(schematic.load_sizing(reference.SIZING), tmp_path_factory.mktemp("pelgrom"))
 
 
 def mismatch_deck(netlist, seed, copies, temp=27.0, vdd=1.8):
@@ -26,7 +26,7 @@ def mismatch_deck(netlist, seed, copies, temp=27.0, vdd=1.8):
              f".option seed={seed}", f".include {netlist}", f"Vdd vdd 0 {vdd}"]
     for copy in range(copies):
         lines += [f"Vo{copy} iout{copy} 0 0.9", f"x{copy} vdd 0 iout{copy} vpg{copy} vng{copy} tsense_ref",
-                  reference.nodeset(f"x{copy}", vdd, f"vpg{copy}", f"vng{copy}").rstrip()]
+                  pelgrom.nodeset(f"x{copy}", vdd, f"vpg{copy}", f"vng{copy}").rstrip()]
     return "\n".join(lines + [".op", ".end"]) + "\n"
 
 
@@ -123,3 +123,35 @@ def test_larger_device_matches_better(model, small, large):
     second = pelgrom.sigma_vth(model, *large), pelgrom.sigma_vth(model, *small)
     assert first[1] < first[0]
     assert second[0] < second[1]
+
+
+def sizing_imports(path):
+    """Modules of hyatherm.sizing that one file imports, at its top or inside a function."""
+    import ast
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.ImportFrom) and node.module == "hyatherm.sizing":
+            found |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom) and (node.module or "").startswith("hyatherm.sizing."):
+            found.add(node.module.rsplit(".", 1)[1])
+        elif isinstance(node, ast.Import):
+            found |= {alias.name.rsplit(".", 1)[1] for alias in node.names if alias.name.startswith("hyatherm.sizing.")}
+    return found
+
+
+def test_sizing_modules_import_in_one_direction():
+    folder = Path(pelgrom.__file__).parent
+    graph = {path.stem: sizing_imports(path) for path in folder.glob("*.py") if path.stem != "__init__"}
+    print("imports: " + "; ".join(f"{name} <- {', '.join(sorted(used)) or 'none'}" for name, used in sorted(graph.items())))
+    assert "reference" not in graph["pelgrom"]
+    assert "pelgrom" in graph["reference"]
+
+    # Order the modules lowest first; a cycle leaves some unordered
+    ordered, left = [], dict(graph)
+    while left:
+        lowest = [name for name, used in left.items() if not (used & set(left))]
+        assert lowest, f"import cycle among {sorted(left)}"
+        ordered += sorted(lowest)
+        for name in lowest:
+            del left[name]
+    print("lowest first: " + ", ".join(ordered))

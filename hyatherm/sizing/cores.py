@@ -13,7 +13,8 @@ import numpy as np
 
 from hyatherm import BuildError, schematic, sim
 from hyatherm.sizing import equations, techparams
-from hyatherm.sizing.reference import commit_id, failing_corners, netlist_for, nodeset
+from hyatherm.sizing.pelgrom import netlist_for, nodeset
+from hyatherm.sizing.reference import commit_id, failing_corners
 
 ROOT = Path(__file__).resolve().parents[2]
 BLOCK = ROOT / "blocks/tsense/tsense.sch"

@@ -8,9 +8,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from hyatherm import BuildError, kit, sim
-from hyatherm.sizing import reference
+from hyatherm import BuildError, kit, schematic, sim
 
+SCHEMATIC = Path(__file__).resolve().parents[2] / "blocks/tsense/tsense_ref.sch"
 FET_FILE = "models_fet.spice"
 GLOBAL_FILE = "models_global.spice"
 PREFIX = "sky130_fd_pr__"
@@ -261,6 +261,23 @@ def read_netlist(text, cell="tsense_ref"):
     return body, devices
 
 
+# Reference netlist and its ON state
+
+def netlist_for(sizing, work):
+    stamped = Path(work) / "tsense_ref.sch"
+    stamped.write_text(schematic.stamp_text(SCHEMATIC.read_text(), sizing))
+    return schematic.netlist(stamped, work)
+
+
+def nodeset(instance, vdd, vpg="vpg", vng="vng"):
+    """Initial guess of the ON state, for every operating point of the reference.
+
+    vpg and vng name the outer nets on the instance's bias ports, since a port is no node of its own inside it.
+    """
+    return (f".nodeset v({vng})=0.45 v({vpg})={vdd - 0.95:g} v({instance}.vg)=0.8 "
+            f"v({instance}.x)={vdd:g} v({instance}.xb)=0\n")
+
+
 def sensitivity_deck(netlist, corner="tt", temp=27.0, vdd=1.8, step=STEP):
     """Deck that steps a gate offset of every MOS instance in turn, writing iout after each operating point."""
     body, devices = read_netlist(Path(netlist).read_text())
@@ -281,7 +298,7 @@ def sensitivity_deck(netlist, corner="tt", temp=27.0, vdd=1.8, step=STEP):
     names = " ".join(device.offset_source for device in devices)
     deck = (f"* tsense_ref threshold sensitivities\n" + sim.header(corner, temp) + "\n".join(subckt) + "\n"
             + f"Vdd vdd 0 {vdd}\nVo iout 0 0.9\nxdut vdd 0 iout vpg vng tsense_ref\n"
-            + reference.nodeset("xdut", vdd)
+            + nodeset("xdut", vdd)
             + ".control\nset appendwrite\nop\nlet iout = -i(vo)\nwrdata iout.txt iout\n"
             + f"foreach name {names}\n  foreach offset {step} {-step}\n    alter v.xdut.$name dc = $offset\n"
             + "    op\n    let iout = -i(vo)\n    wrdata iout.txt iout\n  end\n  alter v.xdut.$name dc = 0\nend\n"
@@ -322,5 +339,5 @@ def estimate(netlist, corner="tt", temp=27.0, vdd=1.8, folder=None, step=STEP):
 
 def for_sizing(sizing, corner="tt", temp=27.0, vdd=1.8, folder=None):
     with tempfile.TemporaryDirectory(prefix="pelgrom-") as work:
-        netlist = reference.netlist_for(sizing, work)
+        netlist = netlist_for(sizing, work)
         return estimate(netlist, corner, temp, vdd, folder)

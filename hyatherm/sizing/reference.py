@@ -13,12 +13,11 @@ from pathlib import Path
 
 import numpy as np
 
-from hyatherm import BuildError, kit, schematic, sim
+from hyatherm import BuildError, kit, sim
 from hyatherm.benches import line, settle
 from hyatherm.sizing import equations, pelgrom
 
 ROOT = Path(__file__).resolve().parents[2]
-SCHEMATIC = ROOT / "blocks/tsense/tsense_ref.sch"
 SIZING = ROOT / "blocks/tsense/sizing.json"
 REPORT = ROOT / "blocks/tsense/sizing-report.md"
 STARTUP_DECK = ROOT / "blocks/tsense/benches/startup.sp"
@@ -144,12 +143,6 @@ def draws(allowed, count, seed=SEED):
 
 # Benches on the schematic
 
-def netlist_for(sizing, work):
-    stamped = Path(work) / "tsense_ref.sch"
-    stamped.write_text(schematic.stamp_text(SCHEMATIC.read_text(), sizing))
-    return schematic.netlist(stamped, work)
-
-
 def bench_run(deck_path, netlist, corner, temp, vdd, name):
     """Run a bench deck of blocks/tsense/benches on a netlist; return the folder that holds its files."""
     lines = Path(deck_path).read_text().splitlines()
@@ -171,15 +164,6 @@ def supply_line(netlist, corner="tt", temp=27.0):
     return line.figures(bench_run(IREF_DECK, netlist, corner, temp, 1.8, "iref"))
 
 
-def nodeset(instance, vdd, vpg="vpg", vng="vng"):
-    """Initial guess of the ON state, for every operating point of the reference.
-
-    vpg and vng name the outer nets on the instance's bias ports, since a port is no node of its own inside it.
-    """
-    return (f".nodeset v({vng})=0.45 v({vpg})={vdd - 0.95:g} v({instance}.vg)=0.8 "
-            f"v({instance}.x)={vdd:g} v({instance}.xb)=0\n")
-
-
 BRANCH = (("mnl", "nfet"), ("mkp", "nfet"), ("mkn", "pfet"), ("mip", "pfet"))
 
 
@@ -187,7 +171,7 @@ def operating_point(netlist, corner="tt", temp=27.0, vdd=1.8):
     probes = [f"@m.xdut.x{name}.msky130_fd_pr__{kind}_01v8[id]" for name, kind in BRANCH]
     deck = (f"* tsense_ref operating point\n" + sim.header(corner, temp) + f".include {netlist}\n"
             + f"Vdd vdd 0 {vdd}\nVo iout 0 0.9\nxdut vdd 0 iout vpg vng tsense_ref\n"
-            + nodeset("xdut", vdd)
+            + pelgrom.nodeset("xdut", vdd)
             + ".save all " + " ".join(probes) + "\n.op\n.end\n")
     result = sim.run(deck, base="build/sim/sizing", name="op")
     branch = sum(abs(result.value(f"i({probe})")) for probe in probes)
@@ -201,7 +185,7 @@ def evaluate(choice):
     figures = {"choice": choice}
     try:
         with tempfile.TemporaryDirectory(prefix="sizing-") as work:
-            netlist = netlist_for(sizing, work)
+            netlist = pelgrom.netlist_for(sizing, work)
             figures.update(operating_point(netlist))
             figures["line"] = supply_line(netlist)["line"]
             figures["settle"] = startup_time(netlist)
@@ -234,7 +218,7 @@ EXTREMES = [("tt", 27.0, 1.8), ("ss", -40.0, 1.6), ("ss", -40.0, 2.0), ("ff", 85
 def extremes(sizing):
     """Operating point over the range, and the line sensitivity at each corner at 27 C."""
     with tempfile.TemporaryDirectory(prefix="sizing-") as work:
-        netlist = netlist_for(sizing, work)
+        netlist = pelgrom.netlist_for(sizing, work)
         points = [(corner, temp, vdd, operating_point(netlist, corner, temp, vdd)) for corner, temp, vdd in EXTREMES]
         lines = {corner: supply_line(netlist, corner)["line"] for corner in sim.CORNERS}
         settles = {corner: startup_time(netlist, corner) for corner in sim.CORNERS}

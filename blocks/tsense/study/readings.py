@@ -11,7 +11,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from hyatherm import schematic, sim
-from hyatherm.sizing import cores, reference
+from hyatherm.sizing import cores, pelgrom
 
 READINGS = ("vdd", "vn", "series")
 PROBE = "@m.xdut.xmnb.msky130_fd_pr__nfet_01v8[id]"
@@ -36,7 +36,7 @@ def redrawn(netlist_text, reading):
 def operating_point(netlist, corner="tt", temp=27.0, vdd=1.8):
     deck = (f"* Mna reading\n{sim.header(corner, temp)}.include {netlist}\n"
             + f"Vs vdd 0 {vdd}\nVo iout 0 0.9\nxdut vdd 0 vp vn iout tsense\n"
-            + reference.nodeset("xdut.xref", vdd, "xdut.vpg", "xdut.vng")
+            + pelgrom.nodeset("xdut.xref", vdd, "xdut.vpg", "xdut.vng")
             + f".save all {PROBE}\n.op\n.end\n")
     result = sim.run(deck, base="build/sim/study", name="reading")
     return result.value("v(vn)"), abs(result.value(f"i({PROBE})"))
