@@ -1,5 +1,7 @@
 """Model refusal at corners"""
 
+import json
+
 import pytest
 
 from hyatherm import BuildError, sim
@@ -81,3 +83,40 @@ def test_broken_deck_fails(runner):
     deck = "* broken\n.include no_such_file.spice\nX1 d g 0 0 no_such_model\n.op\n.end\n"
     with pytest.raises(sim.SimulationError):
         runner(deck, base="build/sim/tests")
+
+
+def chosen():
+    choice = dict(reference.START)
+    point = {"iout": 12.5e-9, "idd": 37.4e-9, "branch": 4e-14}
+    return dict(point, choice=choice, line=1.0, settle=0.9e-3, sigma=0.04, predicted=16.5e-9, cost=1.0,
+                terms=[{"instance": "XMn1", "sigma_vth": 1e-3, "sensitivity": 20.0, "term": 0.02}],
+                extremes=[("tt", 27.0, 1.8, point)], lines={corner: 1.0 for corner in sim.CORNERS},
+                settles={corner: 0.9e-3 for corner in sim.CORNERS})
+
+
+def test_writer_keeps_the_cores_and_their_note(tmp_path, monkeypatch):
+    print("sizing.json with a cores part: the top-level note keeps the cores' generator")
+    path = tmp_path / "sizing.json"
+    cores = {"generated_by": "python3 -m hyatherm.sizing.optimise (commit abc1234, 2026-12-24, 164 evaluations)",
+             "ratios": {"N": 5}, "devices": {}}
+    path.write_text(json.dumps({"generated_by": "old", "devices": {}, "cores": cores}))
+    monkeypatch.setattr(reference, "SIZING", path)
+    monkeypatch.setattr(reference, "REPORT", tmp_path / "sizing-report.md")
+    best = chosen()
+    reference.write(reference.candidate(best["choice"]), best, [best], [], "python3 -m hyatherm.sizing.reference")
+    written = json.loads(path.read_text())
+    print(f"  {written['generated_by']}")
+    assert written["cores"] == cores
+    assert written["generated_by"].startswith("python3 -m hyatherm.sizing.reference (commit ")
+    assert written["generated_by"].endswith("; the cores by " + cores["generated_by"])
+    assert path.read_text().startswith('{"generated_by": "python3 -m hyatherm.sizing.reference')
+
+
+def test_writer_without_cores_writes_its_own_note(tmp_path, monkeypatch):
+    print("no sizing.json yet: the note names the reference's sizing alone")
+    monkeypatch.setattr(reference, "SIZING", tmp_path / "sizing.json")
+    monkeypatch.setattr(reference, "REPORT", tmp_path / "sizing-report.md")
+    best = chosen()
+    reference.write(reference.candidate(best["choice"]), best, [best], [], "python3 -m hyatherm.sizing.reference")
+    written = json.loads((tmp_path / "sizing.json").read_text())
+    assert "cores" not in written and "; the cores by " not in written["generated_by"]

@@ -283,9 +283,10 @@ def write(sizing, best, evaluations, refused, command):
         "pelgrom_sigma_tt_27_pct": round(best["sigma"] * 100, 3),
         "eq7_tt_27_nA": round(best["predicted"] * 1e9, 3)}}, indent=1)
 
-    # Keep the cores, which the cores' sizing writes
+    # Keep the cores and their note, which the cores' sizing writes
     if SIZING.is_file() and "cores" in (old := json.loads(SIZING.read_text())):
         body = body.rstrip().rstrip("}").rstrip() + ',\n "cores": ' + json.dumps(old["cores"], indent=1).replace("\n", "\n ") + "\n}"
+        stamp += "; the cores by " + old["cores"]["generated_by"]
     SIZING.write_text('{"generated_by": "' + stamp + '",\n' + body[1:].lstrip("\n") + "\n")
 
     knobs = list(KNOBS)
