@@ -18,8 +18,8 @@ def test_thermal_voltage_hand_value():
 
 
 # Listed miss: equation 4 leaves out the body effect of Mn2, whose source sits on Mn3. At the self-cascode
-# sizing it reads Vds3 13 % high (76.5 mV against 68.0 mV), and equation 7 squares that into 32 % high.
-@pytest.mark.xfail(strict=True, reason="equation 4 omits Mn2's body effect; equation 7 reads 32 % high")
+# sizing it reads Vds3 15 % high (77.9 mV against 68.0 mV), and equation 7 squares that into 36 % high.
+@pytest.mark.xfail(strict=True, reason="equation 4 omits Mn2's body effect; equation 7 reads 36 % high")
 def test_equation_7_against_operating_point():
     print("equation 7 against the schematic's operating point, tt, 27 C")
     sizing = json.loads((ROOT / "blocks/tsense/sizing.json").read_text())
