@@ -92,12 +92,38 @@ def test_choices_draw_the_ratios_as_multipliers():
         assert devices["Mnat"]["segments"] == cores.NATIVE_SEGMENT["segments"]
 
 
-def test_a_size_whose_model_fails_is_refused(monkeypatch):
-    print("a size that stops ngspice at ss is refused")
-    monkeypatch.setattr(cores, "failing_corners",
-                        lambda model, w, l, kit="sky130A": ["ss"] if (model, w, l) == ("nfet_01v8", 8.0, 4.0) else [])
-    with pytest.raises(BuildError, match="nfet_01v8 W=8 L=4 fails at ss"):
-        cores.refuse_failing_models()
+def only_failing(size, corners=("ss",)):
+    return lambda model, w, l, kit="sky130A": list(corners) if (model, w, l) == size else []
+
+
+def test_a_size_whose_model_fails_refuses_the_choices_that_draw_it(monkeypatch):
+    print("pfet_01v8 W 1 um, L 8 um stops ngspice at ss: every choice with Mpc at W 1 um is refused, the rest go on")
+    monkeypatch.setattr(cores, "failing_corners", only_failing(("pfet_01v8", 1.0, 8.0)))
+    refused = cores.refused_sizes()
+    assert refused == {("pfet_01v8", 1.0, 8.0): ["ss"]}
+    allowed = cores.allowed_choices(refused)
+    assert allowed and all(choice["pc"] != 1.0 for choice in allowed)
+    assert len(allowed) == len(cores.choices()) * 2 // 3
+
+
+def test_a_size_in_every_choice_leaves_nothing(monkeypatch):
+    print("nfet_01v8 W 1 um, L 1 um (Mna, in every choice) stops ngspice at ff: nothing is left, which fails")
+    monkeypatch.setattr(cores, "failing_corners", only_failing(("nfet_01v8", 1.0, 1.0), ("ff",)))
+    with pytest.raises(BuildError, match="nfet_01v8 W=1 L=1 at ff"):
+        cores.allowed_choices(cores.refused_sizes())
+
+
+def test_no_refusal_keeps_every_choice(monkeypatch):
+    print("no size fails: every choice is kept")
+    monkeypatch.setattr(cores, "failing_corners", lambda model, w, l, kit="sky130A": [])
+    assert cores.allowed_choices(cores.refused_sizes()) == cores.choices()
+
+
+def test_calibrating_start_is_a_choice_of_the_knobs():
+    print("the calibrating start is a choice of the knobs, Mpc at an allowed width")
+    assert set(cores.START) == set(cores.KNOBS)
+    assert all(cores.START[knob] in values for knob, values in cores.KNOBS.items())
+    assert cores.START["pc"] != 1.0
 
 
 # Readings of the sizing against the block itself, tt, 1.8 V

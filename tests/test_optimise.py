@@ -1,13 +1,15 @@
 """Optimiser of the cores"""
 
+import copy
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from hyatherm import schematic, sim
+from hyatherm import BuildError, schematic, sim
 from hyatherm.benches.settle import BenchDataError
-from hyatherm.sizing import optimise
+from hyatherm.sizing import cores, optimise
 
 CASES = Path(__file__).parent / "cases" / "optimise"
 TEMPS = np.linspace(-40.0, 85.0, 11)
@@ -29,6 +31,12 @@ def all_runs(changes=None):
 
 def nominal():
     return optimise.figures(all_runs(), 15000.0)
+
+
+def start():
+    """A choice of every knob inside its bounds, as the equations give one."""
+    return {"alpha": 0.5, "beta": 0.125, "N": 8.0, "K": 4.0, "nb": 8.0, "nd": 2.0, "pb": 8.0, "pd": 8.0,
+            "nc": 1.0, "pc": 0.75}
 
 
 # Search
@@ -198,7 +206,7 @@ def test_failed_simulation_costs_the_refusal():
 
     print("a deck stopped by a failing model costs the refusal")
     evaluator = optimise.Evaluator(schematic.load_sizing(optimise.SIZING), simulate_sizing=fail)
-    assert evaluator(optimise.start_choice(evaluator.base)) == optimise.REFUSED
+    assert evaluator(start()) == optimise.REFUSED
     assert "failed" in evaluator.evaluations[0]
 
 
@@ -211,7 +219,7 @@ def test_repeated_sizing_runs_once():
         return all_runs()
 
     evaluator = optimise.Evaluator(schematic.load_sizing(optimise.SIZING), simulate_sizing=simulate)
-    choice = optimise.start_choice(evaluator.base)
+    choice = start()
     assert evaluator(choice) == evaluator(choice)
     assert len(calls) == 1
     assert evaluator.evaluations[1]["repeat"]
@@ -226,7 +234,7 @@ def test_optimise_ends_on_whole_ratios():
         return all_runs({("tt", 1.8): {"bend": bend}})
 
     evaluator = optimise.Evaluator(schematic.load_sizing(optimise.SIZING), simulate_sizing=simulate)
-    final = optimise.optimise(evaluator, optimise.start_choice(evaluator.base), maxfev=40, refine=10)
+    final = optimise.optimise(evaluator, start(), maxfev=40, refine=10)
     assert final["stage"] in ("rounded", "refined")
     assert all(float(entry["choice"]["N"]).is_integer() for entry in evaluator.evaluations if entry["stage"] == "refined")
     assert float(final["choice"]["N"]).is_integer() and float(final["choice"]["K"]).is_integer()
@@ -268,3 +276,75 @@ def test_final_check_names_a_failing_size(monkeypatch):
     assert optimise.refused_sizes(sizing) == [f"Mpc pfet_01v8 W={tail['w']:g} L={tail['l']:g} at ss"]
     monkeypatch.setattr(optimise, "failing_corners", lambda model, w, l, kit="sky130A": [])
     assert optimise.refused_sizes(sizing) == []
+
+
+# Start of the search
+
+def altered_cores(sizing):
+    """The committed sizing with every knob of its cores part moved."""
+    altered = copy.deepcopy(sizing)
+    part = altered["cores"]
+    part["ratios"].update(N=11, K=7, alpha_width=0.9, beta_width=0.4)
+    for name in ("Mnb", "Mnd", "Mpb", "Mpd", "Mnc", "Mpc"):
+        part["devices"][name]["w"] = round(part["devices"][name]["w"] * 1.7, 2)
+    return altered
+
+
+def test_start_does_not_read_the_committed_cores():
+    print("the start from the committed sizing, from one with its cores part moved, and from one without it")
+    seen = []
+
+    def equations(kit, workers, base):
+        seen.append(json.dumps(base, sort_keys=True))
+        choice = dict(cores.START, nb=len(seen[-1]) % 7 + 1.0)
+        return choice, None, ["one choice checked"], {}
+
+    committed = schematic.load_sizing(optimise.SIZING)
+    starts = [optimise.equations_start(sizing, size_cores=equations)
+              for sizing in (committed, altered_cores(committed), {k: v for k, v in committed.items() if k != "cores"})]
+    print(f"  start {starts[0][0]}")
+    assert starts[0] == starts[1] == starts[2]
+    assert seen[0] == seen[1] == seen[2] and '"cores"' not in seen[0]
+    assert starts[0][0]["N"] == cores.N and starts[0][0]["K"] == cores.K
+    assert starts[0][1] == 1
+
+
+def test_start_follows_the_reference_part():
+    print("a moved reference part reaches the equations")
+    seen = []
+
+    def equations(kit, workers, base):
+        seen.append(base["devices"]["Mn1"]["w"])
+        return dict(cores.START), None, [], {}
+
+    committed = schematic.load_sizing(optimise.SIZING)
+    moved = copy.deepcopy(committed)
+    moved["devices"]["Mn1"]["w"] *= 2
+    optimise.equations_start(committed, size_cores=equations)
+    optimise.equations_start(moved, size_cores=equations)
+    assert seen == [committed["devices"]["Mn1"]["w"], 2 * committed["devices"]["Mn1"]["w"]]
+
+
+def test_equations_sizing_drops_a_cores_part_it_is_given(monkeypatch):
+    print("cores.size hands on the reference's part alone")
+    handed = []
+
+    class Stop(Exception):
+        pass
+
+    def netlist(base, work):
+        handed.append(base)
+        raise Stop
+
+    monkeypatch.setattr(cores, "refused_sizes", lambda kit="sky130A": {})
+    monkeypatch.setattr(cores, "netlist_for", netlist)
+    with pytest.raises(Stop):
+        cores.size(base=schematic.load_sizing(optimise.SIZING))
+    assert "cores" not in handed[0] and "devices" in handed[0]
+
+
+def test_equations_sizing_with_nothing_left_fails(monkeypatch):
+    print("every choice refused: the equations' sizing stops, so the optimiser has no start")
+    monkeypatch.setattr(cores, "refused_sizes", lambda kit="sky130A": {("nfet_01v8", 1.0, 1.0): ["ff"]})
+    with pytest.raises(BuildError, match="every choice draws a size whose model fails"):
+        optimise.equations_start(schematic.load_sizing(optimise.SIZING))

@@ -55,11 +55,13 @@ KNOBS = {
     "nd": (2.0, 4.0),
     "pb": (4.0, 8.0),
     "pd": (2.0, 4.0, 8.0),
+    "pc": (0.5, 0.75, 1.0),
 }
 DIODE_L = 4.0
 
-# Hand sizing of the first schematic runs, which calibrates the equations
-START = {"alpha": 0.25, "beta": 0.125, "nb": 8.0, "nd": 4.0, "pb": 8.0, "pd": 4.0}
+# Hand sizing of the first schematic runs, which calibrates the equations. Its Mpc was W 1 um, whose model fails
+# at ss in the kit's compatibility mode, so the calibration takes the next width.
+START = {"alpha": 0.25, "beta": 0.125, "nb": 8.0, "nd": 4.0, "pb": 8.0, "pd": 4.0, "pc": 0.75}
 
 # Devices whose gate voltages the equations use
 MODELLED = ("Mnb", "Mnc", "Mnd", "Mpb", "Mpc", "Mpd")
@@ -118,11 +120,23 @@ def sizes_used():
     return sorted(found)
 
 
-def refuse_failing_models(kit="sky130A"):
-    """Stop where a size that the search may draw fails at some corner."""
+def refused_sizes(kit="sky130A"):
+    """Every size that the search may draw and whose model stops ngspice at some corner, with those corners."""
+    refused = {}
     for model, w, l in sizes_used():
         if bad := failing_corners(model, w, l, kit):
-            raise BuildError(f"{model} W={w:g} L={l:g} fails at {', '.join(bad)}")
+            refused[(model, w, l)] = bad
+    return refused
+
+
+def allowed_choices(refused):
+    """The choices that draw no refused size; stop only where none is left."""
+    allowed = [choice for choice in choices()
+               if not any((device["model"], device["w"], device["l"]) in refused for device in devices(choice).values())]
+    if not allowed:
+        raise BuildError("every choice draws a size whose model fails: " + "; ".join(
+            f"{model} W={w:g} L={l:g} at {', '.join(bad)}" for (model, w, l), bad in refused.items()))
+    return allowed
 
 
 # First-order model
@@ -385,9 +399,19 @@ def check(sizing, kit="sky130A", workers=WORKERS):
 
 # Search
 
-def size(kit="sky130A", workers=WORKERS, tries=12):
-    refuse_failing_models(kit)
-    base = schematic.load_sizing(SIZING)
+def size(kit="sky130A", workers=WORKERS, tries=12, base=None):
+    """The equations' choice of the cores, the reference's sweeps, the choices checked and the sizes refused.
+
+    Only the reference's part of base is read, so the result never depends on a cores part written before.
+    """
+    base = {key: value for key, value in (base or schematic.load_sizing(SIZING)).items() if key != "cores"}
+
+    # Refuse each size whose model fails at some corner, and every choice that draws one (DR-11)
+    refused = refused_sizes(kit)
+    allowed = allowed_choices(refused)
+    for (model, w, l), bad in refused.items():
+        log(f"refused {model} W={w:g} L={l:g}: model fails at {', '.join(bad)}")
+    log(f"{len(allowed)} of {len(choices())} choices draw no refused size")
 
     # Reference current and supply current at every corner, from ngspice
     log("reference alone over temperature at every corner")
@@ -398,7 +422,7 @@ def size(kit="sky130A", workers=WORKERS, tries=12):
                                                        sim.CORNERS)))
 
     # Rank every choice by the equations at every corner
-    modelled = sorted({(device["model"], device["w"], device["l"]) for choice in choices()
+    modelled = sorted({(device["model"], device["w"], device["l"]) for choice in allowed
                        for name, device in devices(choice).items() if name in MODELLED})
     log(f"technology parameters of {len(modelled)} sizes")
     for model, w, l in modelled:
@@ -409,7 +433,7 @@ def size(kit="sky130A", workers=WORKERS, tries=12):
 
     # Rank by the least term, then the next least (leximin), each the worst over the corners
     ranked = []
-    for choice in choices():
+    for choice in allowed:
         per_corner = [terms(predict(choice, reference, corner, offsets))[0] for corner in sim.CORNERS]
         worst = [min(values) for values in zip(*per_corner)]
         ranked.append((worst, choice))
@@ -426,7 +450,7 @@ def size(kit="sky130A", workers=WORKERS, tries=12):
         tried.append((score, choice, broken, runs))
         log(f"choice {len(tried)} ({', '.join(f'{k} {v:g}' for k, v in choice.items())}; slack {score:.2f}): " + ("holds every limit" if not broken else "; ".join(broken[:3])))
         if not broken:
-            return choice, reference, tried
+            return choice, reference, tried, refused
     raise BuildError(f"none of the {tries} best choices holds every limit")
 
 
@@ -442,7 +466,7 @@ def corner_table(runs, digits=2):
     return lines
 
 
-def write(choice, reference, tried, command):
+def write(choice, reference, tried, refused, command):
     today = datetime.date.today().isoformat()
     stamp = f"{command} (commit {commit_id()}, {today}, {len(tried)} choices checked by ngspice)"
     measured = reference["tt"][22.5]["ratios"]
@@ -477,6 +501,9 @@ def write(choice, reference, tried, command):
         lines.append(f"| {row['temp']:g} | {row['vn'] * 1e3:.0f} | {row['vp'] * 1e3:.0f} | {row['rail'] * 1e3:.0f} | "
                      f"{(row['vp'] - row['vn']) * 1e3:.0f} | {simulated * 1e3:.0f} |")
     lines += ["", "## ngspice checks over -40 to 85 C", ""] + corner_table(runs)
+    lines += ["", "## Sizes refused", "", "A choice that draws one of these sizes is not ranked, because the kit's "
+              "model for it stops ngspice at the corners named.", ""]
+    lines += [f"- {model} W {w:g} um, L {l:g} um: {', '.join(bad)}" for (model, w, l), bad in refused.items()] or ["- none"]
     lines += ["", "## Choices checked", "", "| slack | choice | broken limits |", "|---|---|---|"]
     for score, tried_choice, broken, _ in tried:
         lines.append(f"| {score:.2f} | {', '.join(f'{k} {v:g}' for k, v in tried_choice.items())} | "
@@ -491,11 +518,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = "python3 -m hyatherm.sizing.cores" + (f" --tries {args.tries}" if args.tries != 12 else "")
     try:
-        choice, reference, tried = size(workers=args.workers, tries=args.tries)
+        choice, reference, tried, refused = size(workers=args.workers, tries=args.tries)
     except BuildError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    write(choice, reference, tried, command)
+    write(choice, reference, tried, refused, command)
     log(f"wrote {SIZING.relative_to(ROOT)} and {REPORT.relative_to(ROOT)}")
     return 0
 

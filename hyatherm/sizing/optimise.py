@@ -331,12 +331,17 @@ def optimise(evaluate, start_choice, maxfev=MAXFEV, refine=REFINE):
     return best([entry for entry in evaluate.evaluations if entry["stage"] in ("rounded", "refined")])
 
 
-def start_choice(sizing):
-    """The equations' sizing of the cores as knob values."""
-    ratios, devices = sizing["cores"]["ratios"], sizing["cores"]["devices"]
-    return {"alpha": ratios["alpha_width"], "beta": ratios["beta_width"], "N": float(ratios["N"]),
-            "K": float(ratios["K"]), "nb": devices["Mnb"]["w"], "nd": devices["Mnd"]["w"],
-            "pb": devices["Mpb"]["w"], "pd": devices["Mpd"]["w"], "nc": devices["Mnc"]["w"], "pc": devices["Mpc"]["w"]}
+def equations_start(sizing, kit="sky130A", workers=WORKERS, size_cores=None):
+    """Knob values of the cores' sizing by the equations, worked out in this run from the reference's part alone.
+
+    The cores part of the committed sizing is the last optimiser's output, so it is never read here.
+    """
+    reference_part = {key: value for key, value in sizing.items() if key != "cores"}
+    choice, _, tried, _ = (size_cores or cores.size)(kit=kit, workers=workers, base=reference_part)
+    start = {"alpha": choice["alpha"], "beta": choice["beta"], "N": float(cores.N), "K": float(cores.K),
+             "nb": choice["nb"], "nd": choice["nd"], "pb": choice["pb"], "pd": choice["pd"],
+             "nc": choice.get("nc", cores.TAIL["w"]), "pc": choice.get("pc", cores.TAIL["w"])}
+    return start, len(tried)
 
 
 # Paper's figures from the equations, beside ngspice
@@ -443,8 +448,10 @@ def report_text(start, final, evaluator, runs, paper_rows, command):
              f"evaluations ({sum(1 for e in evaluations if e['stage'] == 'search')} by the search, "
              f"{sum(1 for e in evaluations if e['stage'] == 'rounded')} with N and K rounded, "
              f"{sum(1 for e in evaluations if e['stage'] == 'refined')} with them held).", "",
-             "The reference keeps its own sizes. The search starts from the cores' sizing by the equations "
-             "(`python3 -m hyatherm.sizing.cores`) and runs scipy's Nelder-Mead over the knobs below, each scaled to "
+             "The reference keeps its own sizes. The search starts from the cores' sizing by the equations, worked "
+             "out at the start of the same run by the code of `python3 -m hyatherm.sizing.cores` from the reference's "
+             "part of the sizing alone, so that no earlier result of the optimiser moves the start. It runs scipy's "
+             "Nelder-Mead over the knobs below, each scaled to "
              "its bounds (logarithmically for widths), with at most "
              f"{evaluator.maxfev} evaluations. Nelder-Mead draws nothing at random, so the same count repeats the "
              f"result exactly (the seed, {SEED}, is kept for a random search). Every evaluation runs the block's "
@@ -524,9 +531,12 @@ def main(argv=None):
     command += f" --refine {args.refine}" if args.refine != REFINE else ""
     try:
         base = schematic.load_sizing(SIZING)
-        start = start_choice(base)
+        log("the cores' sizing by the equations, worked out in this run from the reference's part alone")
+        start, checked = equations_start(base, workers=args.workers)
         evaluator = Evaluator(base, workers=args.workers, maxfev=args.maxfev, refine=args.refine)
-        log(f"search from the equations' sizing, at most {args.maxfev} and {args.refine} evaluations")
+        log(f"search from the equations' sizing of this run ({checked} choices checked by ngspice; "
+            + ", ".join(f"{name} {knob_text(value)}" for name, value in start.items())
+            + f"), at most {args.maxfev} and {args.refine} evaluations")
         final = optimise(evaluator, start, args.maxfev, args.refine)
         if final["cost"] >= REFUSED:
             raise BuildError("no sizing with whole N and K could be run")
