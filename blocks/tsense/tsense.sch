@@ -364,7 +364,7 @@ N 1770 -360 1770 -320 {}
 C {tsense/tsense_ref.sym} 0 -300 0 0 {name=xref}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -820 0 0 {name=Mp4_1
 L=20
-W=3
+W=3.29
 nf=1
 mult=1
 model=pfet_01v8
@@ -372,7 +372,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 380 -740 0 0 {name=Mp4_2
 L=20
-W=3
+W=3.29
 nf=1
 mult=1
 model=pfet_01v8
@@ -380,7 +380,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 380 -660 0 0 {name=Mp4c
 L=1
-W=10
+W=10.96
 nf=1
 mult=1
 model=pfet_01v8
@@ -388,25 +388,25 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 680 -820 0 0 {name=Mp5_1
 L=20
-W=3
+W=3.29
 nf=1
-mult=8
+mult=7
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 680 -740 0 0 {name=Mp5_2
 L=20
-W=3
+W=3.29
 nf=1
-mult=8
+mult=7
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 680 -660 0 0 {name=Mp5c
 L=1
-W=10
+W=10.96
 nf=1
-mult=8
+mult=7
 model=pfet_01v8
 spiceprefix=X
 }
@@ -444,7 +444,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 380 -100 0 0 {name=Mnb
 L=4
-W=8
+W=7.2
 nf=1
 mult=1
 model=nfet_01v8
@@ -452,7 +452,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 380 -20 0 0 {name=Mnc
 L=8
-W=1
+W=2.11
 nf=1
 mult=1
 model=nfet_01v8
@@ -460,7 +460,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 680 -100 0 0 {name=Mnd
 L=4
-W=2
+W=3.51
 nf=1
 mult=1
 model=nfet_01v8
@@ -468,7 +468,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 980 -100 0 0 {name=Mpc
 L=8
-W=0.75
+W=0.87
 nf=1
 mult=1
 model=pfet_01v8
@@ -476,7 +476,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 980 -20 0 0 {name=Mpb
 L=4
-W=8
+W=4.77
 nf=1
 mult=1
 model=pfet_01v8
@@ -484,7 +484,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1320 -20 0 0 {name=Mpd
 L=4
-W=8
+W=3.98
 nf=1
 mult=1
 model=pfet_01v8
@@ -500,7 +500,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 980 250 0 0 {name=Mn5c
 L=2
-W=1.25
+W=1.34
 nf=1
 mult=1
 model=nfet_01v8
@@ -508,7 +508,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 980 330 0 0 {name=Mn5
 L=20
-W=0.5
+W=0.54
 nf=1
 mult=1
 model=nfet_01v8
@@ -516,7 +516,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1320 250 0 0 {name=Mn6c
 L=2
-W=1.25
+W=1.34
 nf=1
 mult=4
 model=nfet_01v8
@@ -524,7 +524,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1320 330 0 0 {name=Mn6
 L=20
-W=0.5
+W=0.54
 nf=1
 mult=4
 model=nfet_01v8
