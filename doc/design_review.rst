@@ -33,8 +33,8 @@ First review
      - K cut from 4 to 1 moves V_diff by about 77 mV without bending it, so no linearity row fails.
      - Binding row tf_err through the published transfer function.
      - Row tf_err reads ``blocks/tsense/transfer.spice`` in bench ``tempsweep``; fault ptat_ratio_one
-       (``tests/faults/ptat_ratio_one.patch``) fails it at 53.5 C on the schematic (run S5); the K = 1 study in
-       ``doc/topology.md`` (run T3).
+       (``tests/faults/ptat_ratio_one.patch``) fails it at 57.1 C on the schematic (run S6); the K = 1 study in
+       ``doc/topology.md`` (run T4).
    * - DR-3
      - high
      - Codes fall with temperature at ff when the ramp current rises faster than V_diff.
@@ -74,7 +74,7 @@ First review
      - A fault patch without a build leaves the clean views in the copy, so nothing can be caught.
      - Every fault that patches a source has a build that remakes what it touches.
      - Faults open_startup, wide_triode and ptat_ratio_one each have ``build = "make netlist layout"``, and all
-       three are caught in run S5 (wide_triode by idd_typ at 2312 nA).
+       three are caught in run S6 (wide_triode by idd_typ at 3089 nA).
    * - DR-10
      - low
      - mc_yield_corners adds 160 runs and gates nothing.
@@ -194,6 +194,67 @@ Review of the changed plan
      - The ramp starts at vss, and only comparator gates touch vp and vn.
      - Not built yet (ADC).
 
+Review of the sizing and the block schematic
+--------------------------------------------
+
+The review reran the sizing on clean clones of 01dcab1 (its runs R-OPT2 and R-SZ2) and planted 60 single shorts or
+opens of one device terminal in the schematic netlists (run R-MUT1, seed 20261224). Its figures below are from
+those runs. R5-9 and R5-10 are the review's fourth and fifth cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R5-6
+     - medium
+     - ``make optimise`` started from the committed sizing, whose cores part was its own last result, while its log
+       said it started from the equations' sizing. A rerun gave other widths (alpha width 0.3714 to 0.4059) and
+       lin_err 0.263 C against 0.277 C. ``make cores`` stopped on a clean clone, because pfet_01v8 at W 1 um, L 8 um
+       (every choice's Mpc) fails the model's parameter check at ss in the kit's compatibility mode.
+     - The cores' sizing refuses every choice that draws a failing size and goes on with the rest, with Mpc's
+       width a knob of its own. The optimiser works out the equations' sizing at its start from the reference's
+       part of the file alone, and its log and report say so.
+     - Runs K2 and O2 in ``doc/runs.md``; ``tests/test_cores.py`` (refusal of the choices that draw a failing
+       size) and ``tests/test_optimise.py`` (the start is the same with the cores part moved or removed).
+   * - R5-7
+     - low
+     - ``make sizing`` rewrote the top-level note of ``blocks/tsense/sizing.json`` without the cores' generator,
+       and the committed report was older than the kit's compatibility mode (equation 7 16.49 nA, 17.04 nA today).
+     - The writer keeps the cores' note, and the reference's sizing was run again and committed as written.
+     - Run Z3; ``tests/test_models.py`` (the note with and without a cores part).
+   * - R5-8
+     - medium
+     - Mprc shorted drain to source raised the supply sensitivity from 0.60 C/V to 1.39 C/V at tt and 1.85 C/V at
+       sf, and only the stretch row supply_sens moved. Mn5c shorted drain to source moved V_diff by about 2 mV,
+       which no row can catch without failing good samples.
+     - Row supply_sens_max holds the supply sensitivity that the datasheet states, 1.5 C/V at every corner. The
+       locked open list has no key for it and the block has no layout yet, so the row is printed as a stretch row
+       and a goal holds it on the schematic. The short of Mn5c is equivalent to mismatch (below).
+     - Row supply_sens_max and its goal in ``signoff/tsense.toml``; ``tests/test_shorts.py`` (both shorts, run
+       V1).
+   * - R5-9
+     - low
+     - ``hyatherm/sizing/pelgrom.py`` and ``hyatherm/sizing/reference.py`` imported each other.
+     - The reference's netlist and its ON-state nodeset moved into the Pelgrom module, the lower of the two.
+     - ``tests/test_pelgrom.py`` orders the sizing modules by their imports and fails on a cycle.
+   * - R5-10
+     - low
+     - On a fresh mismatch draw the reference's spread was 3.6 % at 27 C and 1.8 V but 4.8 % at -40 C and 1.6 V,
+       where no row read it.
+     - Stretch row iref_sigma_temp prints the spread at -40 C and 85 C, at 1.6 V and 2.0 V, for the datasheet.
+     - Row iref_sigma_temp (run M4: 4.00 % at -40 C and 1.6 V, 2.38 % at 85 C).
+
+On the sizing of run O2, the short of Mprc raises the supply sensitivity to 1.45 C/V at tt and 1.93 C/V at sf, past
+row supply_sens_max at ff and sf, while the block as drawn reads 1.08 C/V at worst (run V1). The short of Mn5c, the
+cascode of the NMOS copy that sinks I2 from the PTAT core's node xp, moves V_diff at tt and 27 C by 1.43 mV, against
+a sigma of 5.18 mV over 40 mismatch samples (run V1). That is 0.28 sigma, so the short is equivalent to a good
+sample, and it is named here rather than caught by a row.
+
 Optimiser penalties
 -------------------
 
@@ -227,7 +288,8 @@ one of them zero 1 % inside and positive 1 % past. The figures of the chosen siz
      - none directly; a device out of saturation moves lin_err and the supply sensitivity
    * - supply sensitivity over 2 C/V at any corner
      - R2-1
-     - stretch row supply_sens (bench ``supply``)
+     - row supply_sens_max (1.5 C/V at every corner, held on the schematic by a goal, R5-8) and the stretch row
+       supply_sens (bench ``supply``)
    * - a size whose model stops ngspice at some corner
      - DR-11
      - every bench at that corner fails

@@ -6,10 +6,10 @@ Sensors, 2019), built from them. Sizes are written by code, schematics are drawn
 sizes, device cells come from Magic's sky130 generators, and blocks are placed and wired with klayout.db.
 
 The sensor block tsense places the reference tsense_ref beside two temperature-sensing cores. The CTAT core
-(Mna to Mnd, biased by PMOS copies of the reference at a mirror ratio N of 5) gives V_N above vss. The PTAT core
+(Mna to Mnd, biased by PMOS copies of the reference at a mirror ratio N of 7) gives V_N above vss. The PTAT core
 (Mpa to Mpd, biased by NMOS copies at a ratio K of 4) gives V_P below an on-block rail, which a native source
 follower of 16 segments holds one gate voltage below a diode-connected hvt stack, so V_P does not follow the
-supply. The reading is V_diff = V_P - V_N, negative over -40 to 85 °C and rising about 3.1 mV/°C (run S5). The topology,
+supply. The reading is V_diff = V_P - V_N, negative over -40 to 85 °C and rising about 3.0 mV/°C (run S6). The topology,
 its equations and the rail study are in `doc/topology.md`. The block has no layout yet, so its rows are judged on
 the schematic.
 
@@ -31,10 +31,11 @@ explained in `doc/design_review.rst`. Pictures of both schematics and of the ref
 tsense_ref has the pins vdd, vss and iout, and exports the gates of its PMOS mirror (vpg) and of its NMOS pair
 (vng) to bias the cores' copies.
 
-On the schematic (run S5 in `doc/runs.md`), the block draws 104 nA at tt and 27 °C, and V_diff deviates at most
-0.28 °C from its own line at tt. |V_diff| stays at least 66 mV over every corner at 1.6 V, 1.8 V and 2.0 V. Read
-through the published transfer function (`blocks/tsense/transfer.spice`), 40 mismatch samples at tt are off by
-0.34 °C to 4.46 °C, so the block needs a trim to reach the paper's accuracy.
+On the schematic (run S6 in `doc/runs.md`), the block draws 132 nA at tt and 27 °C, and V_diff deviates at most
+0.29 °C from its own line at tt. |V_diff| stays at least 115 mV over every corner at 1.6 V, 1.8 V and 2.0 V, and
+the reading moves at most 1.08 °C/V of supply from 1.6 V to 2.0 V (sf). Read through the published transfer
+function (`blocks/tsense/transfer.spice`), 40 mismatch samples at tt are off by 0.36 °C to 4.64 °C, so the block
+needs a trim to reach the paper's accuracy.
 
 ## Sign-off
 
@@ -57,13 +58,16 @@ make pictures  # redraw the schematic and layout pictures in doc/pictures (needs
 `make sizing` sizes the reference again and rewrites `blocks/tsense/sizing.json` and its report. It runs about
 320 ngspice simulations, most of them the model checks of every size at every corner, which are cached in
 `build/`, so it is not part of `make`. `make cores` sizes the cores from the equations and rewrites the cores part
-of the same file and `blocks/tsense/cores-report.md`. It ranks 96 choices by the equations, calibrated by one
-ngspice run, and checks them best first at every corner and supply until one holds every limit (run K1 took
-8 choices). `make optimise` starts from that sizing and rewrites the cores part again, with its report in
-`blocks/tsense/sizing-report.md`. It runs scipy's Nelder-Mead on lin_err at tt, with the schematic simulated at
-every corner and at 1.6 V, 1.8 V and 2.0 V in every evaluation and a penalty past each limit of the sizing. It is
-limited to 120 evaluations and 40 more with N and K rounded. Each evaluation runs one deck at each of the five
-corners, and run O1 took 31 minutes on 5 cores. Every package the project imports was served by PyPI, so nothing stands in
+of the same file and `blocks/tsense/cores-report.md`. It refuses every choice that draws a size whose model fails
+at some corner, ranks the other choices by the equations, calibrated by one ngspice run, and checks them best
+first at every corner and supply until one holds every limit (run K2 ranked 192 of 288 choices, and the first
+one checked held). `make optimise` works out the same sizing of the cores at its start, from the reference's part
+of the file alone, and searches from there, so its result does not depend on the cores part that an earlier run
+wrote. It rewrites the cores part with its own result, and its report goes to `blocks/tsense/sizing-report.md`.
+It runs scipy's Nelder-Mead on lin_err at tt, with the schematic simulated at every corner and at 1.6 V, 1.8 V
+and 2.0 V in every evaluation and a penalty past each limit of the sizing. It is limited to 120 evaluations and
+40 more with N and K rounded. Each evaluation runs one deck at each of the five corners, and run O2 took
+52 minutes with `--workers 3`. Every package the project imports was served by PyPI, so nothing stands in
 for a missing one.
 
 `make transfer` fits the published transfer function T = 27 °C + (V_diff - tf_v0) / tf_s to a run of the

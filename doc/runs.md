@@ -32,6 +32,14 @@ with a clean build of the named commit.
 | S5 | dcf0046 | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v` | SIGNOFF OPEN; tsense_ref as in S3; the block's rows met on the schematic with the optimised cores (table below); faults open_startup (99.99 %), wide_triode (idd_typ 2312 nA) and ptat_ratio_one (tf_err 53.5 C) caught |
 | C5 | 113cd12 | 2026-12-24 | the same as C3 | exit 0 in 13 min 3 s, of which pytest took 7 min 16 s; 242 tests passed, 1 listed miss (equation 7); SIGNOFF OPEN with the lock check passing and the faults open_startup, wide_triode and ptat_ratio_one caught |
 | C6 | c5594d4 | 2026-12-24 | the same as C3 | exit 0 in 14 min 4 s, of which pytest took 7 min 58 s; 242 tests passed, 1 listed miss (equation 7); SIGNOFF OPEN with the lock check passing and the faults open_startup, wide_triode and ptat_ratio_one caught |
+| Z3 | 2ab82b9 | 2026-12-24 | `python3 -m hyatherm.sizing.reference --workers 3` | `blocks/tsense/sizing.json` (reference part) and `sizing-report.md` in the kit's compatibility mode: the devices of Z2 again (12.51 nA, Pelgrom estimate 3.99 %, 1.00 %/V, 0.883 ms), equation 7 17.04 nA in place of 16.49 nA, start-up times of some candidates moved by up to 0.24 ms; 9 min 30 s on 3 workers |
+| M4 | 80eec0f | 2026-12-24 | `signoff sim signoff/tsense.toml iref --samples 20 --corner tt --at temp=-40,85 --at vdd=1.6,2.0` | stretch row iref_sigma_temp on the extracted tsense_ref: sigma/mean 4.00 % at -40 C and 1.6 V, 3.98 % at -40 C and 2.0 V, 2.38 % at 85 C at both supplies, against 2.94 % at 27 C and 1.8 V (run M3) |
+| K2 | 2dc96c1 | 2026-12-24 | `make netlist && python3 -m hyatherm.sizing.cores --workers 3` | `blocks/tsense/sizing.json` (cores part) and `cores-report.md`: pfet_01v8 W 1 um, L 8 um refused (model fails at ss), so 96 of 288 choices refused; of the other 192, the first checked (alpha width 0.5, beta width 0.125, Mnb W 8, Mnd W 2, Mpb W 8, Mpd W 8, Mpc W 0.75) holds every limit at every corner and supply, lin_err 0.76 C at tt; 15 min 47 s on 3 workers, most of it technology parameters with an empty cache |
+| O2 | aade4b9 | 2026-12-24 | `make netlist && python3 -m hyatherm.sizing.optimise --workers 3` | `blocks/tsense/sizing.json` (cores part) and `sizing-report.md`: the equations' sizing of K2 worked out again in the same run and taken as the start (lin_err 0.768 C); 164 evaluations (120 search, 4 rounded, 40 with N = 7 and K = 4 held), 1 refused because a model failed its parameter check at some corner; lin_err at tt 0.287 C, least \|V_diff\| 114.8 mV, Mpc Vds 100.2 mV at fs, 2.0 V, supply sensitivity 1.09 C/V at sf; 52 min 23 s on 3 workers |
+| P1 | 1f20d66 | 2026-12-24 | `make transfer` | `blocks/tsense/transfer.spice` fitted to the schematic of run O2 at tt, 1.8 V: tf_v0 -349.91 mV, tf_s 2.987 mV/C |
+| T4 | f38a7c1 | 2026-12-24 | `python3 blocks/tsense/study/ratio_one.py` | K = 4 against K = 1 on the sizing of run O2 at tt, 1.8 V: V_diff at 27 C moves +155.0 mV (equation 18 +84.0 mV), slope +0.317 mV/C; tf_err through the published function 0.29 to 57.04 C; lin_err 0.287 to 0.907 C; least \|V_diff\| 6.3 mV at 85 C; in `doc/topology.md` |
+| V1 | f38a7c1 | 2026-12-24 | `python3 -m pytest -s tests/test_shorts.py` | supply sensitivity as drawn 0.60 (tt), 0.49, 0.75, 1.08 (sf), 0.35 C/V; with Mprc shorted drain to source 1.45 (tt), 1.30, 1.61, 1.93 (sf), 1.19 C/V, past the 1.5 C/V of row supply_sens_max at ff and sf. Mn5c shorted drain to source moves V_diff at tt and 27 C by 1.43 mV at 1.8 V and 2.0 V, against a sigma of 5.18 mV over 40 mismatch samples (seeds 1 and 2, 20 copies each) |
+| S6 | f38a7c1 | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v`, on 3 cores | SIGNOFF OPEN in 3 min 50 s; tsense_ref as in S3; the block's rows met on the schematic with the cores of run O2 (table below); goals vdiff_margin_mc (165.1 mV) and supply_sens_max (1.08 C/V) met; faults open_startup (99.99 %), wide_triode (idd_typ 3089 nA) and ptat_ratio_one (tf_err 57.1 C) caught |
 
 ## S1: start-up rows after extraction
 
@@ -104,3 +112,25 @@ tf_err is not measured yet, because the published transfer function comes with t
 tf_err equals lin_err at tt because the published transfer function was fitted to this schematic at tt. Under
 mismatch, the temperature read through the same function is off by up to 4.46 C (mc_abs_err), so a part read
 without trimming does not reach the paper's 0.6 C on this schematic.
+
+## S6: the block's rows on the schematic after runs K2 and O2
+
+| row | limit | value on the schematic | where |
+|---|---|---|---|
+| idd_typ | <= 200 nA | 131.6 nA | tt, 27 C |
+| op_on | >= 1 nA | 11.32 nA (least) | ss |
+| tf_err | <= 1.0 C | 0.287 C | tt |
+| idd_max | <= 500 nA | 159.9 nA (largest) | ff |
+| lin_err | <= 1.0 C | 0.287 C | tt |
+| slope_min | >= 1.0 mV/C | 2.969 mV/C (least) | ff |
+| mc_yield | mean >= 0.9 | 1 (40 of 40) | tt |
+| ref_on | >= 1 nA | 10.19 nA (least) | ss |
+| vdiff_margin | >= 50 mV | 114.8 mV (least of 15) | sf, 2.0 V |
+| vdiff_margin_mc (goal) | >= 50 mV | 165.1 mV (least of 40) | tt |
+| supply_sens_max (goal) | <= 1.5 C/V | 1.08 C/V (worst), 0.60 C/V at tt | sf, 27 C |
+| lin_err_corners (stretch) | | 0.29 to 0.57 C (fs worst) | |
+| mc_abs_err (stretch) | | 0.36 to 4.64 C over 40 samples | tt |
+| iref_tc (stretch) | | 1690 to 1767 ppm/C | |
+| iref_sigma_temp (stretch) | | 2.38 to 4.00 % (-40 C, 1.6 V worst) | tt, 20 samples |
+
+The reference's rows read as in S3, since its sizing is unchanged (run Z3).

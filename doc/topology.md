@@ -3,7 +3,8 @@
 The sensor block tsense places the reference tsense_ref and two temperature-sensing cores beside it. The CTAT
 core gives V_N above vss, the PTAT core gives V_P below an on-block rail, and the reading is V_diff = V_P - V_N.
 You find the drawing in `blocks/tsense/tsense.sch` and its picture in `doc/pictures/tsense_sch.png`. Sizes are
-stamped from the `cores` part of `blocks/tsense/sizing.json`, written by `python3 -m hyatherm.sizing.cores`.
+stamped from the `cores` part of `blocks/tsense/sizing.json`, written by `python3 -m hyatherm.sizing.optimise`
+(see Sizing below).
 
 | pin | direction | function |
 |---|---|---|
@@ -95,17 +96,23 @@ with temperature. The slope of V_diff is positive.
 ## Sizing
 
 The cores are sized in two steps. The first step, `python3 -m hyatherm.sizing.cores` (`make cores`), keeps N = 8
-and K = 4 and searches the widths of the copies and of the diodes Mnb, Mnd, Mpb and Mpd. It reads the reference
-current, the copies' ratios and the loaded rail from ngspice at every corner, predicts V_N, V_P and the tails'
-drain voltages from equations 13 to 18, corrects them by one ngspice run of a starting choice, and ranks the
-choices. It then runs the best ones at every corner and at 1.6 V, 1.8 V and 2.0 V from -40 to 85 C until one
-holds every limit. Run K1 checked 8 choices and gave lin_err 0.85 C at tt (`blocks/tsense/cores-report.md`).
+and K = 4 and searches the widths of the copies, of the diodes Mnb, Mnd, Mpb and Mpd, and of the PTAT tail Mpc.
+Every size that a choice can draw is first run at all five corners, and a choice that draws a size whose model
+stops ngspice anywhere is refused (DR-11). The step reads the reference current, the copies' ratios and the loaded
+rail from ngspice at every corner, predicts V_N, V_P and the tails' drain voltages from equations 13 to 18,
+corrects them by one ngspice run of a starting choice, and ranks the choices. It then runs the best ones at every
+corner and at 1.6 V, 1.8 V and 2.0 V from -40 to 85 C until one holds every limit. In the kit's compatibility mode,
+pfet_01v8 at W 1 um, L 8 um fails the model's parameter check at ss, so run K2 refused the 96 choices with Mpc at
+that width. The first of the other 192 choices held every limit, with lin_err 0.76 C at tt
+(`blocks/tsense/cores-report.md`).
 
-The second step, `python3 -m hyatherm.sizing.optimise` (`make optimise`), starts from that sizing and minimises
-lin_err at tt and 1.8 V with scipy's Nelder-Mead over ten knobs: the width scales alpha and beta of the copies,
-N and K, and the widths of Mnb, Mnd, Mpb, Mpd, Mnc and Mpc. Every evaluation runs the block's schematic, with the
-transistor reference and the rail in the loop, at every corner and supply over the temperature grid, so that a
-sizing that breaks a limit anywhere pays a penalty:
+The second step, `python3 -m hyatherm.sizing.optimise` (`make optimise`), works out the first step again at its
+start, from the reference's part of `blocks/tsense/sizing.json` alone, and searches from that sizing. It never
+reads the cores part of the file, which is its own last result, so its result depends only on the reference's
+sizing and the kit. It minimises lin_err at tt and 1.8 V with scipy's Nelder-Mead over ten knobs: the width scales
+alpha and beta of the copies, N and K, and the widths of Mnb, Mnd, Mpb, Mpd, Mnc and Mpc. Every evaluation runs the
+block's schematic, with the transistor reference and the rail in the loop, at every corner and supply over the
+temperature grid, so that a sizing that breaks a limit anywhere pays a penalty:
 
 | limit | value |
 |---|---|
@@ -118,28 +125,27 @@ sizing that breaks a limit anywhere pays a penalty:
 
 The search is limited to 120 evaluations. N and K are then rounded either way, and the other knobs are searched
 again with the best whole ratios held, in 40 more evaluations. A sizing whose models stop ngspice at some corner
-is refused. Run O1 refused 17 of its 164 sizings for that reason, the starting one among them, because
-pfet_01v8 at W 1 um, L 8 um (the first Mpc) fails the model's parameter check at ss. The run, its evaluations and
-the final figures at every corner are in `blocks/tsense/sizing-report.md`.
+is refused. Run O2 refused 1 of its 164 sizings for that reason. The run, its evaluations and the final figures at
+every corner are in `blocks/tsense/sizing-report.md`.
 
 | device | W (um) | L (um) | count |
 |---|---|---|---|
-| Mp4, Mp5 units | 2.23 | 20, two segments | Mp5: 5 |
-| Mp4c, Mp5c | 7.43 | 1 | Mp5c: 5 |
-| Mnb, Mnd | 11.7, 4.23 | 4 | |
-| Mnc | 2.36 | 8 | |
-| Mn5, Mn6 units | 0.49 | 20 | Mn6: 4 |
-| Mn5c, Mn6c | 1.24 | 2 | Mn6c: 4 |
-| Mpb, Mpd | 4.73, 4.95 | 4 | |
-| Mpc | 0.88 | 8 | |
+| Mp4, Mp5 units | 3.29 | 20, two segments | Mp5: 7 |
+| Mp4c, Mp5c | 10.96 | 1 | Mp5c: 7 |
+| Mnb, Mnd | 7.2, 3.51 | 4 | |
+| Mnc | 2.11 | 8 | |
+| Mn5, Mn6 units | 0.54 | 20 | Mn6: 4 |
+| Mn5c, Mn6c | 1.34 | 2 | Mn6c: 4 |
+| Mpb, Mpd | 4.77, 3.98 | 4 | |
+| Mpc | 0.87 | 8 | |
 | Mna, Mpa | 1 | 1 | |
 | Mpr | 6, cascode 20 | 20 (two segments), cascode 1 | |
 | Mhv (pfet_01v8_hvt) | 0.55 | 8 | 4 segments |
 | Mnat (nfet_03v3_nvt) | 10 | 0.5 | 16 segments |
 
-The optimiser brought lin_err at tt from 0.85 C to 0.28 C and the supply current at tt and 27 C from 138 nA to
-104 nA (run O1). Its margins are thinner than the first sizing's. The least |V_diff| is 67 mV (sf, 85 C), and Mpc keeps
-100 mV of Vds at fs and 2.0 V, exactly the limit. The block's rows on the schematic are run S5 in `doc/runs.md`.
+The optimiser brought lin_err at tt from 0.76 C to 0.29 C, with the supply current at tt and 27 C at 132 nA (run
+O2). Its margins are thinner than the first step's. The least |V_diff| is 115 mV (sf, 85 C, 2.0 V), and Mpc keeps
+100 mV of Vds at fs and 2.0 V, exactly the limit. The block's rows on the schematic are run S6 in `doc/runs.md`.
 
 ## Equations against ngspice
 
@@ -185,21 +191,21 @@ Mn6c, nothing else), stamps and netlists both variants in a temporary folder, an
 and 1.8 V from -40 C to 85 C in 12.5 C steps. Every figure of a variant comes from its own sweep, and both are
 read through `blocks/tsense/transfer.spice`. I1 and I2 for the equations come from copies of the reference's
 units at the cores' widths. Run the study again after every sizing of the cores. The tables below are from run
-T3 in `doc/runs.md`, on the optimised sizing. The 27 C values are read from the fitted lines, because 27 C is not
+T4 in `doc/runs.md`, on the optimised sizing of run O2. The 27 C values are read from the fitted lines, because 27 C is not
 on the grid.
 
 | K | V_diff at -40 C (mV) | V_diff at 27 C, fitted (mV) | V_diff at 85 C (mV) | slope (mV/C) | lin_err (C) |
 |---|---|---|---|---|---|
-| 4 (as built) | -519.4 | -309.7 | -128.2 | 3.143 | 0.277 |
-| 1 | -389.3 | -156.3 | 40.7 | 3.444 | 0.812 |
-| change, 1 less 4 | +130.1 | +153.4 | +168.9 | +0.301 | +0.536 |
+| 4 (as built) | -549.2 | -349.9 | -177.5 | 2.987 | 0.287 |
+| 1 | -418.6 | -194.9 | -6.3 | 3.304 | 0.907 |
+| change, 1 less 4 | +130.5 | +155.0 | +171.2 | +0.317 | +0.619 |
 
 | source | change of V_diff at 27 C (mV) | change of slope (mV/C) |
 |---|---|---|
-| ngspice | +153.4 | +0.301 |
-| equation 18 on the built rail, Mpc's eta for the PTAT core | +84.0 | +0.135 |
-| equation 18 and the rail's rise by equation 13 | +119.8 | +0.255 |
-| paper's eta VT ln(20/2), eta 1.381 (Mpc at tt, 27 C) | +82.3 | |
+| ngspice | +155.0 | +0.317 |
+| equation 18 on the built rail, Mpc's eta for the PTAT core | +84.0 | +0.137 |
+| equation 18 and the rail's rise by equation 13 | +119.8 | +0.257 |
+| paper's eta VT ln(20/2), eta 1.384 (Mpc at tt, 27 C) | +82.4 | |
 
 The equations give about half of the simulated change. Equation 18 takes the rail as fixed, but the native
 follower carries (K + 1) * I2, so at K = 1 its V_gs falls and the rail rises. With
@@ -207,23 +213,23 @@ V_P = rail - V_sd(Mpc) - V_sg(Mpd), the change splits as follows:
 
 | part of the change of V_diff | ngspice (mV) | equation 13 (mV) | ngspice slope (mV/C) | equation 13 slope (mV/C) |
 |---|---|---|---|---|
-| rail (equation 13, native at 2 I2 in place of 5 I2) | +30.1 | +35.9 | +0.099 | +0.119 |
-| Vsd of Mpc, less (equation 13, Mpc at 2 I2 in place of 5 I2) | +40.7 | +33.4 | +0.112 | +0.054 |
-| Vsg of Mpd, less (equation 13, Mpd at 1 I2 in place of 4 I2) | +82.6 | +49.2 | +0.089 | +0.096 |
-| V_N, less (not moved by K) | +0.0 | 0 | +0.000 | 0 |
-| V_diff | +153.4 | +118.5 | +0.301 | +0.269 |
+| rail (equation 13, native at 2 I2 in place of 5 I2) | +30.1 | +35.9 | +0.100 | +0.119 |
+| Vsd of Mpc, less (equation 13, Mpc at 2 I2 in place of 5 I2) | +40.8 | +33.4 | +0.113 | +0.055 |
+| Vsg of Mpd, less (equation 13, Mpd at 1 I2 in place of 4 I2) | +84.1 | +49.5 | +0.104 | +0.098 |
+| V_N, less (not moved by K) | -0.0 | 0 | -0.000 | 0 |
+| V_diff | +155.0 | +118.7 | +0.317 | +0.272 |
 
 Mpd's V_sg falls more than equation 13 gives. The equations leave out body effect, and at K = 1 Mpd's source
 (midp) sits closer to its well on the rail, but the study does not separate the causes.
 
 | row | reading | limit | K = 4 | K = 1 | catches the cut |
 |---|---|---|---|---|---|
-| tf_err | through the published function | <= 1 C | 0.28 | 53.47 | yes |
-| lin_err | own line | <= 1 C | 0.277 | 0.812 | no |
-| slope_min | least squares | >= 1 mV/C | 3.143 | 3.444 | no |
-| vdiff_margin | least \|V_diff\|, 1.8 V only | >= 50 mV | 128.2 | 0.0 | yes |
+| tf_err | through the published function | <= 1 C | 0.29 | 57.04 | yes |
+| lin_err | own line | <= 1 C | 0.287 | 0.907 | no |
+| slope_min | least squares | >= 1 mV/C | 2.987 | 3.304 | no |
+| vdiff_margin | least \|V_diff\|, 1.8 V only | >= 50 mV | 177.5 | 6.3 | yes |
 
-tf_err catches the cut 53 times over, worst at 85 C, where V_diff of the K = 1 circuit has crossed zero (+40.7 mV).
-vdiff_margin catches it too at tt and 1.8 V for that reason. lin_err stays inside its limit (0.81 C), and slope_min
-does not catch the cut, since the slope rises. Fault ptat_ratio_one plants this cut in a copy of the project and
-must fail tf_err on the schematic (run S5).
+tf_err catches the cut 57 times over, worst at 85 C, where V_diff of the K = 1 circuit has come within 6.3 mV of
+zero. vdiff_margin catches it too at tt and 1.8 V for that reason. lin_err stays inside its limit (0.91 C), and
+slope_min does not catch the cut, since the slope rises. Fault ptat_ratio_one plants this cut in a copy of the
+project and fails tf_err on the schematic at 57.1 C (run S6).
