@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from hyatherm import sim
-from hyatherm.sizing import equations, reference, techparams
+from hyatherm.sizing import equations, pelgrom, reference, techparams
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/netlist/tsense_ref.spice"
@@ -18,8 +18,8 @@ def test_thermal_voltage_hand_value():
 
 
 # Listed miss: equation 4 leaves out the body effect of Mn2, whose source sits on Mn3. At the self-cascode
-# sizing it reads Vds3 13 % high (76.5 mV against 68.0 mV), and equation 7 squares that into 32 % high.
-@pytest.mark.xfail(strict=True, reason="equation 4 omits Mn2's body effect; equation 7 reads 32 % high")
+# sizing it reads Vds3 15 % high (77.9 mV against 68.0 mV), and equation 7 squares that into 36 % high.
+@pytest.mark.xfail(strict=True, reason="equation 4 omits Mn2's body effect; equation 7 reads 36 % high")
 def test_equation_7_against_operating_point():
     print("equation 7 against the schematic's operating point, tt, 27 C")
     sizing = json.loads((ROOT / "blocks/tsense/sizing.json").read_text())
@@ -94,7 +94,7 @@ def block_point():
     probes = {key: f"@m.xdut.x{name}.msky130_fd_pr__{model}[id]" for key, (name, model) in PROBES.items()}
     deck = ("* tsense operating point\n" + sim.header("tt", 27.0) + f".include {BLOCK}\n"
             + "Vs vdd 0 1.8\nVo iout 0 0.9\nxdut vdd 0 vp vn iout tsense\n"
-            + reference.nodeset("xdut.xref", 1.8, "xdut.vpg", "xdut.vng")
+            + pelgrom.nodeset("xdut.xref", 1.8, "xdut.vpg", "xdut.vng")
             + ".save all " + " ".join(probes.values()) + "\n.op\n.end\n")
     result = sim.run(deck, base="build/sim/tests", name="block")
     point = {name: result.value(f"v({node})") for name, node in
