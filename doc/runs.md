@@ -43,6 +43,7 @@ with a clean build of the named commit.
 | T4 | f38a7c1 | 2026-12-24 | `python3 blocks/tsense/study/ratio_one.py` | K = 4 against K = 1 on the sizing of run O2 at tt, 1.8 V: V_diff at 27 C moves +155.0 mV (equation 18 +84.0 mV), slope +0.317 mV/C; tf_err through the published function 0.29 to 57.04 C; lin_err 0.287 to 0.907 C; least \|V_diff\| 6.3 mV at 85 C; in `doc/topology.md` |
 | V1 | f38a7c1 | 2026-12-24 | `python3 -m pytest -s tests/test_shorts.py` | supply sensitivity as drawn 0.60 (tt), 0.49, 0.75, 1.08 (sf), 0.35 C/V; with Mprc shorted drain to source 1.45 (tt), 1.30, 1.61, 1.93 (sf), 1.19 C/V, past the 1.5 C/V of row supply_sens_max at ff and sf. Mn5c shorted drain to source moves V_diff at tt and 27 C by 1.43 mV at 1.8 V and 2.0 V, against a sigma of 5.18 mV over 40 mismatch samples (seeds 1 and 2, 20 copies each) |
 | S6 | f38a7c1 | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v`, on 3 cores | SIGNOFF OPEN in 3 min 50 s; tsense_ref as in S3; the block's rows met on the schematic with the cores of run O2 (table below); goals vdiff_margin_mc (165.1 mV) and supply_sens_max (1.08 C/V) met; faults open_startup (99.99 %), wide_triode (idd_typ 3089 nA) and ptat_ratio_one (tf_err 57.1 C) caught |
+| C7 | 19ea2a6 | 2026-12-24 | the same as C3 | exit 0 in 18 min 45 s, of which pytest took 11 min 22 s; 370 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives, with both ring faults caught; SIGNOFF OPEN for tsense with the lock check passing and the faults open_startup, wide_triode and ptat_ratio_one caught |
 
 ## S1: start-up rows after extraction
 
