@@ -26,10 +26,12 @@ def model_library(kit_name=kit.KIT):
     return kit.existing(kit.kit_folder(kit_name) / "libs.tech" / "combined" / "sky130.lib.spice", "model library")
 
 
-def header(corner, temp, kit_name=kit.KIT):
+def header(corner, temp, kit_name=kit.KIT, mismatch=False):
+    """Models of a corner, with the kit's mismatch draws where asked, and the temperature."""
     if corner not in CORNERS:
         raise BuildError(f"unknown corner {corner}")
-    return f".lib {model_library(kit_name)} {corner}\n.temp {temp}\n"
+    section = f"{corner}_mm" if mismatch else corner
+    return f".lib {model_library(kit_name)} {section}\n.temp {temp}\n"
 
 
 def _new_folder(base):
@@ -60,11 +62,16 @@ class Result:
         return float(self.trace(name)[0])
 
 
-def _prepare(deck, base, name):
+def _prepare(deck, base, name, seed=None):
     if shutil.which("ngspice") is None:
         raise BuildError("ngspice is not on PATH")
     folder = _new_folder(base)
     (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # Seed the draws under the title line, because ngspice reads no rndseed from .spiceinit before the models
+    if seed is not None:
+        title, _, body = deck.partition("\n")
+        deck = f"{title}\n.option seed={int(seed)}\n{body}"
     netlist = folder / f"{name}.cir"
     netlist.write_text(deck)
     return folder, netlist
@@ -94,9 +101,9 @@ def run(deck, base="build/sim", name="deck"):
     return Result(folder, RawRead(str(raw_path), verbose=False), log)
 
 
-def run_control(deck, base="build/sim", name="deck"):
-    """Run a deck whose .control block writes its own files; return the run folder."""
-    folder, netlist = _prepare(deck, base, name)
+def run_control(deck, base="build/sim", name="deck", seed=None):
+    """Run a deck whose .control block writes its own files; return the run folder. A seed fixes the random draws."""
+    folder, netlist = _prepare(deck, base, name, seed)
     done = subprocess.run(["ngspice", "-b", netlist.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
@@ -104,12 +111,13 @@ def run_control(deck, base="build/sim", name="deck"):
     return folder
 
 
-def bench_deck(deck, netlist, corner="tt", temp=27, supply=1.8):
+def bench_deck(deck, netlist, corner="tt", temp=27, supply=1.8, mismatch=False):
     """A sign-off bench deck made runnable alone: its title, the models, the supply and the netlist, then its body."""
     deck = kit.existing(deck, "bench deck")
     title, *body = deck.read_text().splitlines()
     netlist = kit.existing(netlist, "netlist").resolve()
-    return "\n".join([title, header(corner, temp).rstrip(), f".param vdd={supply:g}", f".include {netlist}", *body]) + "\n"
+    return "\n".join([title, header(corner, temp, mismatch=mismatch).rstrip(), f".param vdd={supply:g}",
+                      f".include {netlist}", *body]) + "\n"
 
 
 def printed(log, name):

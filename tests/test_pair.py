@@ -1,6 +1,5 @@
 """Common-centroid matched pair"""
 
-import csv
 import importlib.util
 import subprocess
 import json
@@ -8,9 +7,10 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 import pytest
 
-from hyatherm import BuildError, draw, magic
+from hyatherm import BuildError, draw, magic, sim
 from hyatherm.primitives import pair, ring
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -248,16 +248,8 @@ def test_instance_sits_tagged_in_its_ring():
 
 
 TOLERANCE = 0.4
-CASES = ROOT / "tests/cases/pair"
-
-
-def sigma_from(path):
-    """The pair_offset row of a values.csv that signoff wrote, in mV."""
-    with open(path, newline="") as handle:
-        rows = [row for row in csv.DictReader(handle) if row.get("row") == "pair_offset"]
-    if len(rows) != 1:
-        raise ValueError(f"{path}: {len(rows)} pair_offset rows")
-    return float(rows[0]["value"])
+DECK = ROOT / "blocks/primitives/benches/pair.sp"
+SEEDS = range(1, 21)
 
 
 def agrees(measured, hand):
@@ -272,23 +264,20 @@ def test_tolerance_catches_a_factor_of_two():
     assert not agrees(1.0, 2.0) and not agrees(1.0, 0.5)
 
 
-@pytest.mark.parametrize("case", ["garbled.csv", "no_row.csv", "missing.csv"])
-def test_unreadable_sigma_fails(case):
-    print(f"a values file {case} gives no sigma")
-    with pytest.raises((ValueError, OSError)):
-        sigma_from(CASES / case)
-
-
-def test_offset_sigma_against_pelgrom(tmp_path):
+def test_offset_sigma_against_pelgrom():
     print("build prim_pair")
     subprocess.run([sys.executable, "blocks/primitives/layout.py", "prim_pair"], cwd=ROOT, check=True)
 
-    print("run the pair bench on the extracted cell, 20 mismatch samples at tt, on 2 cores")
-    done = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "pair", "--samples", "20", "--corner", "tt",
-                           "-j", "2", "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    print(done.stdout.strip())
-    assert done.returncode == 0, done.stderr
-    measured = sigma_from(tmp_path / "spec/values.csv")
+    print(f"run the pair bench on the schematic with the kit's mismatch, seeds {SEEDS.start} to {SEEDS.stop - 1}")
+    deck = sim.bench_deck(DECK, ROOT / "build/netlist/prim_pair.spice", mismatch=True)
+    offsets = []
+    for seed in SEEDS:
+        folder = sim.run_control(deck, base=ROOT / "build/sim/pair", name="pair", seed=seed)
+        offsets.append(sim.printed((folder / "pair.log").read_text(), "offset"))
+    measured = float(np.std(offsets, ddof=1))
+    assert len(set(offsets)) == len(offsets), "two seeds drew the same sample"
+    again = sim.run_control(deck, base=ROOT / "build/sim/pair", name="pair", seed=SEEDS.start)
+    assert sim.printed((again / "pair.log").read_text(), "offset") == offsets[0], "a seed did not repeat its sample"
 
     print("compare with sqrt(2 / units) times one unit's threshold sigma from the kit")
     hand = pair.offset_sigma(PARAMS) * 1e3

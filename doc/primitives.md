@@ -12,7 +12,7 @@ top cell with its ring and pins, and `CELL.json`, which holds the parameters. `m
 You can build one instance with `python3 blocks/primitives/layout.py prim_pair`.
 
 Every figure below comes from run P1 in `doc/runs.md` (the extracted netlists at 27 °C) unless a run is named. The
-corners of the crossings are in run X2.
+corners of the crossings are in run X2, and the schematic's figures and hand values beside them in run Q1.
 
 ## Ratioed current mirror (prim_mirror)
 
@@ -63,8 +63,8 @@ The bench `stack` compares the stack with one nfet_01v8 of the summed length (L 
 
 The stack carries 5 to 10 % less current than one long device at 27 °C, and 23 % less in weak inversion at ss and
 -40 °C. The model of an L 5 um device is not that of an L 20 um device cut in four, so you should size a stack from
-its own simulation, not from the single device's. A two-segment chain reads about twice the current of the four-segment
-one (`tests/test_stack_bench.py`), so the bench catches a wrong segment count.
+its own simulation, not from the single device's. A two-segment chain reads 1.74 to 1.94 times the current of the single
+device (run Q1), so the bench catches a wrong segment count.
 
 ## Tap rings (prim_nring, prim_pring)
 
@@ -110,10 +110,10 @@ db), and the wiring of db is that of da turned half a turn about the centre, so 
 
 | figure | value |
 |---|---|
-| wiring capacitance of da, db | 7.00 fF, 7.03 fF |
+| wiring capacitance of da, db (the extracted capacitors on each net) | 7.00 fF, 7.03 fF |
 | offset sigma, both halves diode-connected at 1 uA, 20 samples at tt (stretch) | 1.24 mV |
-| offset sigma on the schematic | 1.03 mV |
-| Pelgrom estimate from the kit's mismatch parameters | 1.34 mV |
+| offset sigma on the schematic (run Q1) | 1.03 mV |
+| Pelgrom estimate from the kit's mismatch parameters (run Q1) | 1.34 mV |
 
 ## MIM capacitor array (prim_mim)
 
@@ -133,7 +133,7 @@ The bench `mim` reads the capacitance from the AC current into the top plate at 
 | figure | tt | ss (cap high) | ff (cap low) |
 |---|---|---|---|
 | capacitance, extracted (stretch) | 870 fF | 982 fF | 766 fF |
-| capacitance, schematic | 824 fF | 936 fF | 720 fF |
+| capacitance, schematic (run Q1) | 824 fF | 936 fF | 720 fF |
 | hand value, 4 x (2.0 fF/um² x 100 um² + 0.15 fF/um x 40 um) | 824 fF | | |
 
 The extraction adds 46 fF (5.6 %) at every corner, of which 43 fF is Magic's met4-over-met3 wiring capacitance
@@ -189,7 +189,7 @@ a single unit at tt and 27 °C by `python3 -m hyatherm.benches.ideality` (run I1
 | ΔVBE at 27 °C | | 54.42 mV | 54.39 to 54.45 mV |
 | hand value, (kT/q) ln 8 x n at 27 °C | | 54.42 mV | |
 
-An array that joins seven outer units instead of eight reads 22.7 °C off through the same n, so the bench catches
+An array that joins seven outer units instead of eight reads 22.7 °C off through the same n (run Q1), so the bench catches
 it although LVS of such a layout against its own schematic would match.
 
 ## Guard-ring rule
