@@ -35,6 +35,7 @@ with a clean build of the named commit.
 | P1 | 0b0231e | 2026-12-24 | `git clone` to a new folder in /work, then `make netlist layout && signoff run signoff/primitives.toml -v` | SIGNOFF PASS; the eight test instances pass drc, lvs and pex; mirror_ratio_err 5.3e-8 % (tt worst), dvbe_temp_err 0.39 C (ss worst); both ring faults caught; the stretch rows and areas in `doc/primitives.md` |
 | X2 | 0b0231e | 2026-12-24 | in the clone of P1, `signoff sim signoff/primitives.toml BENCH --corner ss --at temp=-40` for every bench, and `--corner ff --at temp=85 --at vdd=1.6` (without `--at vdd` for pair, mim, xres and dvbe, which take no supply) | crossings of the primitives, in `doc/primitives.md`; every bench ran and mirror_ratio_err and dvbe_temp_err held. No bench of the primitives sets a passive beside a transistor, so the pairing of res and cap with the other device corner has no circuit to act on; the ss and ff corners set res and cap high and low with their own devices |
 | I1 | 0b0231e | 2026-12-24 | in the clone of P1, `python3 -m hyatherm.benches.ideality` | n = 1.011826 from one pnp_05v5_W3p40L3p40 at tt, 27 C, 125 nA to 1 uA; wrote `blocks/primitives/dvbe_ideality.json` unchanged |
+| Q1 | fc0edbc | 2026-12-24 | after `make netlist layout`, `signoff sim signoff/primitives.toml pair --samples 20 --corner tt --schematic`, `signoff sim signoff/primitives.toml mim --schematic`, and `python3 -m pytest -s tests/test_pair.py tests/test_mim.py tests/test_xres.py tests/test_dvbe.py tests/test_stack_bench.py` | schematic beside the extracted figures of P1: pair offset sigma 1.025 mV (the test's own 20 seeded draws 1.025 mV, Pelgrom 1.338 mV); MIM 824.18, 936.24 and 719.85 fF at tt, ss and ff against 824.00 fF by hand; resistor 126.17 kOhm against 128.56 kOhm by hand, 94.63 kOhm with three segments; seven outer units read 22.74 C off (23.00 C by hand); stack over one L 20 um device 0.905 and 0.956, a two-segment chain 1.742 and 1.941 |
 | Z3 | 2ab82b9 | 2026-12-24 | `python3 -m hyatherm.sizing.reference --workers 3` | `blocks/tsense/sizing.json` (reference part) and `sizing-report.md` in the kit's compatibility mode: the devices of Z2 again (12.51 nA, Pelgrom estimate 3.99 %, 1.00 %/V, 0.883 ms), equation 7 17.04 nA in place of 16.49 nA, start-up times of some candidates moved by up to 0.24 ms; 9 min 30 s on 3 workers |
 | M4 | 80eec0f | 2026-12-24 | `signoff sim signoff/tsense.toml iref --samples 20 --corner tt --at temp=-40,85 --at vdd=1.6,2.0` | stretch row iref_sigma_temp on the extracted tsense_ref: sigma/mean 4.00 % at -40 C and 1.6 V, 3.98 % at -40 C and 2.0 V, 2.38 % at 85 C at both supplies, against 2.94 % at 27 C and 1.8 V (run M3) |
 | K2 | 2dc96c1 | 2026-12-24 | `make netlist && python3 -m hyatherm.sizing.cores --workers 3` | `blocks/tsense/sizing.json` (cores part) and `cores-report.md`: pfet_01v8 W 1 um, L 8 um refused (model fails at ss), so 96 of 288 choices refused; of the other 192, the first checked (alpha width 0.5, beta width 0.125, Mnb W 8, Mnd W 2, Mpb W 8, Mpd W 8, Mpc W 0.75) holds every limit at every corner and supply, lin_err 0.76 C at tt; 15 min 47 s on 3 workers, most of it technology parameters with an empty cache |
