@@ -45,6 +45,7 @@ with a clean build of the named commit.
 | V1 | f38a7c1 | 2026-12-24 | `python3 -m pytest -s tests/test_shorts.py` | supply sensitivity as drawn 0.60 (tt), 0.49, 0.75, 1.08 (sf), 0.35 C/V; with Mprc shorted drain to source 1.45 (tt), 1.30, 1.61, 1.93 (sf), 1.19 C/V, past the 1.5 C/V of row supply_sens_max at ff and sf. Mn5c shorted drain to source moves V_diff at tt and 27 C by 1.43 mV at 1.8 V and 2.0 V, against a sigma of 5.18 mV over 40 mismatch samples (seeds 1 and 2, 20 copies each) |
 | S6 | f38a7c1 | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v`, on 3 cores | SIGNOFF OPEN in 3 min 50 s; tsense_ref as in S3; the block's rows met on the schematic with the cores of run O2 (table below); goals vdiff_margin_mc (165.1 mV) and supply_sens_max (1.08 C/V) met; faults open_startup (99.99 %), wide_triode (idd_typ 3089 nA) and ptat_ratio_one (tf_err 57.1 C) caught |
 | C7 | 19ea2a6 | 2026-12-24 | the same as C3 | exit 0 in 18 min 45 s, of which pytest took 11 min 22 s; 370 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives, with both ring faults caught; SIGNOFF OPEN for tsense with the lock check passing and the faults open_startup, wide_triode and ptat_ratio_one caught |
+| C8 | 899cdff | 2026-12-24 | the same as C3 | exit 0 in 20 min 36 s, of which pytest took 12 min 42 s; 367 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives, with both ring faults caught; SIGNOFF OPEN for tsense with the lock check passing and its three faults caught |
 
 ## S1: start-up rows after extraction
 
