@@ -16,6 +16,7 @@ netlist:
 
 layout:
 	$(PYTHON) $(BLOCK)/ref_layout.py
+	$(PYTHON) $(BLOCK)/layout.py
 	$(PYTHON) blocks/primitives/layout.py
 
 # Every pair and PNP array inside a closed tap ring

@@ -15,6 +15,7 @@ TRACK_PITCH = 0.8
 CHANNEL_GAP = 0.4
 RAIL_MARGIN = 0.4
 STUB = 0.4
+DUMMY = 2
 
 
 def order(units):
@@ -29,6 +30,13 @@ def order(units):
         placed[chosen] += 1
         sequence.append(chosen)
     return sequence
+
+
+def mark(instance, name):
+    """Tag a dummy's placement, so that a census of the layout can leave it out."""
+    if name == "dummy":
+        instance.set_property(DUMMY, "dummy")
+    return instance
 
 
 def row(params):
@@ -171,7 +179,7 @@ def flat(layout, params):
     for position, name in enumerate(row(params)):
         for finger in range(count):
             x = kit.snap(position * step + finger_offset(layout, params, finger))
-            cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, 0)))
+            mark(cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, 0))), name)
             names.append(name)
             centers.append(x)
 
@@ -231,9 +239,10 @@ def turned(layout, params):
 
     # Place a column of segments for each unit and dummy, the first at the source end
     centers = [round(position * step, 3) for position in range(len(names))]
-    for x in centers:
+    for x, name in zip(centers, names):
         for segment in range(count):
-            cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DTrans.R90, x, round(segment * step_up, 3))))
+            placed = cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DTrans.R90, x, round(segment * step_up, 3))))
+            mark(placed, name)
 
     # Chain each segment's drain to the next one's source, and join the gate bars up the column
     top = (count - 1) * step_up
