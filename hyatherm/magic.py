@@ -15,6 +15,8 @@ CACHE = kit.ROOT / "build" / "devices"
 GENERATORS = {
     "nfet_01v8": "sky130::sky130_fd_pr__nfet_01v8",
     "pfet_01v8": "sky130::sky130_fd_pr__pfet_01v8",
+    "pfet_01v8_hvt": "sky130::sky130_fd_pr__pfet_01v8_hvt",
+    "nfet_03v3_nvt": "sky130::sky130_fd_pr__nfet_03v3_nvt",
     "cap_mim_m3_1": "sky130::sky130_fd_pr__cap_mim_m3_1",
     "res_xhigh_po_0p35": "sky130::sky130_fd_pr__res_xhigh_po_0p35",
     "res_xhigh_po_0p69": "sky130::sky130_fd_pr__res_xhigh_po_0p69",
@@ -26,7 +28,7 @@ GENERATORS = {
 # Single finger, no guard ring, gate contact below the channel, metal over every contact
 DEFAULTS = {"nf": 1, "m": 1, "guard": 0, "topc": 0, "botc": 1, "full_metal": 1,
             "viasrc": 100, "viadrn": 100, "viagate": 100}
-FETS = ("nfet_01v8", "pfet_01v8")
+FETS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt", "nfet_03v3_nvt")
 FIXED = ("pnp_05v5_W3p40L3p40", "pnp_05v5_W0p68L0p68")
 
 
