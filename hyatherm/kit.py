@@ -30,6 +30,7 @@ LAYERS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "capm": (89, 44),
+    "boundary": (235, 4),
 }
 LABEL_PURPOSE = 5
 PIN_PURPOSE = 16
