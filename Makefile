@@ -33,9 +33,10 @@ cores: netlist
 optimise: netlist
 	$(PYTHON) -m hyatherm.sizing.optimise
 
-# The published transfer function is committed, so it is fitted again on request only
-transfer: netlist
-	$(PYTHON) -m hyatherm.benches.transfer
+# The published transfer function is committed, so it is fitted again on request only, to the extracted block
+transfer: netlist layout
+	$(SIGNOFF) extract signoff/tsense.toml tsense
+	$(PYTHON) -m hyatherm.benches.transfer --netlist build/extracted/tsense.spice --view extracted
 
 signoff: netlist layout
 	$(SIGNOFF) run signoff/tsense.toml

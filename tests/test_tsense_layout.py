@@ -19,6 +19,9 @@ NETLIST = ROOT / "build/netlist/tsense.spice"
 DEVICES = ROOT / "build/devices"
 PORTS = ("vdd", "vss", "vp", "vn", "iout")
 
+# Magic draws widths on a 10 nm grid, so a half of 3.51 um is drawn as 1.76 um
+TOLERANCE = 0.005
+
 
 def block_layout():
     spec = importlib.util.spec_from_file_location("tsense_layout", ROOT / "blocks/tsense/layout.py")
@@ -75,11 +78,11 @@ def differences(schematic, drawn):
     problems = []
     for key in sorted(set(schematic) | set(drawn)):
         wanted, placed = schematic.get(key, []), drawn.get(key, [])
-        if abs(sum(wanted) - sum(placed)) > 1e-6:
+        if abs(sum(wanted) - sum(placed)) > TOLERANCE * sum(wanted):
             problems.append(f"{key[0]} L {key[1]:g}: {sum(placed):.3f} um drawn, {sum(wanted):.3f} um in the schematic")
         elif len(placed) < len(wanted):
             problems.append(f"{key[0]} L {key[1]:g}: {len(placed)} devices drawn, {len(wanted)} in the schematic")
-        elif strange := sorted({w for w in placed if not any(round(whole / w) >= 1 and abs(whole / round(whole / w) - w) < 1e-6 for whole in wanted)}):
+        elif strange := sorted({w for w in placed if not any(round(whole / w) >= 1 and abs(whole / round(whole / w) - w) < TOLERANCE * w for whole in wanted)}):
             problems.append(f"{key[0]} L {key[1]:g}: width {strange[0]:g} is no part of a schematic device")
     return problems
 
@@ -113,8 +116,10 @@ def test_census_sums_widths_in_either_order():
     key = ("nfet_01v8", 4.0)
     assert differences({key: [7.2, 3.51]}, {key: [3.51, 3.6, 3.6]}) == []
     assert differences({key: [3.51, 7.2]}, {key: [3.6, 3.6, 3.51]}) == []
+    assert differences({key: [7.2, 3.51]}, {key: [3.6, 3.6, 1.76, 1.76]}) == []
     assert differences({key: [7.2, 3.51]}, {key: [3.6, 3.6, 3.6]})
     assert differences({key: [7.2]}, {key: [7.3]})
+    assert differences({key: [7.2]}, {key: [3.6, 3.6, 0.1]})
 
 
 # Ports

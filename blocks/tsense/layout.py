@@ -28,11 +28,11 @@ MIRRORS = {"Mp4", "Mp4c", "Mp5", "Mp5c", "Mpr", "Mprc", "Mn5", "Mn5c", "Mn6", "M
 KNOWN = MIRRORS | {"Mna", "Mnb", "Mnc", "Mnd", "Mpa", "Mpb", "Mpc", "Mpd", "Mhv", "Mnat"}
 
 # Channel tracks of each mirror group, from the lower row upward
-PMOS_CHANNEL = ["xn", "vn", "rg", "vpg", "p4", "p5", "pr"]
-NMOS_CHANNEL = ["n5", "n6", "vng", "xp", "vp"]
+PMOS_CHANNEL = ["vdd", "xn", "vn", "rg", "vpg", "p4", "p5", "pr"]
+NMOS_CHANNEL = ["n5", "n6", "vng", "xp", "vp", "vss"]
 
 # Nets that leave each group, and the routing columns between the reference and the groups
-COLUMNS = ["vdd", "vss", "vpg", "vng", "xn", "vn", "vp", "xp", "rg", "rail"]
+COLUMNS = ["iout", "vpg", "vng", "vdd", "vss", "xn", "vn", "vp", "xp", "rg", "rail"]
 PORTS = ("vdd", "vss", "vp", "vn", "iout")
 
 MARGIN = 0.6
@@ -42,7 +42,7 @@ GROUP_GAP = 1.5
 COLUMN_PITCH = 1.0
 COLUMN_WIDTH = 0.4
 CHANNEL_MARGIN = 1.0
-TIE = 1.0
+PIN = 1.0
 
 
 def log(message):
@@ -135,15 +135,6 @@ def group_ports(top, left, pieces, nets):
     return found
 
 
-def tie_ring(top, left, ring_x, y, net):
-    """A met2 port from the group's left edge onto a via on the ring's left side."""
-    pad = draw.PAD["via1"]["met2"]
-    track = draw.rect(top, "met2", left, y - ref_layout.TRUNK / 2, ring_x + pad / 2, y + ref_layout.TRUNK / 2)
-    draw.via(top, "via1", ring_x, y)
-    draw.label(top, "met2", net, left + 0.3, y)
-    return track
-
-
 def strap_joints(top, scratch, params, trans):
     """Join the segment joints of a unit's parallel columns, as the schematic's mult shares them."""
     _, shape = mirror.unit_device(scratch, params)
@@ -220,11 +211,12 @@ def mirror_group(layout, scratch, name, rows, channel, flat, ring_kind, rail_net
         draw.rect(top, "psdm" if ring_kind == "n" else "nsdm", *piece)
 
     # Bring every outside net to the left edge
+    # The cascodes' dummies bring the rail onto a track, which is tied to the ring where it crosses
     edge = ring_cell.dbbox().left
-    found = group_ports(top, edge, pieces, [net for net in nets if net != rail_net])
-    ring_x = box[0] - ring.WIDTH / 2
-    tie_y = box[1] + 1.0 if flat == "below" else box[3] - 1.0
-    found[rail_net] = tie_ring(top, edge, ring_x, tie_y, rail_net)
+    if rail_net not in pieces:
+        raise BuildError(f"{name}: no track carries {rail_net}")
+    found = group_ports(top, edge, pieces, nets)
+    draw.via(top, "via1", box[0] - ring.WIDTH / 2, found[rail_net].center().y)
     return top
 
 
@@ -347,19 +339,16 @@ def build(sizing, output=OUTPUT, reference=REFERENCE):
             stops[net].append(box.center().y)
             stubs.append((net, "met2", stub))
 
-    # Run the reference's bias lines right to their columns, and iout into the channel for its pin
+    # Run the reference's bias lines and iout right to their columns
     ref_ports = {net: [box for metal, box in boxes if metal == "met2"][0]
                  for net, boxes in draw.ports(ref, ref_trans, deep=True).items() if net in ("vpg", "vng", "iout")}
-    for net in ("vpg", "vng"):
+    for net in ("vpg", "vng", "iout"):
         box = ref_ports[net]
         x = columns[net]
         stub = draw.rect(top, "met2", box.right - 0.01, box.bottom, x + draw.PAD["via2"]["met2"] / 2, box.top)
         draw.via(top, "via2", x, box.center().y)
         stops[net].append(box.center().y)
         stubs.append((net, "met2", stub))
-    box = ref_ports["iout"]
-    iout = draw.rect(top, "met2", box.right - 0.01, box.bottom, channel_left - 0.2, box.top)
-    stubs.append(("iout", "met2", iout))
 
     # Strap the reference's rings over to the vdd and vss columns
     for net, point in label_points(ref, ref_trans, ["vdd", "vss"]).items():
@@ -373,16 +362,18 @@ def build(sizing, output=OUTPUT, reference=REFERENCE):
     check_clear(stubs)
 
     # Draw the columns on met3
+    # Draw the columns on met3, a port's at least as long as its pin
     for net, ys in stops.items():
-        if len(ys) < 2 and net not in PORTS:
+        if not ys or (len(ys) < 2 and net not in PORTS):
             raise BuildError(f"the column of {net} reaches {len(ys)} stop, so the net is open")
-        draw.wire(top, "met3", [(columns[net], min(ys)), (columns[net], max(ys))], COLUMN_WIDTH)
+        high = max(max(ys), min(ys) + PIN) if net in PORTS else max(ys)
+        draw.wire(top, "met3", [(columns[net], min(ys)), (columns[net], high)], COLUMN_WIDTH)
+        stops[net].append(high)
 
     # Pin the ports in the top cell
-    for net in ("vdd", "vss", "vp", "vn"):
+    for net in PORTS:
         x, high = columns[net], max(stops[net])
-        draw.pin(top, "met3", net, draw.box(x - COLUMN_WIDTH / 2, high - 1.0, x + COLUMN_WIDTH / 2, high))
-    draw.pin(top, "met2", "iout", draw.box(iout.right - 1.0, iout.bottom, iout.right, iout.top))
+        draw.pin(top, "met3", net, draw.box(x - COLUMN_WIDTH / 2, high - PIN, x + COLUMN_WIDTH / 2, high))
 
     # Write the top cell with what it places
     output = Path(output)

@@ -5,6 +5,7 @@ import klayout.db as db
 from hyatherm import BuildError
 from hyatherm import draw as shapes
 from hyatherm import kit, magic
+from hyatherm.primitives import mirror
 
 # Gap between diffusions, wide enough for a gate riser with its via pad between two contacts
 SPACING = 0.8
@@ -54,7 +55,7 @@ def draw(layout, params):
         shape = magic.outline(unit)
         x = -shape.diff.left if right is None else right + SPACING - shape.diff.left
         trans = db.DTrans(kit.snap(x), kit.snap(-shape.diff.bottom))
-        cell.insert(db.DCellInstArray(unit.cell_index(), trans))
+        mirror.mark(cell.insert(db.DCellInstArray(unit.cell_index(), trans)), "dummy" if device.get("dummy") else device["name"])
         placed.append((device, shape, trans))
         right = trans.disp.x + shape.diff.right
 
