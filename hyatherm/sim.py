@@ -1,6 +1,7 @@
 """ngspice runs through spicelib"""
 
 import os
+import re
 import shutil
 import subprocess
 import threading
@@ -111,11 +112,18 @@ def run_control(deck, base="build/sim", name="deck", seed=None):
     return folder
 
 
-def bench_deck(deck, netlist, corner="tt", temp=27, supply=1.8, mismatch=False):
+def flat_probes(text):
+    """Inner nets named as in a flat extracted netlist, where x1/n becomes x1_n: v(xdut.x1.n) to v(xdut.x1_n)."""
+    return re.sub(r"v\((\w+)\.([\w.]+)\)", lambda match: f"v({match[1]}.{match[2].replace('.', '_')})", text)
+
+
+def bench_deck(deck, netlist, corner="tt", temp=27, supply=1.8, mismatch=False, flat=False):
     """A sign-off bench deck made runnable alone: its title, the models, the supply and the netlist, then its body."""
     deck = kit.existing(deck, "bench deck")
     title, *body = deck.read_text().splitlines()
     netlist = kit.existing(netlist, "netlist").resolve()
+    if flat:
+        body = [flat_probes(line) for line in body]
     return "\n".join([title, header(corner, temp, mismatch=mismatch).rstrip(), f".param vdd={supply:g}",
                       f".include {netlist}", *body]) + "\n"
 

@@ -124,3 +124,14 @@ def test_default_transfer_is_read_from_the_current_folder(monkeypatch, tmp_path)
     monkeypatch.chdir(tmp_path)
     with pytest.raises(BenchDataError, match="blocks/tsense/transfer.spice: missing"):
         tempsweep.figures(CASES / "shift_up")
+
+
+def test_extracted_deck_names_inner_nets_flat(tmp_path, monkeypatch):
+    print("an extracted netlist's deck reaches xdut.xref.vg as xdut.xref_vg, and leaves a pin as it is")
+    monkeypatch.chdir(Path(__file__).parents[1])
+    netlist = tmp_path / "tsense.spice"
+    netlist.write_text(".subckt tsense vdd vss vp vn iout\n.ends\n")
+    flat = transfer.deck(netlist, flat=True)
+    assert "v(xdut.xref_vg)=0.8" in flat and "v(xdut.xref.vg)" not in flat
+    assert "v(xdut.vng)=0.45" in flat and "v(vp)" in flat
+    assert "v(xdut.xref.vg)=0.8" in transfer.deck(netlist)

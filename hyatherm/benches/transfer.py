@@ -44,9 +44,9 @@ def transfer_text(folder, command, run):
             f".param tf_s = {slope:.10g}\n")
 
 
-def deck(netlist, corner=CORNER, supply=SUPPLY):
+def deck(netlist, corner=CORNER, supply=SUPPLY, flat=False):
     """The bench deck on netlist, with the models and supply that signoff gives it."""
-    return sim.bench_deck(DECK, netlist, corner, REFERENCE_TEMP, supply)
+    return sim.bench_deck(DECK, netlist, corner, REFERENCE_TEMP, supply, flat=flat)
 
 
 def commit_id():
@@ -71,7 +71,7 @@ def main(argv=None):
         if not netlist.is_file():
             raise BuildError(f"{netlist}: missing, run make netlist")
         log(f"sweeping {netlist} at {CORNER}, {SUPPLY:g} V")
-        folder = sim.run_control(deck(netlist), base="build/sim/transfer", name="tempsweep")
+        folder = sim.run_control(deck(netlist, flat=args.view == "extracted"), base="build/sim/transfer", name="tempsweep")
 
         # Fit, write, and read the file back as the post reads it
         run = f"commit {commit_id()} on {datetime.date.today().isoformat()}, corner {CORNER}, {SUPPLY:g} V, " \
