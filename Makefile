@@ -60,6 +60,7 @@ PRIMITIVES := prim_mirror prim_stack prim_nring prim_pring prim_pair prim_mim pr
 
 pictures: netlist layout
 	$(PYTHON) $(PICTURES)/draw_layout.py
+	$(PYTHON) $(PICTURES)/draw_layout.py build/gds/tsense.gds $(PICTURES)/tsense_layout.png 1000
 	for cell in $(PRIMITIVES); do \
 	  $(PYTHON) $(PICTURES)/draw_layout.py build/gds/$$cell.gds $(PICTURES)/$${cell}_layout.png 600 || exit 1; done
 	@command -v xvfb-run > /dev/null || { echo "error: xvfb-run is missing (apt-get install xvfb)" >&2; exit 1; }
