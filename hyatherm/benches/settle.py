@@ -1,6 +1,7 @@
 """Start-up settling figures"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,19 @@ WINDOW_START = 2e-3
 WINDOW_END = 10e-3
 ON_THRESHOLD = 1e-9
 RUNS = ("ramp", "held")
+
+# Reading printed in place of vdiff_settle when the ON point is not on, since V_diff then has no ON value
+OFF_READING = 1000.0
+
+# A fitted slope under 1 nV/C counts as flat. The fit of a constant curve leaves rounding
+# noise rather than an exact zero, and dividing by it would give an arbitrary figure.
+FLAT_SLOPE = 1e-9
+
+# Published transfer function, read from the project's root where signoff starts the post
+TRANSFER = Path("blocks/tsense/transfer.spice")
+TRANSFER_PARAMETERS = ("tf_v0", "tf_s")
+PARAM_LINE = re.compile(r"\.param\s+(\w+)\s*=\s*(\S+)", re.IGNORECASE)
+PLAIN_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 
 class BenchDataError(Exception):
@@ -40,23 +54,67 @@ def read_columns(path, columns):
     return data
 
 
-def read_on_current(folder):
+def read_current_and_vdiff(path):
+    """Scale, iout and V_diff of one wrdata file, which writes the scale before each vector."""
+    data = read_columns(path, 4)
+    if np.any(data[:, 0] != data[:, 2]):
+        raise BenchDataError(f"{path}: the scale columns disagree")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def read_on_point(folder):
+    """Current and V_diff at the ON operating point."""
     path = Path(folder) / "startup_on.txt"
-    data = read_columns(path, 2)
-    if len(data) != 1:
-        raise BenchDataError(f"{path}: expected one operating point, got {len(data)} rows")
-    return float(data[0, 1])
+    _, current, vdiff = read_current_and_vdiff(path)
+    if len(current) != 1:
+        raise BenchDataError(f"{path}: expected one operating point, got {len(current)} rows")
+    return float(current[0]), float(vdiff[0])
+
+
+def read_on_current(folder):
+    return read_on_point(folder)[0]
 
 
 def read_run(folder, run):
     path = Path(folder) / f"startup_{run}.txt"
-    data = read_columns(path, 2)
-    time, current = data[:, 0], data[:, 1]
+    time, current, vdiff = read_current_and_vdiff(path)
     if np.any(np.diff(time) <= 0):
         raise BenchDataError(f"{path}: time does not increase")
     if time[-1] < WINDOW_END * (1 - 1e-9):
         raise BenchDataError(f"{path}: ends at {time[-1]:.4g} s, before the window ends at {WINDOW_END:g} s")
-    return time, current
+    return time, current, vdiff
+
+
+def read_transfer(path=TRANSFER):
+    """tf_v0 in V and tf_s in V/C of the published transfer function."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path}: missing")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+
+        # Take plain numbers only, so that a SPICE suffix is refused rather than misread
+        match = PARAM_LINE.fullmatch(line)
+        if not match:
+            raise BenchDataError(f"{path}:{number}: not a .param line: {line}")
+        name, value = match.group(1).lower(), match.group(2)
+        if name not in TRANSFER_PARAMETERS:
+            raise BenchDataError(f"{path}:{number}: unknown parameter {name}")
+        if name in found:
+            raise BenchDataError(f"{path}:{number}: {name} given twice")
+        if not PLAIN_NUMBER.fullmatch(value):
+            raise BenchDataError(f"{path}:{number}: not a number: {value}")
+        found[name] = float(value)
+
+    for name in TRANSFER_PARAMETERS:
+        if name not in found:
+            raise BenchDataError(f"{path}: no {name}")
+    if abs(found["tf_s"]) < FLAT_SLOPE:
+        raise BenchDataError(f"{path}: tf_s {found['tf_s']:g} V/C is flat")
+    return found["tf_v0"], found["tf_s"]
 
 
 def window(time, start=WINDOW_START):
@@ -76,6 +134,15 @@ def settle_error(time, current, on_current, start=WINDOW_START):
     return float(100.0 * deviation.max() / on_current)
 
 
+def vdiff_error(time, vdiff, on_vdiff, slope, on_current, start=WINDOW_START):
+    """Largest deviation of V_diff from its ON value after start, in C through slope in V/C; OFF_READING when off."""
+    inside = window(time, start)
+    if not on_current >= ON_THRESHOLD:
+        return OFF_READING
+    deviation = np.abs(np.asarray(vdiff)[inside] - on_vdiff)
+    return float(deviation.max() / abs(slope))
+
+
 def settle_time(time, current, on_current, tolerance=0.01):
     """Time after which the current stays within tolerance of the ON current; inf when it never does."""
     if not on_current >= ON_THRESHOLD:
@@ -88,14 +155,17 @@ def settle_time(time, current, on_current, tolerance=0.01):
     return float(np.asarray(time)[np.nonzero(outside)[0][-1] + 1])
 
 
-def figures(folder):
-    on_current = read_on_current(folder)
+def figures(folder, transfer=TRANSFER):
+    on_current, on_vdiff = read_on_point(folder)
     runs = {run: read_run(folder, run) for run in RUNS}
-    errors = [settle_error(time, current, on_current) for time, current in runs.values()]
-    finals = [current[-1] for _, current in runs.values()]
+    slope = read_transfer(transfer)[1]
+    errors = [settle_error(time, current, on_current) for time, current, _ in runs.values()]
+    finals = [current[-1] for _, current, _ in runs.values()]
+    readings = [vdiff_error(time, vdiff, on_vdiff, slope, on_current) for time, _, vdiff in runs.values()]
     return {
         "settle_err": max(errors),
         "iout_final": float(min(finals)) * 1e9,
+        "vdiff_settle": max(readings),
         "ion": on_current * 1e9,
     }
 
@@ -105,7 +175,7 @@ def settle_times(folder):
     on_current = read_on_current(folder)
     times = {}
     for run in RUNS:
-        time, current = read_run(folder, run)
+        time, current, _ = read_run(folder, run)
         window(time)
         times[run] = settle_time(time, current, on_current)
     return times
@@ -124,8 +194,9 @@ def report(tag, figures, printed):
     return 0
 
 
-def main():
-    return report("settle", figures, [("settle_err", ".4g"), ("iout_final", ".4g")])
+def main(transfer=TRANSFER):
+    return report("settle", lambda folder: figures(folder, transfer),
+                  [("settle_err", ".4g"), ("iout_final", ".4g"), ("vdiff_settle", ".4g")])
 
 
 if __name__ == "__main__":

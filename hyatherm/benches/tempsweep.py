@@ -1,28 +1,19 @@
 """Temperature sweep figures"""
 
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from hyatherm.benches.settle import BenchDataError, read_columns, report
+from hyatherm.benches.settle import FLAT_SLOPE, TRANSFER, BenchDataError, read_columns, read_transfer, report
 
 TEMPERATURES = np.linspace(-40.0, 85.0, 11)
 GRID_TOLERANCE = 1e-6
 REFERENCE_TEMP = 27.0
 ON_THRESHOLD = 1e-9
 
-# A fitted slope under 1 nV/C counts as flat. The fit of a constant curve leaves rounding
-# noise rather than an exact zero, and dividing by it would give an arbitrary lin_err.
-FLAT_SLOPE = 1e-9
+# lin_err of a curve whose fitted slope is under FLAT_SLOPE
 FLAT_LINEARITY = 1000.0
-
-# Published transfer function, read from the project's root where signoff starts the post
-TRANSFER = Path("blocks/tsense/transfer.spice")
-TRANSFER_PARAMETERS = ("tf_v0", "tf_s")
-PARAM_LINE = re.compile(r"\.param\s+(\w+)\s*=\s*(\S+)", re.IGNORECASE)
-PLAIN_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 # Limits of one mismatch sample for the within figure
 WITHIN_LINEARITY = 1.5
@@ -77,38 +68,6 @@ def current_tc(temp, current):
     if middle < ON_THRESHOLD:
         return 0.0
     return float(1e6 * slope / middle)
-
-
-def read_transfer(path=TRANSFER):
-    """tf_v0 in V and tf_s in V/C of the published transfer function."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchDataError(f"{path}: missing")
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-
-        # Take plain numbers only, so that a SPICE suffix is refused rather than misread
-        match = PARAM_LINE.fullmatch(line)
-        if not match:
-            raise BenchDataError(f"{path}:{number}: not a .param line: {line}")
-        name, value = match.group(1).lower(), match.group(2)
-        if name not in TRANSFER_PARAMETERS:
-            raise BenchDataError(f"{path}:{number}: unknown parameter {name}")
-        if name in found:
-            raise BenchDataError(f"{path}:{number}: {name} given twice")
-        if not PLAIN_NUMBER.fullmatch(value):
-            raise BenchDataError(f"{path}:{number}: not a number: {value}")
-        found[name] = float(value)
-
-    for name in TRANSFER_PARAMETERS:
-        if name not in found:
-            raise BenchDataError(f"{path}: no {name}")
-    if abs(found["tf_s"]) < FLAT_SLOPE:
-        raise BenchDataError(f"{path}: tf_s {found['tf_s']:g} V/C is flat")
-    return found["tf_v0"], found["tf_s"]
 
 
 def transfer_error(temp, vdiff, v0, slope):

@@ -143,16 +143,28 @@ def draws(allowed, count, seed=SEED):
 
 # Benches on the schematic
 
-def bench_run(deck_path, netlist, corner, temp, vdd, name):
+# Put the cell alone in the block's place, because the startup deck drives the block and the reference is sized
+# before the cores that it biases. The resistors give vp and vn a node each.
+CELL_AS_BLOCK = """.subckt tsense vdd vss vp vn iout
+xref vdd vss iout vpg vng tsense_ref
+Rp vp vss 1e9
+Rn vn vss 1e9
+.ends"""
+
+
+def bench_run(deck_path, netlist, corner, temp, vdd, name, stand_in=None):
     """Run a bench deck of blocks/tsense/benches on a netlist; return the folder that holds its files."""
     lines = Path(deck_path).read_text().splitlines()
-    deck = "\n".join([lines[0], sim.header(corner, temp).rstrip(), f".param vdd={vdd:g}", f".include {netlist}"]
-                     + lines[1:]) + "\n"
+    head = [lines[0], sim.header(corner, temp).rstrip(), f".param vdd={vdd:g}", f".include {netlist}"]
+    if stand_in:
+        head.append(stand_in)
+    deck = "\n".join(head + lines[1:]) + "\n"
     return sim.run_control(deck, base="build/sim/sizing", name=name)
 
 
 def startup_run(netlist, corner="ss", temp=-40.0, vdd=1.8):
-    return bench_run(STARTUP_DECK, netlist, corner, temp, vdd, "startup")
+    """The startup bench on the cell alone, from a netlist that holds tsense_ref."""
+    return bench_run(STARTUP_DECK, netlist, corner, temp, vdd, "startup", stand_in=CELL_AS_BLOCK)
 
 
 def startup_time(netlist, corner="ss", temp=-40.0, vdd=1.6):
