@@ -46,6 +46,7 @@ with a clean build of the named commit.
 | S6 | f38a7c1 | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v`, on 3 cores | SIGNOFF OPEN in 3 min 50 s; tsense_ref as in S3; the block's rows met on the schematic with the cores of run O2 (table below); goals vdiff_margin_mc (165.1 mV) and supply_sens_max (1.08 C/V) met; faults open_startup (99.99 %), wide_triode (idd_typ 3089 nA) and ptat_ratio_one (tf_err 57.1 C) caught |
 | C7 | 19ea2a6 | 2026-12-24 | the same as C3 | exit 0 in 18 min 45 s, of which pytest took 11 min 22 s; 370 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives, with both ring faults caught; SIGNOFF OPEN for tsense with the lock check passing and the faults open_startup, wide_triode and ptat_ratio_one caught |
 | C8 | 899cdff | 2026-12-24 | the same as C3 | exit 0 in 20 min 36 s, of which pytest took 12 min 42 s; 367 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives, with both ring faults caught; SIGNOFF OPEN for tsense with the lock check passing and its three faults caught |
+| SU1 | 7408471 | 2026-12-24 | `signoff sim signoff/tsense.toml startup --schematic --corner C --at temp=-40 --samples 0` for C in tt, ss, ff, sf and fs, the same with `--at vdd=1.6` at tt and ss, `signoff sim signoff/tsense.toml startup --schematic --corner tt --samples 20 --at temp=-40 --at vdd=1.6`, and `signoff run signoff/tsense.toml --only faults -v` | start-up of the whole block on the schematic at -40 C, from 1.6 V to 2.0 V: settle_err 0.046 % (ff) to 0.157 % (ss, 1.6 V), vdiff_settle 0.0058 C (ff) to 0.0205 C (ss, 1.6 V), iout_final at least 10.15 nA over the corners, every run within 1 % of I_on after 1.16 ms to 1.41 ms (ss, 1.6 V) against 0.883 ms for the cell alone (run Z3); over 20 samples settle_err 0.058 % to 0.140 %, vdiff_settle 0.0072 C to 0.0189 C and iout_final at least 10.05 nA; fault open_startup caught at 99.99 % at every corner |
 
 ## S1: start-up rows after extraction
 
