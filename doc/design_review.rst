@@ -249,7 +249,7 @@ Review of the sizing and the block schematic
 
 The review reran the sizing on clean clones of 01dcab1 (its runs R-OPT2 and R-SZ2) and planted 60 single shorts or
 opens of one device terminal in the schematic netlists (run R-MUT1, seed 20261224). Its figures below are from
-those runs. R5-9 and R5-10 are the review's fourth and fifth cases.
+those runs. R5-1 is the review's start-up finding, and R5-9 and R5-10 are its fourth and fifth cases.
 
 .. list-table::
    :header-rows: 1
@@ -260,6 +260,19 @@ those runs. R5-9 and R5-10 are the review's fourth and fifth cases.
      - failing case
      - fix
      - covered by
+   * - R5-1
+     - medium
+     - The start-up rows ran tsense_ref alone with vpg and vng unloaded, while in the block the cores' copies load
+       both lines. The time to 1 % at ss, -40 C and 1.6 V was 0.88 ms for the cell and 1.20 ms for the block on
+       the schematic.
+     - The startup deck instantiates the block and prints vdiff_settle, the largest change of V_diff from its ON
+       value between 2 ms and 10 ms, in C through the published slope. Row startup_vdiff holds it at 0.1 C at every
+       corner at -40 C. The iref deck keeps the cell alone. The reference's sizing still judges the cell's
+       start-up (0.88 ms against its 1 ms limit), because it runs before the cores exist, and the block takes
+       1.41 ms on the schematic (run SU1).
+     - Rows startup, startup_on, startup_hot, startup_on_hot, startup_supply, startup_on_supply, startup_mc and
+       startup_vdiff on the extracted block (run B1: settle_err 0.19 % and vdiff_settle 0.025 C at worst, both at
+       ss), fault open_startup, ``tests/test_settle.py``.
    * - R5-6
      - medium
      - ``make optimise`` started from the committed sizing, whose cores part was its own last result, while its log
@@ -401,3 +414,34 @@ Three earlier versions failed, and are kept here because the failures are easy t
 - Two pfet injectors into vng and vg (the first signed-off branch) are too slow for the matched devices, because
   Mnl ties x to vg, so x rises with vg and throttles both injectors (seen in exploratory runs that are not recorded). The review
   measured 5.9 ms with stacked devices (R4-2).
+
+Layout of the block
+-------------------
+
+Found while the block was laid out and extracted (run B1 and the layout's own checks). Each is covered on the
+extracted block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L-1
+     - medium
+     - Drawing Mnb as two halves either side of Mnd (and Mpb either side of Mpd) moved V_diff by 21.4 mV at tt,
+       because the halves fall in another model bin than the whole device, mostly in the PTAT core.
+     - Both devices of each pair are split into halves in the order B D D B. V_N and V_P then move alike, and
+       V_diff moves 1.5 mV at most at tt and 2.1 mV at any corner. The transfer function is fitted to the
+       extracted block.
+     - ``tests/test_cores_layout.py`` (both halves, centroids in line); row tf_err on the extracted block.
+   * - L-2
+     - low
+     - The first extraction of the block held ten cascode dummies whose gate, source and drain were one floating
+       net, because the flat cascode rows of the block's mirrors had no rail track in their channel. Sign-off's LVS
+       drops shorted dummies, so it passed.
+     - The rail is a track of each mirror group's channel and is tied to the group's ring.
+     - The extracted netlist of run B1 holds no floating device.

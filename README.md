@@ -9,15 +9,16 @@ The sensor block tsense places the reference tsense_ref beside two temperature-s
 (Mna to Mnd, biased by PMOS copies of the reference at a mirror ratio N of 7) gives V_N above vss. The PTAT core
 (Mpa to Mpd, biased by NMOS copies at a ratio K of 4) gives V_P below an on-block rail, which a native source
 follower of 16 segments holds one gate voltage below a diode-connected hvt stack, so V_P does not follow the
-supply. The reading is V_diff = V_P - V_N, negative over -40 to 85 °C and rising about 3.0 mV/°C (run S6). The topology,
-its equations and the rail study are in `doc/topology.md`. The block has no layout yet, so its rows are judged on
-the schematic.
+supply. The reading is V_diff = V_P - V_N, negative over -40 to 85 °C and rising about 3.0 mV/°C (run B1). The topology,
+its equations and the rail study are in `doc/topology.md`. The block is laid out whole from the primitives
+(`blocks/tsense/layout.py`), and every row is judged on its extracted netlist. Its floorplan is in
+`doc/floorplan.md`.
 
 The reference tsense_ref is a resistorless beta multiplier (Mn1 and Mn2 at 1:8 in weak inversion, Mn3 a triode
 stack of 8 segments, Mn4 its diode-connected driver of 16 segments, a PMOS mirror) with a start-up branch and an
 nfet copy of the reference current on iout. Every unit of the pair, the copy and the PMOS mirror is a
 self-cascode, so the current holds within about 1 %/V from 1.6 V to 2.0 V. Its topology and start-up branch are
-explained in `doc/design_review.rst`. Pictures of both schematics and of the reference's layout are in
+explained in `doc/design_review.rst`. Pictures of both schematics and of both layouts are in
 `doc/pictures/` (`make pictures` draws them again).
 
 | pin of tsense | direction | function |
@@ -37,11 +38,12 @@ common-centroid pair, MIM array, segmented xhigh_po resistor and the 1:8 PNP arr
 pictures are in `doc/primitives.md`. A pair or PNP array that a layout places must sit inside a closed tap ring,
 which `make rings` checks on every built layout.
 
-On the schematic (run S6 in `doc/runs.md`), the block draws 132 nA at tt and 27 °C, and V_diff deviates at most
-0.29 °C from its own line at tt. |V_diff| stays at least 115 mV over every corner at 1.6 V, 1.8 V and 2.0 V, and
-the reading moves at most 1.08 °C/V of supply from 1.6 V to 2.0 V (sf). Read through the published transfer
-function (`blocks/tsense/transfer.spice`), 40 mismatch samples at tt are off by 0.36 °C to 4.64 °C, so the block
-needs a trim to reach the paper's accuracy.
+After extraction (run B1 in `doc/runs.md`), the block takes 21285 µm² and draws 132 nA at tt and 27 °C, and
+V_diff deviates at most 0.34 °C from its own line at tt. |V_diff| stays at least 114 mV over every corner at
+1.6 V, 1.8 V and 2.0 V, and the reading moves at most 1.07 °C/V of supply from 1.6 V to 2.0 V (sf). Two
+milliseconds after power-up at -40 °C, the reading is within 0.025 °C of its final value at every corner. Read
+through the published transfer function (`blocks/tsense/transfer.spice`), 40 mismatch samples at tt are off by
+0.37 °C to 4.01 °C, so the block needs a trim to reach the paper's accuracy.
 
 ## Sign-off
 
@@ -77,11 +79,11 @@ and 2.0 V in every evaluation and a penalty past each limit of the sizing. It is
 52 minutes with `--workers 3`. Every package the project imports was served by PyPI, so nothing stands in
 for a missing one.
 
-`make transfer` fits the published transfer function T = 27 °C + (V_diff - tf_v0) / tf_s to a run of the
-tempsweep bench at tt and 1.8 V, and rewrites `blocks/tsense/transfer.spice`. tf_s is the least-squares slope of
-V_diff from -40 °C to 85 °C, and tf_v0 is that line's value at 27 °C. The file is committed, and the tempsweep bench
-reads it to print tf_err and abs_err, so you remake it only when the block changes. For the extracted block, you
-pass the netlist with `python3 -m hyatherm.benches.transfer --netlist PATH --view extracted`.
+`make transfer` extracts the block (`signoff extract`), fits the published transfer function
+T = 27 °C + (V_diff - tf_v0) / tf_s to a run of the tempsweep bench on the extracted netlist at tt and 1.8 V, and
+rewrites `blocks/tsense/transfer.spice`. tf_s is the least-squares slope of V_diff from -40 °C to 85 °C, and tf_v0
+is that line's value at 27 °C. The file is committed, and the tempsweep and startup benches read it, so you remake
+it only when the block changes. To fit the schematic instead, run `python3 -m hyatherm.benches.transfer` alone.
 
 `python3 -m hyatherm.sizing.techparams` fits eta, Vth and mu*Cox of every device size in `blocks/tsense/sizing.json`
 at the five corners, from -40 °C to 85 °C in steps of 12.5 °C and at 27 °C, and prints them at -40, 27 and 85 °C.
@@ -105,4 +107,4 @@ stretch row mc_yield_corners, which the rows mc_yield and vdiff_margin_mc share 
 | `blocks/tsense/` | schematics, sizing, layout script, benches and the studies of the sensor block |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | unit tests, their inputs (`cases/`) and the planted faults (`faults/`) |
-| `doc/` | primitives, topology of the cores, design review and run records |
+| `doc/` | primitives, topology of the cores, floorplan, design review and run records |
