@@ -80,7 +80,7 @@ def size(device):
     return {"model": device["model"], "w": device["w"], "l": device["l"]}
 
 
-def cascoded(layout, scratch, name, lower, upper, channel, flat, rail_net):
+def cascoded(scratch, name, lower, upper, channel, flat, rail_net):
     """Parameters of a turned mirror row and its flat cascode row, lined up unit over unit."""
     turned = size(lower["device"]) | {
         "name": f"{name}_{lower['key'].lower()}", "turn": True, "segments": lower["device"].get("segments", 1),
@@ -94,6 +94,7 @@ def cascoded(layout, scratch, name, lower, upper, channel, flat, rail_net):
     count, width = ref_layout.fingers(cascode["w"], mirror.pitch(scratch, turned), mirror.pitch(scratch, cascode))
     cascode |= {"fingers": count, "w": width}
     turned["pitch"] = cascode["pitch"] = max(mirror.pitch(scratch, turned), mirror.pitch(scratch, cascode))
+
     # Put the turned row's drain stub under the cascode's source stub, or keep the two apart
     source_at = mirror.source_stub(scratch, cascode)
     _, shape = mirror.unit_device(scratch, turned)
@@ -153,9 +154,10 @@ def strap_joints(top, scratch, params, trans):
             draw.wire(top, "met2", [(points[0].x, points[0].y), (points[-1].x, points[-1].y)], ref_layout.TRUNK)
 
 
-def mirror_group(layout, scratch, name, rows, channel, flat, ring_kind, rail_net, bars_at_joints, nets):
+def mirror_group(layout, scratch, name, rows, flat, ring_kind, rail_net, nets):
     """Cascoded mirrors side by side over one channel, inside one tap ring, with ports on the left edge."""
     top = layout.create_cell(name)
+
     # Start the channels of the rows side by side at one height
     for side in (0, 1):
         base = max(mirror.channel_base(scratch, pair[side]) for pair in rows)
@@ -193,7 +195,6 @@ def mirror_group(layout, scratch, name, rows, channel, flat, ring_kind, rail_net
                 pieces.setdefault(net, []).extend(box for metal, box in boxes if metal == "met2")
     channel_ys = [boxes[0].center().y for boxes in pieces.values() if boxes]
     bars = [(min(channel_ys) + max(channel_ys)) / 2]
-    flip_sign = 1 if flat == "below" else -1
     for joint in mirror.joints(scratch, rows[0][0]):
         bars.append(trans[0][0].disp.y - joint if flat == "below" else trans[0][0].disp.y + joint)
     left, right = extent.left - MARGIN, extent.right + MARGIN
@@ -202,16 +203,14 @@ def mirror_group(layout, scratch, name, rows, channel, flat, ring_kind, rail_net
     else:
         box = [left, rail_piece.bottom + OVERLAP, right, extent.top + MARGIN]
     box = [kit.snap(value) for value in box]
-    del flip_sign
     settings = {"name": f"{name}_ring", "kind": ring_kind, "box": box, "net": rail_net,
-                "bars": bars if bars_at_joints else bars[:1]}
+                "bars": bars}
     ring_cell = ring.draw(layout, settings)
     ref_layout.place(top, ring_cell, 0.0, 0.0)
     for piece in ring.fills(settings):
         draw.rect(top, "psdm" if ring_kind == "n" else "nsdm", *piece)
 
-    # Bring every outside net to the left edge
-    # The cascodes' dummies bring the rail onto a track, which is tied to the ring where it crosses
+    # Bring every outside net to the left edge, and tie the rail's track to the ring where it crosses
     edge = ring_cell.dbbox().left
     if rail_net not in pieces:
         raise BuildError(f"{name}: no track carries {rail_net}")
@@ -224,28 +223,26 @@ def pmos_group(layout, scratch, devices):
     def entry(key, device, units):
         return {"key": key, "device": devices[device], "gate": "vpg", "units": units}
 
-    p45 = cascoded(layout, scratch, "tsense_pmirror",
+    p45 = cascoded(scratch, "tsense_pmirror",
                    entry("Mp45", "Mp4", [unit("Mp4", 1, "p4", "vdd"), unit("Mp5", devices["Mp5"].get("mult", 1), "p5", "vdd")]),
                    entry("Mp45c", "Mp4c", [unit("Mp4c", 1, "xn", "p4"), unit("Mp5c", devices["Mp5c"].get("mult", 1), "vn", "p5")]),
                    PMOS_CHANNEL, "below", "vdd")
-    pr = cascoded(layout, scratch, "tsense_pmirror",
+    pr = cascoded(scratch, "tsense_pmirror",
                   entry("Mpr", "Mpr", [unit("Mpr", 1, "pr", "vdd")]),
                   entry("Mprc", "Mprc", [unit("Mprc", 1, "rg", "pr")]),
                   PMOS_CHANNEL, "below", "vdd")
-    return mirror_group(layout, scratch, "tsense_pmirror", [p45, pr], PMOS_CHANNEL, "below", "n", "vdd", True,
-                        ["vdd", "xn", "vn", "rg", "vpg"])
+    return mirror_group(layout, scratch, "tsense_pmirror", [p45, pr], "below", "n", "vdd", ["vdd", "xn", "vn", "rg", "vpg"])
 
 
 def nmos_group(layout, scratch, devices):
     def entry(key, device, units):
         return {"key": key, "device": devices[device], "gate": "vng", "units": units}
 
-    n56 = cascoded(layout, scratch, "tsense_nmirror",
+    n56 = cascoded(scratch, "tsense_nmirror",
                    entry("Mn56", "Mn5", [unit("Mn5", 1, "n5", "vss"), unit("Mn6", devices["Mn6"].get("mult", 1), "n6", "vss")]),
                    entry("Mn56c", "Mn5c", [unit("Mn5c", 1, "xp", "n5"), unit("Mn6c", devices["Mn6c"].get("mult", 1), "vp", "n6")]),
                    NMOS_CHANNEL, "above", "vss")
-    return mirror_group(layout, scratch, "tsense_nmirror", [n56], NMOS_CHANNEL, "above", "p", "vss", False,
-                        ["vss", "xp", "vp", "vng"])
+    return mirror_group(layout, scratch, "tsense_nmirror", [n56], "above", "p", "vss", ["vss", "xp", "vp", "vng"])
 
 
 # Block

@@ -47,6 +47,8 @@ with a clean build of the named commit.
 | C7 | 19ea2a6 | 2026-12-24 | the same as C3 | exit 0 in 18 min 45 s, of which pytest took 11 min 22 s; 370 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives, with both ring faults caught; SIGNOFF OPEN for tsense with the lock check passing and the faults open_startup, wide_triode and ptat_ratio_one caught |
 | C8 | 899cdff | 2026-12-24 | the same as C3 | exit 0 in 20 min 36 s, of which pytest took 12 min 42 s; 367 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives, with both ring faults caught; SIGNOFF OPEN for tsense with the lock check passing and its three faults caught |
 | SU1 | 7408471 | 2026-12-24 | `signoff sim signoff/tsense.toml startup --schematic --corner C --at temp=-40 --samples 0` for C in tt, ss, ff, sf and fs, the same with `--at vdd=1.6` at tt and ss, `signoff sim signoff/tsense.toml startup --schematic --corner tt --samples 20 --at temp=-40 --at vdd=1.6`, and `signoff run signoff/tsense.toml --only faults -v` | start-up of the whole block on the schematic at -40 C, from 1.6 V to 2.0 V: settle_err 0.046 % (ff) to 0.157 % (ss, 1.6 V), vdiff_settle 0.0058 C (ff) to 0.0205 C (ss, 1.6 V), iout_final at least 10.15 nA over the corners, every run within 1 % of I_on after 1.16 ms to 1.41 ms (ss, 1.6 V) against 0.883 ms for the cell alone (run Z3); over 20 samples settle_err 0.058 % to 0.140 %, vdiff_settle 0.0072 C to 0.0189 C and iout_final at least 10.05 nA; fault open_startup caught at 99.99 % at every corner |
+| TF2 | 167417a | 2026-12-24 | `make transfer` | `blocks/tsense/transfer.spice` fitted to the extracted block at tt, 1.8 V: tf_v0 -348.95 mV, tf_s 2.978 mV/C (TF1 on the schematic: -349.91 mV, 2.987 mV/C) |
+| B1 | 39de475 | 2026-12-24 | `make netlist layout && signoff run signoff/tsense.toml -v`, on 8 cores | SIGNOFF PASS in about 4 min; tsense passes drc, lvs (89 devices, 5 ports) and pex (21285 um2, 2019 fF of wiring); every block row met after extraction (table below); faults short_vn_vp (LVS: ports vp and vn shorted), wide_triode, ptat_ratio_one and open_startup caught |
 
 ## S1: start-up rows after extraction
 
@@ -141,3 +143,31 @@ without trimming does not reach the paper's 0.6 C on this schematic.
 | iref_sigma_temp (stretch) | | 2.38 to 4.00 % (-40 C, 1.6 V worst) | tt, 20 samples |
 
 The reference's rows read as in S3, since its sizing is unchanged (run Z3).
+
+## B1: the block's rows after extraction
+
+The schematic's figures are run SC1, each taken as sign-off takes the row (worst over its corners, points and
+samples).
+
+| row | limit | schematic | extracted | where (extracted) |
+|---|---|---|---|---|
+| idd_typ | <= 200 nA | | 131.67 nA | tt, 27 C |
+| op_on | >= 1 nA | | 11.33 nA | ss |
+| tf_err | <= 1 C | | 0.337 C | tt |
+| idd_max | <= 500 nA | | 160.02 nA | ff |
+| lin_err | <= 1 C | | 0.337 C | tt |
+| slope_min | >= 1 mV/C | | 2.963 mV/C | ff |
+| mc_yield | >= 0.9 | | 1 (40 of 40) | tt |
+| ref_on | >= 1 nA | | 10.20 nA | ss |
+| area | <= 30000 um2 | | 21285 um2 | bounding box |
+| vdiff_margin | >= 50 mV | | 113.78 mV | sf, 2.0 V |
+| vdiff_margin_mc | >= 50 mV | | 166.24 mV | tt, sample 5 |
+| supply_sens_max | <= 1.5 C/V | | 1.074 C/V | sf |
+| startup | <= 1 % | | 0.187 % | ss, -40 C |
+| startup_on | >= 1 nA | | 10.20 nA | ss, -40 C |
+| startup_vdiff | <= 0.1 C | | 0.0248 C | ss, -40 C |
+| startup_mc | <= 1 % | | 0.158 % | tt, -40 C, 1.6 V, sample 5 |
+
+The rows of the reference alone (iref_sigma 2.94 %, iref_line 1.07 %/V) are those of run S3. Stretch rows after
+extraction: lin_err_corners 0.34 C (tt) to 0.64 C, mc_abs_err 0.37 C to 4.01 C over 40 samples at tt,
+supply_sens 0.35 C/V to 1.07 C/V, iref_tc 1688 ppm/C to 1767 ppm/C.
