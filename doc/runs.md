@@ -47,6 +47,8 @@ with a clean build of the named commit.
 | C7 | 19ea2a6 | 2026-12-24 | the same as C3 | exit 0 in 18 min 45 s, of which pytest took 11 min 22 s; 370 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives, with both ring faults caught; SIGNOFF OPEN for tsense with the lock check passing and the faults open_startup, wide_triode and ptat_ratio_one caught |
 | C8 | 899cdff | 2026-12-24 | the same as C3 | exit 0 in 20 min 36 s, of which pytest took 12 min 42 s; 367 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives, with both ring faults caught; SIGNOFF OPEN for tsense with the lock check passing and its three faults caught |
 | SU1 | 7408471 | 2026-12-24 | `signoff sim signoff/tsense.toml startup --schematic --corner C --at temp=-40 --samples 0` for C in tt, ss, ff, sf and fs, the same with `--at vdd=1.6` at tt and ss, `signoff sim signoff/tsense.toml startup --schematic --corner tt --samples 20 --at temp=-40 --at vdd=1.6`, and `signoff run signoff/tsense.toml --only faults -v` | start-up of the whole block on the schematic at -40 C, from 1.6 V to 2.0 V: settle_err 0.046 % (ff) to 0.157 % (ss, 1.6 V), vdiff_settle 0.0058 C (ff) to 0.0205 C (ss, 1.6 V), iout_final at least 10.15 nA over the corners, every run within 1 % of I_on after 1.16 ms to 1.41 ms (ss, 1.6 V) against 0.883 ms for the cell alone (run Z3); over 20 samples settle_err 0.058 % to 0.140 %, vdiff_settle 0.0072 C to 0.0189 C and iout_final at least 10.05 nA; fault open_startup caught at 99.99 % at every corner |
+| XB1 | 39de475 | 2026-12-24 | after `make netlist layout`, `signoff sim signoff/tsense.toml op startup --samples 0 -j 3` with `--corner ss --at temp=-40 --at vdd=1.6 --out build/signoff/cross_ss`, with `--corner ff --at temp=85 --at vdd=1.6 --out build/signoff/cross_ff` and with `--corner sf,fs --at temp=-40,85 --at vdd=1.6,2.0 --out build/signoff/cross_sf_fs`, then `signoff sim build/cross/tsense_cross.toml op startup --corner ff_chigh,ff,ss_clow,ss --at temp=-40 --at vdd=1.6 --samples 0 -j 3 --out build/signoff/cross_rescap`, and `python3 -c 'import sys; from hyatherm.benches.settle import settle_times; print(settle_times(sys.argv[1]))' FOLDER` on the folder of each start-up run | crossings of the extracted block (tables below): every case holds idd_max, op_on, startup, startup_on and startup_vdiff, with the largest settle_err 0.192 % and the slowest 1 % settling 1.457 ms at ss, -40 C, 1.6 V. ff devices with res and cap high, and ss devices with both low, give the figures of the locked ff and ss corners to the last digit, because the extracted block holds fixed wiring capacitors and no kit resistor or capacitor |
+| SC1 | 39de475 | 2026-12-24 | after `make netlist layout`, `signoff sim signoff/tsense.toml op tempsweep supply startup --schematic -j 3 --out build/signoff/sc_all` | every row of the four benches on the schematic at its own corners, points and samples, in 5 min 8 s on 3 cores; every block row met (table below), tf_err 0.641 C through the transfer function fitted to the extracted block |
 
 ## S1: start-up rows after extraction
 
@@ -141,3 +143,96 @@ without trimming does not reach the paper's 0.6 C on this schematic.
 | iref_sigma_temp (stretch) | | 2.38 to 4.00 % (-40 C, 1.6 V worst) | tt, 20 samples |
 
 The reference's rows read as in S3, since its sizing is unchanged (run Z3).
+
+## XB1: crossings of the laid-out block
+
+The crossings were run once on the extracted netlist of tsense, outside CI. The op bench holds iout at 0.9 V, and
+its supply current is judged against the 500 nA of idd_max, since idd_typ binds tt at 27 C only.
+
+| corner | temp | vdd | idd (nA) | iout (nA) | V_P (mV) | V_N (mV) | idd_max, at most 500 nA | op_on, at least 1 nA |
+|---|---|---|---|---|---|---|---|---|
+| ss | -40 C | 1.6 V | 109.90 | 10.161 | 116.7 | 705.0 | met | met |
+| ff | 85 C | 1.6 V | 159.88 | 15.394 | 493.9 | 633.8 | met | met |
+| sf | -40 C | 1.6 V | 123.71 | 11.276 | 174.2 | 658.5 | met | met |
+| sf | -40 C | 2.0 V | 124.58 | 11.359 | 175.0 | 658.8 | met | met |
+| sf | 85 C | 1.6 V | 146.48 | 14.175 | 499.6 | 616.1 | met | met |
+| sf | 85 C | 2.0 V | 146.95 | 14.221 | 502.5 | 616.3 | met | met |
+| fs | -40 C | 1.6 V | 122.03 | 11.219 | 105.1 | 722.8 | met | met |
+| fs | -40 C | 2.0 V | 122.86 | 11.297 | 105.5 | 723.1 | met | met |
+| fs | 85 C | 1.6 V | 143.83 | 13.983 | 432.4 | 680.0 | met | met |
+| fs | 85 C | 2.0 V | 144.23 | 14.023 | 433.4 | 680.2 | met | met |
+
+The 1 % settling time is the time after which iout stays within 1 % of its ON value, for the supply ramp and for
+the reference released with the supply held.
+
+| corner | temp | vdd | settle_err (%) | iout_final (nA) | vdiff_settle (C) | 1 % ramp (ms) | 1 % held (ms) | startup, at most 1 % | startup_on, at least 1 nA | startup_vdiff, at most 0.1 C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | -40 C | 1.6 V | 0.192 | 10.16 | 0.0255 | 1.457 | 1.431 | met | met | met |
+| ff | 85 C | 1.6 V | 0.0246 | 15.39 | 0.0058 | 0.961 | 1.085 | met | met | met |
+| sf | -40 C | 1.6 V | 0.112 | 11.28 | 0.0139 | 1.341 | 1.311 | met | met | met |
+| sf | -40 C | 2.0 V | 0.102 | 11.36 | 0.0122 | 1.321 | 1.297 | met | met | met |
+| sf | 85 C | 1.6 V | 0.0432 | 14.18 | 0.0101 | 1.045 | 1.165 | met | met | met |
+| sf | 85 C | 2.0 V | 0.0418 | 14.22 | 0.0095 | 1.109 | 1.161 | met | met | met |
+| fs | -40 C | 1.6 V | 0.109 | 11.22 | 0.0149 | 1.333 | 1.307 | met | met | met |
+| fs | -40 C | 2.0 V | 0.103 | 11.30 | 0.0140 | 1.323 | 1.295 | met | met | met |
+| fs | 85 C | 1.6 V | 0.0447 | 13.98 | 0.0087 | 1.123 | 1.169 | met | met | met |
+| fs | 85 C | 2.0 V | 0.0441 | 14.02 | 0.0101 | 1.153 | 1.169 | met | met | met |
+
+No case misses a row. The slowest case is ss at -40 C and 1.6 V, which is within 1 % after 1.457 ms, ahead of the
+2 ms at which the settling window opens. From 1.6 V to 2.0 V, iout rises by 0.04 nA to 0.08 nA, V_P by at most
+2.9 mV and V_N by at most 0.3 mV. Against the schematic at the same points (run SC1), the wiring raises settle_err at
+ss, -40 C, 1.6 V from 0.157 % to 0.192 %, and delays the 1 % settling by 38 us to 46 us in the held runs and by
+36 us to 196 us in the ramp runs (the most at ff, 85 C).
+
+### Passives against devices
+
+The locked corners pair ss devices with res and cap high, and ff devices with both low. For the other pairing, a
+scratch copy of `signoff/tsense.toml` (`build/cross/tsense_cross.toml`, not committed) adds two corners, ff_chigh
+(process ff, res high, cap high) and ss_clow (process ss, res low, cap low). signoff accepts the copy and runs both
+corners, and their decks include the kit's parameter files for the named res and cap corner. All four runs below are
+at -40 C and 1.6 V.
+
+| corner | devices | res and cap | idd (nA) | iout (nA) | V_P (mV) | V_N (mV) | settle_err (%) | iout_final (nA) | vdiff_settle (C) | 1 % ramp (ms) | 1 % held (ms) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_chigh | ff | high | 135.99 | 12.362 | 168.5 | 676.1 | 0.0622 | 12.36 | 0.0076 | 1.231 | 1.205 |
+| ff | ff | low | 135.99 | 12.362 | 168.5 | 676.1 | 0.0622 | 12.36 | 0.0076 | 1.231 | 1.205 |
+| ss_clow | ss | low | 109.90 | 10.161 | 116.7 | 705.0 | 0.192 | 10.16 | 0.0255 | 1.457 | 1.431 |
+| ss | ss | high | 109.90 | 10.161 | 116.7 | 705.0 | 0.192 | 10.16 | 0.0255 | 1.457 | 1.431 |
+
+Every row is met, and the pairing changes nothing. The start-up waveforms of ff_chigh and ff are the same files byte
+for byte, and so is the block's netlist in both decks. The extraction holds capacitance only, as 317 fixed
+capacitors (2019 fF of wiring) and no resistor, and the block contains no kit resistor or capacitor, so the res and
+cap parameters have nothing to act on. The DC benches would not move in any case, because capacitance does not enter
+an operating point. signoff has no setting that scales the extracted capacitance with the cap corner, so the pairing
+of passives against devices cannot be exercised on this block through signoff. As an estimate rather than a run, the
+whole wiring delays the 1 % settling by at most 196 us, against 0.54 ms of margin to the window at ss, -40 C, 1.6 V.
+
+## SC1: the block's rows on the schematic
+
+Each row is run on the schematic at its own corners, `at` points and mismatch samples, and reported as sign-off
+reports it. A min row gives its least value, a max row its greatest, and mc_yield the mean of its 40 samples. The
+column extracted is filled from the sign-off run of the laid-out block.
+
+| row | limit | runs | schematic | where | extracted |
+|---|---|---|---|---|---|
+| idd_typ | <= 200 nA | tt, 27 C, 1.8 V | 131.56 nA | tt | |
+| op_on | >= 1 nA | 5 corners | 11.323 nA (least) | ss | |
+| tf_err | <= 1.0 C | tt | 0.641 C | tt | |
+| idd_max | <= 500 nA | 5 corners, -40 to 85 C | 159.89 nA (largest) | ff | |
+| lin_err | <= 1.0 C | tt | 0.287 C | tt | |
+| slope_min | >= 1.0 mV/C | 5 corners | 2.969 mV/C (least) | ff | |
+| mc_yield | mean >= 0.9 | tt, 40 samples | 1 (40 of 40) | tt | |
+| ref_on | >= 1 nA | 5 corners, -40 to 85 C | 10.192 nA (least) | ss | |
+| vdiff_margin | >= 50 mV | 5 corners at 1.6 V, 1.8 V and 2.0 V | 114.79 mV (least of 15) | sf, 2.0 V | |
+| vdiff_margin_mc | >= 50 mV | tt, 40 samples | 165.07 mV (least of 40) | tt, sample 21 | |
+| supply_sens_max | <= 1.5 C/V | 5 corners | 1.080 C/V (largest) | sf | |
+| startup | <= 1 % | 5 corners, -40 C | 0.1525 % (largest) | ss | |
+| startup_on | >= 1 nA | 5 corners, -40 C | 10.19 nA (least) | ss | |
+| startup_vdiff | <= 0.1 C | 5 corners, -40 C | 0.0199 C (largest) | ss | |
+| startup_mc | <= 1 % | tt, -40 C, 1.6 V, 20 samples | 0.1401 % (largest of 20) | tt, sample 1 | |
+
+tf_err reads 0.641 C, against 0.287 C in run S6, because `blocks/tsense/transfer.spice` is now fitted to the
+extracted block (tf_v0 -348.95 mV, against -349.91 mV for the schematic in run TF1). The other rows read as in runs S6
+and SU1. The same run also held the other rows of these benches on the schematic (startup_hot, startup_supply and
+their _on rows), and measured the stretch rows, with every sample of mc_yield_corners within 1.5 C of its own line at
+every corner.
