@@ -52,6 +52,7 @@ with a clean build of the named commit.
 | XB1 | 39de475 | 2026-12-24 | after `make netlist layout`, `signoff sim signoff/tsense.toml op startup --samples 0 -j 3` with `--corner ss --at temp=-40 --at vdd=1.6 --out build/signoff/cross_ss`, with `--corner ff --at temp=85 --at vdd=1.6 --out build/signoff/cross_ff` and with `--corner sf,fs --at temp=-40,85 --at vdd=1.6,2.0 --out build/signoff/cross_sf_fs`, then `signoff sim build/cross/tsense_cross.toml op startup --corner ff_chigh,ff,ss_clow,ss --at temp=-40 --at vdd=1.6 --samples 0 -j 3 --out build/signoff/cross_rescap`, and `python3 -c 'import sys; from hyatherm.benches.settle import settle_times; print(settle_times(sys.argv[1]))' FOLDER` on the folder of each start-up run | crossings of the extracted block (tables below): every case holds idd_max, op_on, startup, startup_on and startup_vdiff, with the largest settle_err 0.192 % and the slowest 1 % settling 1.457 ms at ss, -40 C, 1.6 V. ff devices with res and cap high, and ss devices with both low, give the figures of the locked ff and ss corners to the last digit, because the extracted block holds fixed wiring capacitors and no kit resistor or capacitor |
 | SC1 | 39de475 | 2026-12-24 | after `make netlist layout`, `signoff sim signoff/tsense.toml op tempsweep supply startup --schematic -j 3 --out build/signoff/sc_all` | every row of the four benches on the schematic at its own corners, points and samples, in 5 min 8 s on 3 cores; every block row met (table below), tf_err 0.641 C through the transfer function fitted to the extracted block |
 | C9 | a5e0269 | 2026-12-24 | the same as C3 | exit 0 in 28 min 54 s, of which pytest took 15 min 32 s; 408 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives and for tsense, with the lock check passing and the faults short_vn_vp, wide_triode, ptat_ratio_one and open_startup caught |
+| C10 | ad16c62 | 2026-12-24 | the same as C3 | exit 0 in 24 min 8 s, of which pytest took 11 min 42 s; 408 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives and for tsense. C9 ran while helper simulations shared the machine, so C10 is the time to quote |
 
 ## S1: start-up rows after extraction
 
