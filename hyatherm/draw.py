@@ -1,6 +1,7 @@
 """Shapes, vias and labels in klayout.db"""
 
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -122,6 +123,16 @@ def port(cell, text, trans=None, metal=None):
     if not pieces:
         raise BuildError(f"{cell.name} has no port {text}" + (f" on {metal}" if metal else ""))
     return pieces[0][1]
+
+
+def write(top, output):
+    """Write a top cell and every cell that it places to a GDS file."""
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.add_cell(top.cell_index())
+    top.layout().write(str(output), options)
+    return output
 
 
 def region(cell, name):

@@ -9,8 +9,6 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-import klayout.db as db
-
 from hyatherm import BuildError, draw, kit
 
 # Let the instance scripts import common
@@ -35,13 +33,6 @@ def instance(name):
     return module
 
 
-def write(layout, top, output):
-    output.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.add_cell(top.cell_index())
-    layout.write(str(output), options)
-
-
 def build(name, gds_folder=GDS, netlist_folder=NETLIST):
     module = instance(name)
     layout = draw.new_layout()
@@ -51,7 +42,7 @@ def build(name, gds_folder=GDS, netlist_folder=NETLIST):
 
     # Write the layout and the schematic view apart
     gds = Path(gds_folder) / f"{name}.gds"
-    write(layout, top, gds)
+    draw.write(top, gds)
     spice = Path(netlist_folder) / f"{name}.spice"
     spice.parent.mkdir(parents=True, exist_ok=True)
     spice.write_text(f"* {name}: schematic view written by blocks/primitives/layout.py\n" + module.netlist())

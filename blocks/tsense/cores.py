@@ -153,11 +153,7 @@ def build(devices, name, gds_folder=GDS, netlist_folder=NETLIST):
     top = draw_core(layout, devices, core)
 
     # Write the layout and the schematic view apart
-    gds = Path(gds_folder) / f"{core['top']}.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.add_cell(top.cell_index())
-    layout.write(str(gds), options)
+    gds = draw.write(top, Path(gds_folder) / f"{core['top']}.gds")
     spice = Path(netlist_folder) / f"{core['top']}.spice"
     spice.parent.mkdir(parents=True, exist_ok=True)
     spice.write_text(f"* {core['top']}: schematic view written by blocks/tsense/cores.py\n" + netlist(devices, core))

@@ -373,11 +373,7 @@ def build(sizing, output=OUTPUT, reference=REFERENCE):
         draw.pin(top, "met3", net, draw.box(x - COLUMN_WIDTH / 2, high - PIN, x + COLUMN_WIDTH / 2, high))
 
     # Write the top cell with what it places
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.add_cell(top.cell_index())
-    layout.write(str(output), options)
+    output = draw.write(top, output)
     box = top.dbbox()
     log(f"wrote {output} ({box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2)")
     return layout, top

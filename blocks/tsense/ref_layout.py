@@ -386,11 +386,7 @@ def build(devices, output=OUTPUT):
         draw.pin(top, "met2", net, draw.box(track.left, track.bottom, track.left + 1.0, track.top))
 
     # Write the top cell with what it places
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.add_cell(top.cell_index())
-    layout.write(str(output), options)
+    output = draw.write(top, output)
     box = top.dbbox()
     log(f"wrote {output} ({box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2)")
     return layout, top
