@@ -432,11 +432,11 @@ extracted block.
      - covered by
    * - L-1
      - medium
-     - Drawing Mnb as two halves either side of Mnd (and Mpb either side of Mpd) moved V_diff by 21.4 mV at tt,
-       because the halves fall in another model bin than the whole device, mostly in the PTAT core.
+     - Drawing Mnb as two halves either side of Mnd (and Mpb either side of Mpd) moves V_diff by 21.4 mV at tt
+       (run SP1), because the halves fall in another model bin than the whole device, mostly in the PTAT core.
      - Both devices of each pair are split into halves in the order B D D B. V_N and V_P then move alike, and
-       V_diff moves 1.5 mV at most at tt and 2.1 mV at any corner. The transfer function is fitted to the
-       extracted block.
+       V_diff moves 1.53 mV at most at tt and 2.19 mV at any corner (run SP1). The transfer function is fitted to
+       the extracted block.
      - ``tests/test_cores_layout.py`` (both halves, centroids in line); row tf_err on the extracted block.
    * - L-2
      - low

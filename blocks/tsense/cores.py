@@ -21,7 +21,7 @@ NETLIST = ROOT / "build/netlist"
 MARGIN = 0.6
 
 # Split both diodes of the pair in halves. Halves of only one of them fall in another model bin than the whole
-# device and move V_diff by about 20 mV at tt. With both split, V_P and V_N move alike and V_diff by 1.5 mV at most.
+# device and move V_diff by about 21 mV at tt. With both split, V_P and V_N move alike and V_diff by 2.2 mV at most.
 GROUP = ("B", "D", "D", "B")
 
 # Round each part to 10 nm, because Magic's generator draws W on that grid. LVS merges the parts within 1 %.

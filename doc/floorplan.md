@@ -6,6 +6,8 @@ the two. The picture is `doc/pictures/tsense_layout.png`.
 
 ![Layout of tsense](pictures/tsense_layout.png)
 
+Sizes are those that `make layout` prints for the layout of run B1.
+
 | part | devices | well and ring | size |
 |---|---|---|---|
 | tsense_ref (left, turned over) | the reference and its start-up | n-well on vdd, p-tap ring on vss | 65.2 x 130.3 um |
@@ -30,10 +32,10 @@ The cascodes' dummies are tied to a rail track in the channel, so no dummy is le
 
 The difference of the gate-source voltages of Mnb and Mnd, and of Mpb and Mpd, is the reading, so each pair is
 drawn on a common centroid. Both devices of a pair are split into two halves in the order B D D B, with a dummy
-at each end of the group and Mna and Mnc (Mpa and Mpc) outside it. A split of the wider device alone (B D B) was
-measured first and moved V_diff by about 21 mV at tt, because the halves fall in another model bin than the whole
-device. Splitting both moves V_N and V_P alike, and V_diff moves by 1.5 mV at most at tt and 2.1 mV at most at any
-corner. Sign-off's LVS merges the parallel halves, so the schematic keeps one device each. The transfer function
+at each end of the group and Mna and Mnc (Mpa and Mpc) outside it. A split of the wider device alone (B D B)
+moves V_diff by 21.4 mV at tt (20.1 mV to 22.6 mV over the corners), because the halves fall in another model bin
+than the whole device. Splitting both moves V_N and V_P alike, and V_diff moves by 1.53 mV at most at tt and
+2.19 mV at most at any corner (run SP1). Sign-off's LVS merges the parallel halves, so the schematic keeps one device each. The transfer function
 is fitted to the extracted block, so the shift does not reach tf_err.
 
 ## Wells and rings
