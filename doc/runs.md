@@ -54,6 +54,7 @@ with a clean build of the named commit.
 | C9 | a5e0269 | 2026-12-24 | the same as C3 | exit 0 in 28 min 54 s, of which pytest took 15 min 32 s; 408 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives and for tsense, with the lock check passing and the faults short_vn_vp, wide_triode, ptat_ratio_one and open_startup caught |
 | C10 | ad16c62 | 2026-12-24 | the same as C3 | exit 0 in 24 min 8 s, of which pytest took 11 min 42 s; 408 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives and for tsense. C9 ran while helper simulations shared the machine, so C10 is the time to quote |
 | SP1 | 00e2745 | 2026-12-24 | `make netlist && python3 blocks/tsense/study/split.py` | V_diff of the schematic with the matched pairs split into halves at the widths drawn, against whole devices, -40 C to 85 C at 1.8 V: the wider device halved (B D B) moves it 21.37 mV at tt and 20.07 mV to 22.59 mV over the corners, slope +0.38 % to +0.52 %; both devices halved (B D D B) moves it 1.53 mV at tt and 0.86 mV (fs) to 2.19 mV (ff, sf), slope -0.20 % to -0.43 % |
+| C11 | 39ba9e3 | 2026-12-24 | the same as C3 | exit 0 in 25 min 1 s, of which pytest took 12 min 35 s; 408 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives and for tsense |
 
 ## S1: start-up rows after extraction
 
