@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
-.PHONY: all netlist layout rings sizing cores optimise transfer signoff test pictures clean
+.PHONY: all netlist layout rings sizing cores optimise transfer signoff mc mc-corners test pictures clean
 
 all: netlist layout signoff
 
@@ -40,6 +40,25 @@ transfer: netlist layout
 
 signoff: netlist layout
 	$(SIGNOFF) run signoff/tsense.toml
+
+# Monte Carlo of the extracted block, outside CI: 500 samples at tt, or at each of the five corners
+MC_SAMPLES := 500
+JOBS ?= 8
+
+# Run one signoff sim of tempsweep and summarise it: $(1) its name, $(2) the corner option
+define monte_carlo
+	start=$$(date +%s) && \
+	$(SIGNOFF) sim signoff/tsense.toml tempsweep $(2) --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc/$(1) && \
+	$(PYTHON) -m hyatherm.benches.mc build/mc/$(1) --samples $(MC_SAMPLES) --csv doc/mc/$(1).csv \
+	  --command "signoff sim signoff/tsense.toml tempsweep $(2) --samples $(MC_SAMPLES) -j $(JOBS)" \
+	  --seconds $$(( $$(date +%s) - start ))
+endef
+
+mc: netlist layout
+	$(call monte_carlo,tt,--corner tt)
+
+mc-corners: netlist layout
+	$(call monte_carlo,corners,)
 
 # Draw the schematics and the layout for the documents, on request only
 # xschem writes PNG only through an X display, so it runs under xvfb-run with a HOME of its own.

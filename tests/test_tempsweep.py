@@ -9,6 +9,7 @@ from hyatherm.benches import tempsweep
 from hyatherm.benches.settle import BenchDataError
 
 CASES = Path(__file__).parent / "cases" / "tempsweep"
+SAMPLE = Path(__file__).parent / "fixtures" / "tempsweep_tt_sample_5"
 TRANSFER = Path(__file__).parent / "cases" / "transfer" / "published.spice"
 
 
@@ -124,6 +125,50 @@ def test_within_limits_of_each_case():
     assert figures("weak")["iout_min"] == pytest.approx(0.99, rel=1e-6)
 
 
+@pytest.mark.parametrize("case, trim_err", [
+    ("trim_cold", 1.2),
+    ("trim_hot", 1.2),
+    ("trim_gain", 6.7),
+    ("trim_middle", 0.64),
+])
+def test_trim_error(case, trim_err):
+    print(f"{case}: trim_err {trim_err} C through the published slope of 2.5 mV/C")
+    assert figures(case)["trim_err"] == pytest.approx(trim_err, abs=1e-6)
+
+
+def test_trim_error_ignores_offset():
+    print("trim_gain: an offset of 50 mV leaves trim_err alone and moves tf_err by 20 C")
+    temp, vdiff = vdiff_of("trim_gain")
+    base = tempsweep.trim_error(temp, vdiff, 2.5e-3)
+    assert tempsweep.trim_error(temp, vdiff + 0.05, 2.5e-3) == pytest.approx(base, abs=1e-9)
+    shift = tempsweep.transfer_error(temp, vdiff + 0.05, -0.4, 2.5e-3) - tempsweep.transfer_error(temp, vdiff, -0.4, 2.5e-3)
+    assert abs(shift) == pytest.approx(20.0, abs=1e-6)
+
+
+def test_trim_error_needs_27_inside_the_sweep():
+    print("a sweep from 30 C up: no V_diff at 27 C to trim")
+    with pytest.raises(BenchDataError, match="straddle"):
+        tempsweep.trim_error(np.array([30.0, 40.0, 50.0]), np.array([-0.3, -0.27, -0.24]), 3e-3)
+
+
+def test_trim_error_of_a_sample_by_hand():
+    # Columns 2 and 4 of the sample's wrdata, in V
+    vdiff_22 = 0.31565935081 - 0.66683193355
+    vdiff_35 = 0.34917657301 - 0.66275728477
+    vdiff_85 = 0.48304869473 - 0.64928919028
+    slope = 0.002977727001
+
+    # Trim at 27 C, 4.5 C of the 12.5 C step above 22.5 C, and read the hot end, the sample's worst
+    vdiff_27 = vdiff_22 + 0.36 * (vdiff_35 - vdiff_22)
+    by_hand = abs(27 + (vdiff_85 - vdiff_27) / slope - 85)
+    print(f"tt sample 5: V_diff(27 C) {1e3 * vdiff_27:.4f} mV, error at 85 C {by_hand:.4f} C by hand")
+    assert by_hand == pytest.approx(0.4396, abs=1e-4)
+
+    result = tempsweep.figures(SAMPLE, transfer=SAMPLE / "transfer.spice")
+    assert result["trim_err"] == pytest.approx(by_hand, abs=1e-6)
+    assert result["tf_err"] == pytest.approx(4.01199, abs=1e-5)
+
+
 def test_reference_tc_against_hand_value():
     print("parabola: iout = 10 nA * (1 + 1500 ppm/C * (T - 27 C))")
     assert figures("parabola")["iref_tc"] == pytest.approx(1500.0, rel=1e-6)
@@ -158,7 +203,7 @@ def test_printed_figures(monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     print(f"inside: printed {', '.join(printed)}")
     assert list(printed) == ["idd_max", "iout_min", "slope", "lin_err", "within", "vdiff_min", "iref_tc",
-                             "tf_err", "abs_err"]
+                             "tf_err", "abs_err", "trim_err"]
     assert float(printed["lin_err"]) == pytest.approx(0.99)
     assert printed["within"] == "1"
 

@@ -77,12 +77,29 @@ def transfer_error(temp, vdiff, v0, slope):
     return float(np.abs(reading - temp).max())
 
 
+def trim_error(temp, vdiff, slope):
+    """Largest |T_read - T| in C after the offset at 27 C is removed, T_read = 27 + (V_diff - V_diff(27 C)) / slope."""
+    temp, vdiff = np.asarray(temp, dtype=float), np.asarray(vdiff, dtype=float)
+
+    # Interpolate V_diff at 27 C between the grid points either side
+    above = int(np.searchsorted(temp, REFERENCE_TEMP))
+    if above == 0 or above == len(temp):
+        raise BenchDataError(f"the sweep does not straddle {REFERENCE_TEMP:g} C")
+    below = above - 1
+    share = (REFERENCE_TEMP - temp[below]) / (temp[above] - temp[below])
+    trimmed = vdiff[below] + share * (vdiff[above] - vdiff[below])
+
+    reading = REFERENCE_TEMP + (vdiff - trimmed) / slope
+    return float(np.abs(reading - temp).max())
+
+
 def figures(folder, transfer=TRANSFER):
     temp, vp, vn, idd, iout = read_sweep(folder)
     vdiff = vp - vn
     slope = 1e3 * fit_line(temp, vdiff)[0]
     lin_err = linearity_error(temp, vdiff)
-    tf_err = transfer_error(temp, vdiff, *read_transfer(transfer))
+    v0, published_slope = read_transfer(transfer)
+    tf_err = transfer_error(temp, vdiff, v0, published_slope)
     iout_min = 1e9 * float(iout.min())
 
     # Judge one sample against the mismatch limits
@@ -99,6 +116,7 @@ def figures(folder, transfer=TRANSFER):
         "iref_tc": current_tc(temp, iout),
         "tf_err": tf_err,
         "abs_err": tf_err,
+        "trim_err": trim_error(temp, vdiff, published_slope),
     }
 
 
@@ -113,6 +131,7 @@ def main(transfer=TRANSFER):
         ("iref_tc", ".5g"),
         ("tf_err", ".6g"),
         ("abs_err", ".6g"),
+        ("trim_err", ".6g"),
     ])
 
 

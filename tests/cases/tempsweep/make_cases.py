@@ -91,6 +91,16 @@ def main():
     write("touching", sweep(straight(-0.06, 0.06)))
     write("margin", sweep(straight(0.049, 0.299)))
 
+    # Error after a one-point trim, in C at each grid point, read through the published slope of 2.5 mV/C
+    published = 2.5e-3
+    trim_cold = np.array([1.2, 0.4, 0, 0, 0, 0, 0, 0, 0, 0.3, -0.8])
+    write("trim_cold", sweep(-0.4 + published * ((TEMP - 27.0) + trim_cold)))
+    write("trim_hot", sweep(-0.25 + published * ((TEMP - 27.0) - trim_cold[::-1])))
+    write("trim_gain", sweep(-0.1 + 1.1 * published * (TEMP - 27.0)))
+    trim_middle = np.zeros(len(TEMP))
+    trim_middle[5:7] = [0.5, -0.5]
+    write("trim_middle", sweep(-0.4 + published * ((TEMP - 27.0) + trim_middle)))
+
     # Bad input
     good = sweep(parabola(0.99))
     write("missing", [row_text([1.8, 0.5, 1.8, 0.8])], name="supply.txt")

@@ -1,0 +1,3 @@
+* run at ss
+.option seed=1 
+.temp 27

@@ -1,0 +1,3 @@
+* run at ss
+.option seed=2 
+.temp 27

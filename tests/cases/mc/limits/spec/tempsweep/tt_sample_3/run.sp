@@ -1,0 +1,3 @@
+* run at tt
+.option seed=3 
+.temp 27

@@ -1,0 +1,3 @@
+* run at tt
+.option seed=4 
+.temp 27

@@ -1,0 +1,3 @@
+* run at tt
+.option seed=5 
+.temp 27

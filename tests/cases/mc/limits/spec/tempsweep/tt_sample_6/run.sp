@@ -1,0 +1,3 @@
+* run at tt
+.option seed=6 
+.temp 27

@@ -24,6 +24,11 @@ The curves are built to give known figures. The parabola cases add a*(T - 22.5 C
 | negative | -500 mV to -100 mV | vdiff_min 100 mV |
 | crossing, touching | -65 mV to 55 mV and -60 mV to 60 mV | vdiff_min 0 |
 | margin | 49 mV to 299 mV | vdiff_min 49 mV |
+| trim_cold, trim_hot | errors of 1.2 C at one end and 0.8 C at the other, zero at 22.5 C and 35 C, then mirrored | trim_err 1.2 C |
+| trim_gain | 1.1 times the published slope | trim_err 6.7 C (at -40 C) |
+| trim_middle | errors of 0.5 C at 22.5 C and -0.5 C at 35 C | offset 0.14 C at 27 C, trim_err 0.64 C |
+
+The trim cases are read through the published slope of 2.5 mV/C, and their error at each grid point is in C.
 
 The remaining cases must be rejected as bad data: `missing` holds no `tempsweep.txt`, `garbled` has a character in a number, `nan` has a nan, `columns` has six columns, `coarse` is on a 25 C grid, `backwards` has two rows swapped and `disagree` has one temperature column off by 0.5 C.
 
