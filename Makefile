@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
-.PHONY: all netlist layout rings sizing cores optimise transfer signoff test pictures clean
+.PHONY: all netlist layout rings sizing cores optimise extract transfer model check-model signoff test pictures clean
 
 all: netlist layout signoff
 
@@ -33,10 +33,20 @@ cores: netlist
 optimise: netlist
 	$(PYTHON) -m hyatherm.sizing.optimise
 
-# The published transfer function is committed, so it is fitted again on request only, to the extracted block
-transfer: netlist layout
+# Extract the block alone, to build/extracted/tsense.spice
+extract: netlist layout
 	$(SIGNOFF) extract signoff/tsense.toml tsense
+
+# The published transfer function is committed, so it is fitted again on request only, to the extracted block
+transfer: extract
 	$(PYTHON) -m hyatherm.benches.transfer --netlist build/extracted/tsense.spice --view extracted
+
+# The behavioural model is committed too, and fitted again on request only
+model: extract
+	$(PYTHON) -m hyatherm.model fit
+
+check-model: extract
+	$(PYTHON) -m hyatherm.model check
 
 signoff: netlist layout
 	$(SIGNOFF) run signoff/tsense.toml
@@ -68,7 +78,7 @@ pictures: netlist layout
 	$(call draw_schematic,tsense_ref,2400 2250)
 	$(call draw_schematic,tsense,2400 2000)
 
-test: netlist layout rings
+test: netlist layout rings extract
 	$(PYTHON) -m pytest -v tests
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/tsense.toml
