@@ -54,7 +54,8 @@ the list of what is not built or not met yet.
 
 ## Set-up and use
 
-You need Magic, netgen, KLayout, xschem, ngspice, the sky130A PDK under `$PDK_ROOT`, and Python 3.10 or later.
+You need Magic, netgen, KLayout, xschem, ngspice, OpenVAF, the sky130A PDK under `$PDK_ROOT`, and Python 3.10 or
+later.
 
 ```
 python3 -m pip install -e '.[test]'
@@ -62,6 +63,7 @@ make         # build every netlist and layout, then sign off tsense
 make rings   # check that every pair and PNP array sits inside a closed tap ring
 make test    # unit tests, the ring check, then every signoff run
 make pictures  # redraw the schematic and layout pictures in doc/pictures (needs xvfb-run)
+make check-model  # compare the behavioural model with the extracted block
 ```
 
 `make sizing` sizes the reference again and rewrites `blocks/tsense/sizing.json` and its report. It runs about
@@ -85,6 +87,33 @@ rewrites `blocks/tsense/transfer.spice`. tf_s is the least-squares slope of V_di
 is that line's value at 27 °C. The file is committed, and the tempsweep and startup benches read it, so you remake
 it only when the block changes. To fit the schematic instead, run `python3 -m hyatherm.benches.transfer` alone.
 
+`blocks/tsense/tsense.va` is a behavioural Verilog-A model of the block, for simulations of a system around it.
+V_P and V_N are polynomials in temperature and supply, each behind its own output resistance (22.2 MOhm on vp and
+1.28 MOhm on vn at tt, 27 °C and 1.8 V). The supply current and the iout copy are exponentials of polynomials, and
+the copy also follows its pin voltage and falls smoothly to zero below about 0.1 V, as the transistor does. Outside
+1.6 V to 2.0 V the model holds the supply at the nearer bound, and every output falls to zero as the supply drops
+below about 0.1 V, so a power-up ramp starts from rest. Every coefficient is a `parameter real`, which you can
+override on the `.model` line. To use the model in ngspice, you compile it with OpenVAF and load it before the
+netlist is read (ngspice takes a relative path from the netlist's folder):
+
+```
+openvaf blocks/tsense/tsense.va -o build/model/tsense.osdi
+
+.model tsense_model tsense
+Nsense vdd 0 vp vn iout tsense_model
+.control
+pre_osdi build/model/tsense.osdi
+...
+.endc
+```
+
+`make model` extracts the block and fits the model again to the extracted netlist at tt, from -40 °C to 85 °C at
+1.6 V, 1.8 V and 2.0 V, in about one minute on 3 cores. The file is committed, so you remake it only when the block
+changes. `make check-model`, which `make test` runs as a test, compiles the committed model and compares it with the
+extracted block at -40 °C and 85 °C at both ends of the supply, at 5 °C and 1.7 V, and at 27 °C and 1.8 V. V_diff
+must agree within 0.2 °C through tf_s, idd and iout within 5 %, and the output resistances within 20 %. In run VA1
+the model is at most 0.015 °C and 0.062 % off.
+
 `python3 -m hyatherm.sizing.techparams` fits eta, Vth and mu*Cox of every device size in `blocks/tsense/sizing.json`
 at the five corners, from -40 °C to 85 °C in steps of 12.5 °C and at 27 °C, and prints them at -40, 27 and 85 °C.
 You can name a model and size instead (`--models nfet_03v3_nvt:2:0.905`). Each device is swept in gate voltage at
@@ -105,7 +134,7 @@ share at tt.
 |---|---|
 | `hyatherm/` | the Python library: simulation, schematic stamp, sizing, primitives, drawing |
 | `blocks/primitives/` | test instances of the primitives, their parameters and benches |
-| `blocks/tsense/` | schematics, sizing, layout script, benches and the studies of the sensor block |
+| `blocks/tsense/` | schematics, sizing, layout script, benches, studies and behavioural model of the sensor block |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | unit tests, their inputs (`cases/`) and the planted faults (`faults/`) |
 | `doc/` | primitives, topology of the cores, floorplan, design review and run records |

@@ -55,6 +55,7 @@ with a clean build of the named commit.
 | C10 | ad16c62 | 2026-12-24 | the same as C3 | exit 0 in 24 min 8 s, of which pytest took 11 min 42 s; 408 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives and for tsense. C9 ran while helper simulations shared the machine, so C10 is the time to quote |
 | SP1 | 00e2745 | 2026-12-24 | `make netlist && python3 blocks/tsense/study/split.py` | V_diff of the schematic with the matched pairs split into halves at the widths drawn, against whole devices, -40 C to 85 C at 1.8 V: the wider device halved (B D B) moves it 21.37 mV at tt and 20.07 mV to 22.59 mV over the corners, slope +0.38 % to +0.52 %; both devices halved (B D D B) moves it 1.53 mV at tt and 0.86 mV (fs) to 2.19 mV (ff, sf), slope -0.20 % to -0.43 % |
 | C11 | 39ba9e3 | 2026-12-24 | the same as C3 | exit 0 in 25 min 1 s, of which pytest took 12 min 35 s; 408 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives and for tsense |
+| VA1 | aef7fa5 | 2026-12-24 | `make check-model`, and `python3 -m pytest tests/test_model.py -v` | the behavioural model `blocks/tsense/tsense.va`, fitted by `make model` at 18a881c, against the extracted block at tt: every figure within its limit (table below), V_diff at most 0.015 C off (85 C, 1.6 V), idd 0.062 % and iout 0.057 %; 52 tests passed in 17 s |
 
 ## S1: start-up rows after extraction
 
@@ -253,3 +254,36 @@ extracted block (tf_v0 -348.95 mV, against -349.91 mV for the schematic in run T
 and SU1. The same run also held the other rows of these benches on the schematic (startup_hot, startup_supply and
 their _on rows), and measured the stretch rows, with every sample of mc_yield_corners within 1.5 C of its own line at
 every corner.
+
+## VA1: the behavioural model against the extracted block
+
+The model was fitted by `make model` at commit 18a881c. Its largest misfit over the grid of the fit is 0.075 mV on
+V_diff (0.025 C through tf_s), 0.13 % on idd and 0.15 % on iout with the pin at 0.3 V or more. Below 0.3 V the knee
+of the iout copy is within 4.5 % of the flat current. The iout pin is held at 0.9 V except in the rows that name
+another voltage. Rp and Rn are measured on both views in the same way, with 0.5 nA forced into and out of the pin,
+so their rows check that the model carries the fitted resistors.
+
+| point | figure | model | extracted | error | limit | result |
+|---|---|---|---|---|---|---|
+| -40 C, 1.6 V | V_diff | -547.9337 mV | -547.9250 mV | 0.003 C | 0.2 C | pass |
+| -40 C, 1.6 V | idd | 122.7409 nA | 122.6889 nA | 0.042 % | 5 % | pass |
+| -40 C, 1.6 V | iout at 0.9 V | 11.2589 nA | 11.2548 nA | 0.037 % | 5 % | pass |
+| -40 C, 2.0 V | V_diff | -547.6719 mV | -547.6764 mV | 0.002 C | 0.2 C | pass |
+| -40 C, 2.0 V | idd | 123.5793 nA | 123.5367 nA | 0.034 % | 5 % | pass |
+| -40 C, 2.0 V | iout at 0.9 V | 11.3383 nA | 11.3351 nA | 0.028 % | 5 % | pass |
+| 85 C, 1.6 V | V_diff | -178.2405 mV | -178.2865 mV | 0.015 C | 0.2 C | pass |
+| 85 C, 1.6 V | idd | 144.9264 nA | 145.0160 nA | 0.062 % | 5 % | pass |
+| 85 C, 1.6 V | iout at 0.9 V | 14.0765 nA | 14.0832 nA | 0.048 % | 5 % | pass |
+| 85 C, 2.0 V | V_diff | -176.8398 mV | -176.8685 mV | 0.010 C | 0.2 C | pass |
+| 85 C, 2.0 V | idd | 145.3609 nA | 145.4402 nA | 0.055 % | 5 % | pass |
+| 85 C, 2.0 V | iout at 0.9 V | 14.1194 nA | 14.1250 nA | 0.040 % | 5 % | pass |
+| 5 C, 1.7 V | V_diff | -415.1980 mV | -415.1615 mV | 0.012 C | 0.2 C | pass |
+| 5 C, 1.7 V | idd | 128.0855 nA | 128.0084 nA | 0.060 % | 5 % | pass |
+| 5 C, 1.7 V | iout at 0.9 V | 12.0533 nA | 12.0465 nA | 0.057 % | 5 % | pass |
+| 27 C, 1.8 V | V_diff | -348.9271 mV | -348.9204 mV | 0.002 C | 0.2 C | pass |
+| 27 C, 1.8 V | idd | 131.6683 nA | 131.6679 nA | 0.000 % | 5 % | pass |
+| 27 C, 1.8 V | iout at 0.9 V | 12.5149 nA | 12.5149 nA | 0.000 % | 5 % | pass |
+| 27 C, 1.8 V | iout at 0.4 V | 12.4792 nA | 12.4818 nA | 0.021 % | 5 % | pass |
+| 27 C, 1.8 V | iout at 1.6 V | 12.5534 nA | 12.5514 nA | 0.015 % | 5 % | pass |
+| 27 C, 1.8 V | Rp | 22.2395 MOhm | 22.2395 MOhm | 0.000 % | 20 % | pass |
+| 27 C, 1.8 V | Rn | 1.2768 MOhm | 1.2768 MOhm | 0.000 % | 20 % | pass |
