@@ -120,10 +120,13 @@ def test_written_model_reads_back(tmp_path):
 
 # Comparison
 
+@pytest.mark.parametrize("published", [False, True])
 @pytest.mark.parametrize("degrees, passed", [(0.199, True), (0.201, False), (-0.199, True), (-0.201, False)])
-def test_vdiff_either_side_of_limit(degrees, passed):
-    print(f"V_diff {degrees:+} C off through {SLOPE * 1e3} mV/C against the 0.2 C limit")
-    (row,) = rows_of("vdiff", -0.35 + degrees * SLOPE, -0.35)
+def test_vdiff_either_side_of_limit(degrees, passed, published):
+    slope = read_transfer(ROOT / "blocks/tsense/transfer.spice")[1] if published else SLOPE
+    print(f"V_diff {degrees:+} C off through {slope * 1e3:.4g} mV/C against the 0.2 C limit")
+    rows = model.compare(one_point(vdiff=-0.35 + degrees * slope), one_point(), slope)
+    (row,) = [row for row in rows if row.figure == "vdiff"]
     assert row.error == pytest.approx(abs(degrees), rel=1e-6)
     assert row.passed is passed
 
