@@ -4,8 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
-.PHONY: all netlist layout rings sizing cores optimise extract transfer model check-model signoff mc mc-corners test pictures
-.PHONY: clean
+.PHONY: all netlist layout rings sizing cores optimise extract transfer model check-model signoff mc mc-corners \
+  test pictures clean
 
 all: netlist layout signoff
 
