@@ -58,11 +58,11 @@ JOBS ?= 8
 
 # Run one signoff sim of tempsweep and summarise it: $(1) its name, $(2) the corner option
 define monte_carlo
-	start=$$(date +%s) && \
+	start=$$(date +%s) && commit=$$(git rev-parse --short HEAD) && \
 	$(SIGNOFF) sim signoff/tsense.toml tempsweep $(2) --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc/$(1) && \
 	$(PYTHON) -m hyatherm.benches.mc build/mc/$(1) --samples $(MC_SAMPLES) --csv doc/mc/$(1).csv \
-	  --command "signoff sim signoff/tsense.toml tempsweep $(2) --samples $(MC_SAMPLES) -j $(JOBS)" \
-	  --seconds $$(( $$(date +%s) - start ))
+	  --command "$(strip signoff sim signoff/tsense.toml tempsweep $(2) --samples $(MC_SAMPLES) -j $(JOBS))" \
+	  --commit $$commit --seconds $$(( $$(date +%s) - start ))
 endef
 
 mc: netlist layout
