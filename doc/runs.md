@@ -56,6 +56,8 @@ with a clean build of the named commit.
 | SP1 | 00e2745 | 2026-12-24 | `make netlist && python3 blocks/tsense/study/split.py` | V_diff of the schematic with the matched pairs split into halves at the widths drawn, against whole devices, -40 C to 85 C at 1.8 V: the wider device halved (B D B) moves it 21.37 mV at tt and 20.07 mV to 22.59 mV over the corners, slope +0.38 % to +0.52 %; both devices halved (B D D B) moves it 1.53 mV at tt and 0.86 mV (fs) to 2.19 mV (ff, sf), slope -0.20 % to -0.43 % |
 | C11 | 39ba9e3 | 2026-12-24 | the same as C3 | exit 0 in 25 min 1 s, of which pytest took 12 min 35 s; 408 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives and for tsense |
 | VA1 | e1315f1 | 2026-12-24 | `make check-model`, and `python3 -m pytest tests/test_model.py -v` | the behavioural model `blocks/tsense/tsense.va`, fitted by `make model` at 18a881c, against the extracted block at tt: every figure within its limit (table below), V_diff at most 0.015 C off (85 C, 1.6 V), idd 0.062 % and iout 0.057 %; 56 tests passed in 18 s |
+| MC1 | bb0cf62 | 2026-12-24 | `make mc` (`signoff sim signoff/tsense.toml tempsweep --corner tt --samples 500 -j 8`, seeds 1 to 500, then `python3 -m hyatherm.benches.mc`) | 500 samples of the extracted block at tt in 153 s with 8 cores, which two helper runs shared; every sample within 1.5 C and within 1 C of its own line; one-point trim at most 0.637 C; untrimmed at most 4.69 C; `doc/mc/tt.csv` |
+| MC2 | bb0cf62 | 2026-12-24 | `make mc-corners JOBS=4` (`signoff sim signoff/tsense.toml tempsweep --samples 500 -j 4`, seeds 1 to 500 at each corner) | 2500 samples in 1634 s with 4 cores while other runs shared the machine; every sample within 1 C of its own line; one-point trim at most 1.259 C (ff) and within 1 C for 65.8 % (ff) to 100 % (tt) of the samples; `doc/mc/corners.csv` |
 
 ## S1: start-up rows after extraction
 
@@ -287,3 +289,25 @@ so their rows check that the model carries the fitted resistors.
 | 27 C, 1.8 V | iout at 1.6 V | 12.5534 nA | 12.5514 nA | 0.015 % | 5 % | pass |
 | 27 C, 1.8 V | Rp | 22.2395 MOhm | 22.2395 MOhm | 0.000 % | 20 % | pass |
 | 27 C, 1.8 V | Rn | 1.2768 MOhm | 1.2768 MOhm | 0.000 % | 20 % | pass |
+
+## MC1 and MC2: accuracy over 500 mismatch samples
+
+Both runs sweep the extracted block from -40 C to 85 C at 1.8 V, with the seeds 1 to 500 at each corner, so sample n
+of every corner draws the same mismatch. The summary reads every sample's sweep three ways: against the sample's own
+best-fit line, through the published transfer function with no trim, and through the published slope after the
+sample's own offset at 27 C is removed (trim_err). MC1 is the tt row. MC2 started at the same commit as MC1, and its
+summary was written at c5b1df3, whose changes touch none of the block, its benches or the post (the header of
+`doc/mc/corners.csv` names c5b1df3).
+
+| corner | samples | within 1.5 C of own line | within 1 C of own line | own line, worst (C) | untrimmed, mean and worst (C) | one-point trim, mean and worst (C) | trim within 1 C | slope (mV/C) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 500 | 100 % | 100 % | 0.448 | 1.62 and 4.69 | 0.364 and 0.637 | 100 % | 2.967 to 2.989 |
+| ss | 500 | 100 % | 100 % | 0.739 | 13.43 and 17.82 | 0.870 and 1.119 | 90.2 % | 2.993 to 3.018 |
+| ff | 500 | 100 % | 100 % | 0.563 | 13.76 and 18.15 | 0.956 and 1.259 | 65.8 % | 2.952 to 2.974 |
+| sf | 500 | 100 % | 100 % | 0.611 | 21.61 and 26.01 | 0.867 and 1.162 | 86.6 % | 2.959 to 2.981 |
+| fs | 500 | 100 % | 100 % | 0.736 | 23.79 and 27.95 | 0.797 and 1.106 | 99.2 % | 2.968 to 2.993 |
+
+The specification's 90 % within 1.5 C and the paper's 98 % within 1 C of the own line are met at every corner.
+The block is a one-point-trim sensor: without a trim the corners read 14 C to 28 C off. After a trim at 27 C the
+project's goal of 1 C holds at tt only. At the other corners the slope differs from the published 2.978 mV/C by up
+to 1.4 %, which alone is 0.9 C at -40 C, and the curvature adds the rest.
