@@ -310,4 +310,4 @@ summary was written at c5b1df3, whose changes touch none of the block, its bench
 The specification's 90 % within 1.5 C and the paper's 98 % within 1 C of the own line are met at every corner.
 The block is a one-point-trim sensor: without a trim the corners read 14 C to 28 C off. After a trim at 27 C the
 project's goal of 1 C holds at tt only. At the other corners the slope differs from the published 2.978 mV/C by up
-to 1.4 %, which alone is 0.9 C at -40 C, and the curvature adds the rest.
+to 1.35 %, which alone is 0.9 C at -40 C, and the curvature adds the rest.
