@@ -59,8 +59,12 @@ KNEE_PASSES = 3
 PIN_FLOOR = 0.05
 FLOOR_WIDTH = 0.01
 
-# Current forced into vp and vn for their output resistances
+# Current forced into vp and vn for their output resistances, and the temperatures where they are fitted at 1.8 V
 FORCED = 0.5e-9
+RESISTANCE_TEMPS = (-40.0, 27.0, 85.0)
+
+# Least share of the resistance at 27 C, which holds a resistance far out of the fitted range positive
+RESISTANCE_FLOOR = 0.1
 
 # Scale of each variable in the fit, so that every column of the least-squares matrix is of order one
 T_SCALE = 62.5
@@ -252,8 +256,35 @@ def fit_knee(parameters, grid, flat_current):
     return float(1.0 / inverse)
 
 
+def resistance(parameters, name, temp):
+    """Output resistance rp or rn in Ohm at a temperature in C."""
+    t = np.asarray(temp, dtype=float) - REFERENCE_TEMP
+    share = 1.0 + parameters[f"{name}_t"] * t + parameters[f"{name}_t2"] * t * t
+    return parameters[name] * np.maximum(share, RESISTANCE_FLOOR)
+
+
+def fit_resistance(name, measured):
+    """R at 27 C and its first- and second-order temperature coefficients relative to it, from R by temperature."""
+    if not isinstance(measured, dict):
+        measured = {REFERENCE_TEMP: measured}
+    temps = np.array(sorted(measured), dtype=float)
+    values = np.array([measured[temp] for temp in sorted(measured)], dtype=float)
+    if not np.all(values > 0):
+        raise ModelError(f"output resistance {name} must be positive, got {', '.join(f'{v:g}' for v in values)} Ohm")
+    if REFERENCE_TEMP not in measured:
+        raise ModelError(f"output resistance {name} has no value at {REFERENCE_TEMP:g} C")
+
+    # Fit a parabola through up to three temperatures, relative to the value at 27 C
+    degree = min(2, len(temps) - 1)
+    coefficients = np.polyfit(temps - REFERENCE_TEMP, values, degree)[::-1] if degree else values
+    coefficients = list(coefficients) + [0.0] * (3 - len(coefficients))
+    base = float(measured[REFERENCE_TEMP])
+    return {name: base, f"{name}_t": float(coefficients[1] / base), f"{name}_t2": float(coefficients[2] / base)}
+
+
 def fit(grid, rp, rn):
-    """Model parameters fitted to a grid, with the output resistances measured apart, and the misfit."""
+    """Model parameters fitted to a grid, with the output resistances measured apart (in Ohm, or by temperature in
+    C), and the misfit."""
     parameters = fixed_parameters()
     t, s, u = variables(grid.temp, grid.supply, grid.pin, parameters)
 
@@ -279,9 +310,8 @@ def fit(grid, rp, rn):
         parameters["iout_knee"] = fit_knee(parameters, grid, np.exp(polynomial(parameters, "iout", t, s, u)))
         fraction = knee(parameters, grid.temp[flat], grid.pin[flat])
 
-    if not (rp > 0 and rn > 0):
-        raise ModelError(f"output resistances must be positive, got Rp {rp:g} and Rn {rn:g} Ohm")
-    parameters.update({"rp": float(rp), "rn": float(rn)})
+    parameters.update(fit_resistance("rp", rp))
+    parameters.update(fit_resistance("rn", rn))
     return parameters, residuals(parameters, grid)
 
 
@@ -343,9 +373,14 @@ def parameter_lines(parameters):
             lines.append(f"parameter real {prefix}_{name} = {real_text(parameters[f'{prefix}_{name}'])};")
         lines.append("")
     lines += [
-        "// Output resistances of vp and vn in Ohm, and the slope factor of the iout knee",
+        "// Output resistances of vp and vn in Ohm at 27 C, their temperature coefficients, and the slope factor",
+        "// of the iout knee",
         f"parameter real rp = {real_text(parameters['rp'], 6)} from (0:inf);",
+        f"parameter real rp_t = {real_text(parameters['rp_t'], 6)};",
+        f"parameter real rp_t2 = {real_text(parameters['rp_t2'], 6)};",
         f"parameter real rn = {real_text(parameters['rn'], 6)} from (0:inf);",
+        f"parameter real rn_t = {real_text(parameters['rn_t'], 6)};",
+        f"parameter real rn_t2 = {real_text(parameters['rn_t2'], 6)};",
         f"parameter real iout_knee = {real_text(parameters['iout_knee'], 6)} from (0:inf);",
         "",
         "// Fitted range of the supply and the iout pin in V, and the width of the limits at its bounds",
@@ -387,7 +422,7 @@ electrical vdd, vss, vp, vn, iout;
 {chr(10).join(parameter_lines(parameters))}
 
 real supply, on, t, t2, t3, t4, s, s2, u, u2, u3;
-real vp_open, vn_open, idd, iout_flat, pin_held, knee;
+real vp_open, vn_open, rp_now, rn_now, idd, iout_flat, pin_held, knee;
 
 analog function real softplus;
     input x, width;
@@ -422,8 +457,10 @@ analog begin
     // Outputs of the cores behind their resistances
     vp_open = on * ({polynomial_text("vp")});
     vn_open = on * ({polynomial_text("vn")});
-    I(vp, vss) <+ (V(vp, vss) - vp_open) / rp;
-    I(vn, vss) <+ (V(vn, vss) - vn_open) / rn;
+    rp_now = rp * max(1.0 + rp_t * t + rp_t2 * t2, {RESISTANCE_FLOOR:g});
+    rn_now = rn * max(1.0 + rn_t * t + rn_t2 * t2, {RESISTANCE_FLOOR:g});
+    I(vp, vss) <+ (V(vp, vss) - vp_open) / rp_now;
+    I(vn, vss) <+ (V(vn, vss) - vn_open) / rn_now;
 
     // Supply current
     idd = on * exp({polynomial_text("idd")});
@@ -474,7 +511,7 @@ def read_model(path=MODEL):
             raise ModelError(f"{path}:{number}: {name} given twice")
         found[name] = float(value)
     expected = [f"{prefix}_{name}" for prefix, terms in POLYNOMIALS.items() for name, *_ in terms]
-    expected += ["rp", "rn", "iout_knee", *fixed_parameters()]
+    expected += ["rp", "rp_t", "rp_t2", "rn", "rn_t", "rn_t2", "iout_knee", *fixed_parameters()]
     missing = [name for name in expected if name not in found]
     if missing:
         raise ModelError(f"{path}: no parameter {', '.join(missing)}")
@@ -743,22 +780,25 @@ def run_fit(netlist=NETLIST, model=MODEL, transfer=TRANSFER, workers=WORKERS, co
     dut = extracted_dut(netlist)
     base = fresh(RUNS / "fit")
 
-    # Run the grid at every supply and the output resistances at 27 C
-    log(f"running {len(SUPPLIES)} grids and the reference point on {netlist} at {CORNER}, {workers} at once")
+    # Run the grid at every supply and the output resistances at three temperatures
+    log(f"running {len(SUPPLIES)} grids and {len(RESISTANCE_TEMPS)} reference points on {netlist} at {CORNER}, "
+        f"{workers} at once")
     jobs = [(f"grid {supply:g} V", partial(run_grid, dut, supply, base)) for supply in SUPPLIES]
-    jobs.append(("reference", partial(run_point, dut, "reference", REFERENCE_TEMP, REFERENCE_SUPPLY, base, True)))
+    jobs += [(temp, partial(run_point, dut, "reference", temp, REFERENCE_SUPPLY, base, True))
+             for temp in RESISTANCE_TEMPS]
     results, errors = run_all(jobs, workers)
     if errors:
         raise ModelError("; ".join(f"{label}: {error}" for label, error in errors.items()))
-    reference = results.pop("reference")
+    reference = {temp: results.pop(temp) for temp in RESISTANCE_TEMPS}
 
     # Fit and write
-    parameters, fitted = fit(join(list(results.values())), reference["rp"], reference["rn"])
+    parameters, fitted = fit(join(list(results.values())), {temp: point["rp"] for temp, point in reference.items()},
+                             {temp: point["rn"] for temp, point in reference.items()})
     run = f"commit {commit_id()} on {datetime.date.today().isoformat()}, corner {CORNER}, extracted netlist {netlist}"
     text = model_text(parameters, command, run, misfit_parts(fitted, slope))
     Path(model).write_text(text)
     read_model(model)
-    log(f"Rp {parameters['rp'] / 1e6:.4g} MOhm, Rn {parameters['rn'] / 1e6:.4g} MOhm, "
+    log(f"Rp {parameters['rp'] / 1e6:.4g} MOhm, Rn {parameters['rn'] / 1e6:.4g} MOhm at {REFERENCE_TEMP:g} C, "
         f"iout knee {parameters['iout_knee']:.4g} Vt")
     log(f"largest misfit: {', '.join(misfit_parts(fitted, slope))}")
     log(f"wrote {model}")
@@ -775,8 +815,8 @@ def run_check(netlist=NETLIST, model=MODEL, transfer=TRANSFER, osdi=OSDI, worker
     compiled = model_dut(compile_model(model, osdi))
     base = fresh(RUNS / "check")
 
-    # Run every point on both, the reference point with the pin sweep and the resistances
-    points = [(temp, supply, False) for temp, supply in CHECK_POINTS]
+    # Run every point on both, with the pin sweep and the resistances
+    points = [(temp, supply, True) for temp, supply in CHECK_POINTS]
     points.append((REFERENCE_TEMP, REFERENCE_SUPPLY, True))
     jobs = []
     for view, dut in (("extracted", extracted), ("model", compiled)):

@@ -29,7 +29,8 @@ SYNTHETIC = {
 def synthetic(**changes):
     parameters = {f"{prefix}_{name}": value for prefix, values in SYNTHETIC.items()
                   for (name, *_), value in zip(model.POLYNOMIALS[prefix], values)}
-    parameters.update(rp=22e6, rn=1.3e6, iout_knee=0.95, **model.fixed_parameters())
+    parameters.update(rp=22e6, rp_t=1.2e-3, rp_t2=-2e-5, rn=1.3e6, rn_t=1.5e-3, rn_t2=-8e-6, iout_knee=0.95,
+                      **model.fixed_parameters())
     parameters.update(changes)
     return parameters
 
@@ -46,12 +47,14 @@ def figures(parameters, temp, supply, reference=False):
     if reference:
         values["iout_low"] = float(model.evaluate(parameters, temp, supply, model.PIN_LOW)["iout"])
         values["iout_high"] = float(model.evaluate(parameters, temp, supply, model.PIN_HIGH)["iout"])
-        values.update(rp=parameters["rp"], rn=parameters["rn"])
+        values.update(rp=float(model.resistance(parameters, "rp", temp)),
+                      rn=float(model.resistance(parameters, "rn", temp)))
     return model.point_figures(values)
 
 
 def every_point(parameters):
-    points = {model.point_label(temp, supply): figures(parameters, temp, supply) for temp, supply in model.CHECK_POINTS}
+    points = {model.point_label(temp, supply): figures(parameters, temp, supply, reference=True)
+              for temp, supply in model.CHECK_POINTS}
     points[REFERENCE] = figures(parameters, model.REFERENCE_TEMP, model.REFERENCE_SUPPLY, reference=True)
     return points
 
@@ -71,7 +74,9 @@ def rows_of(figure, model_value, extracted_value):
 def test_fit_recovers_known_coefficients():
     print("synthetic grid: every coefficient, the knee and both resistances come back from the fit")
     parameters = synthetic()
-    fitted, misfit = model.fit(synthetic_grid(parameters), parameters["rp"], parameters["rn"])
+    measured = {name: {temp: float(model.resistance(parameters, name, temp)) for temp in model.RESISTANCE_TEMPS}
+                for name in ("rp", "rn")}
+    fitted, misfit = model.fit(synthetic_grid(parameters), measured["rp"], measured["rn"])
     for name, value in parameters.items():
         assert fitted[name] == pytest.approx(value, rel=1e-6, abs=1e-15), name
     assert max(misfit.values()) < 1e-9
@@ -167,7 +172,7 @@ def test_equal_models_pass():
     print("the synthetic model against itself: every figure passes with no error")
     parameters = synthetic()
     rows = model.compare(every_point(parameters), every_point(parameters), SLOPE)
-    assert len(rows) == 3 * len(model.CHECK_POINTS) + 7
+    assert len(rows) == 7 * (len(model.CHECK_POINTS) + 1)
     assert all(row.passed and row.error == 0 for row in rows)
 
 
@@ -270,7 +275,7 @@ def test_failed_run_fails_the_check(monkeypatch, tmp_path, capsys):
     captured = capsys.readouterr()
     assert "run failed: model at 85 C, 2.0 V" in captured.err
     assert "FAIL" not in captured.out
-    assert captured.out.count(" pass") == 3 * (len(model.CHECK_POINTS) - 1) + 7
+    assert captured.out.count(" pass") == 7 * len(model.CHECK_POINTS)
 
 
 # Runs of the compiled model
@@ -310,4 +315,4 @@ def test_check_end_to_end(monkeypatch, capsys):
     with capsys.disabled():
         print(output)
     assert status == 0
-    assert output.count(" pass") == 3 * len(model.CHECK_POINTS) + 7
+    assert output.count(" pass") == 7 * (len(model.CHECK_POINTS) + 1)
