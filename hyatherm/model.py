@@ -106,7 +106,7 @@ PIN_HIGH = 1.6
 # Limits of the check, on V_diff in C through the published slope and on the rest relative to the extracted block
 VDIFF_LIMIT = 0.2
 CURRENT_LIMIT = 0.05
-RESISTANCE_LIMIT = 0.20
+RESISTANCE_LIMIT = 0.05
 
 # Name, scale and unit of each figure of the check, and the unit of its error
 FIGURES = {

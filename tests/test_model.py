@@ -146,9 +146,9 @@ def test_current_either_side_of_limit(figure, percent, passed):
 
 
 @pytest.mark.parametrize("figure", ["rp", "rn"])
-@pytest.mark.parametrize("percent, passed", [(19.9, True), (20.1, False), (-19.9, True), (-20.1, False)])
+@pytest.mark.parametrize("percent, passed", [(4.9, True), (5.1, False), (-4.9, True), (-5.1, False)])
 def test_resistance_either_side_of_limit(figure, percent, passed):
-    print(f"{figure} {percent:+} % off against the 20 % limit")
+    print(f"{figure} {percent:+} % off against the 5 % limit")
     (row,) = rows_of(figure, 2e6 * (1 + percent / 100), 2e6)
     assert row.passed is passed
 
@@ -166,6 +166,30 @@ def test_wrong_temperature_sign_fails():
             assert not vdiff[model.point_label(temp, supply)].passed
     assert not all(row.passed for row in rows)
     print(f"worst V_diff {model.worst(rows, 'vdiff').error:.1f} C")
+
+
+def test_resistance_without_temperature_fails():
+    # The synthetic rp falls 17 % from 27 C to -40 C, about as the extracted block's does
+    print("Rp and Rn held at their 27 C values: equal at 27 C, past the limit at -40 C")
+    parameters = synthetic()
+    constant = synthetic(rp_t=0.0, rp_t2=0.0, rn_t=0.0, rn_t2=0.0)
+    rows = model.compare(every_point(constant), every_point(parameters), SLOPE)
+    by_point = {(row.point, row.figure): row for row in rows}
+    assert by_point[(REFERENCE, "rp")].passed and by_point[(REFERENCE, "rn")].passed
+    assert not by_point[(model.point_label(-40.0, 1.6), "rp")].passed
+    assert not by_point[(model.point_label(-40.0, 1.6), "rn")].passed
+
+
+def test_fit_resistance_through_three_temperatures():
+    print("R of 18, 22 and 23 MOhm at -40, 27 and 85 C: the parabola passes through all three")
+    fitted = model.fit_resistance("rp", {-40.0: 18e6, 27.0: 22e6, 85.0: 23e6})
+    for temp, value in ((-40.0, 18e6), (27.0, 22e6), (85.0, 23e6)):
+        assert float(model.resistance(fitted, "rp", temp)) == pytest.approx(value, rel=1e-9)
+    assert model.fit_resistance("rn", 1.3e6) == {"rn": 1.3e6, "rn_t": 0.0, "rn_t2": 0.0}
+    with pytest.raises(model.ModelError, match="positive"):
+        model.fit_resistance("rp", {-40.0: -1.0, 27.0: 22e6, 85.0: 23e6})
+    with pytest.raises(model.ModelError, match="no value at 27"):
+        model.fit_resistance("rp", {-40.0: 18e6, 85.0: 23e6})
 
 
 def test_equal_models_pass():

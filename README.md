@@ -88,9 +88,9 @@ is that line's value at 27 °C. The file is committed, and the tempsweep and sta
 it only when the block changes. To fit the schematic instead, run `python3 -m hyatherm.benches.transfer` alone.
 
 `blocks/tsense/tsense.va` is a behavioural Verilog-A model of the block, for simulations of a system around it.
-V_P and V_N are polynomials in temperature and supply, each behind its own output resistance (22.2 MOhm on vp and
-1.28 MOhm on vn at tt, 27 °C and 1.8 V). The supply current and the iout copy are exponentials of polynomials, and
-the copy also follows its pin voltage and falls smoothly to zero below about 0.1 V, as the transistor does. Outside
+V_P and V_N are polynomials in temperature and supply, each behind its own output resistance, which follows
+temperature as a parabola (22.2 MOhm on vp and 1.28 MOhm on vn at tt, 27 °C and 1.8 V, about 16 % less at
+-40 °C). The supply current and the iout copy are exponentials of polynomials, and the copy also follows its pin voltage and falls smoothly to zero below about 0.1 V, as the transistor does. Outside
 1.6 V to 2.0 V the model holds the supply at the nearer bound, and every output falls to zero as the supply drops
 below about 0.1 V, so a power-up ramp starts from rest. Every coefficient is a `parameter real`, which you can
 override on the `.model` line. To use the model in ngspice, you compile it with OpenVAF and load it before the
@@ -111,8 +111,8 @@ pre_osdi build/model/tsense.osdi
 1.6 V, 1.8 V and 2.0 V, in about one minute on 3 cores. The file is committed, so you remake it only when the block
 changes. `make check-model`, which `make test` runs as a test, compiles the committed model and compares it with the
 extracted block at -40 °C and 85 °C at both ends of the supply, at 5 °C and 1.7 V, and at 27 °C and 1.8 V. V_diff
-must agree within 0.2 °C through tf_s, idd and iout within 5 %, and the output resistances within 20 %. In run VA1
-the model is at most 0.015 °C and 0.062 % off.
+must agree within 0.2 °C through tf_s, and idd, iout and the output resistances within 5 %. In run VA2 the model is
+at most 0.015 °C, 0.087 % on the currents and 0.32 % on the resistances off.
 
 `python3 -m hyatherm.sizing.techparams` fits eta, Vth and mu*Cox of every device size in `blocks/tsense/sizing.json`
 at the five corners, from -40 °C to 85 °C in steps of 12.5 °C and at 27 °C, and prints them at -40, 27 and 85 °C.
