@@ -56,6 +56,7 @@ with a clean build of the named commit.
 | SP1 | 00e2745 | 2026-12-24 | `make netlist && python3 blocks/tsense/study/split.py` | V_diff of the schematic with the matched pairs split into halves at the widths drawn, against whole devices, -40 C to 85 C at 1.8 V: the wider device halved (B D B) moves it 21.37 mV at tt and 20.07 mV to 22.59 mV over the corners, slope +0.38 % to +0.52 %; both devices halved (B D D B) moves it 1.53 mV at tt and 0.86 mV (fs) to 2.19 mV (ff, sf), slope -0.20 % to -0.43 % |
 | C11 | 39ba9e3 | 2026-12-24 | the same as C3 | exit 0 in 25 min 1 s, of which pytest took 12 min 35 s; 408 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives and for tsense |
 | VA1 | e1315f1 | 2026-12-24 | `make check-model`, and `python3 -m pytest tests/test_model.py -v` | the behavioural model `blocks/tsense/tsense.va`, fitted by `make model` at 18a881c, against the extracted block at tt: every figure within its limit (table below), V_diff at most 0.015 C off (85 C, 1.6 V), idd 0.062 % and iout 0.057 %; 56 tests passed in 18 s |
+| VA2 | 0b82091 | 2026-12-24 | `make check-model`, on the model that `python3 -m hyatherm.model fit` wrote at 557f8ec | the model with Rp and Rn fitted at -40, 27 and 85 C: all 42 figures within their limits, V_diff at most 0.015 C off, currents 0.087 %, resistances 0.32 % (table below) |
 | MC1 | bb0cf62 | 2026-12-24 | `make mc` (`signoff sim signoff/tsense.toml tempsweep --corner tt --samples 500 -j 8`, seeds 1 to 500, then `python3 -m hyatherm.benches.mc`) | 500 samples of the extracted block at tt in 153 s with 8 cores, which two helper runs shared; every sample within 1.5 C and within 1 C of its own line; one-point trim at most 0.637 C; untrimmed at most 4.69 C; `doc/mc/tt.csv` |
 | MC2 | bb0cf62 | 2026-12-24 | `make mc-corners JOBS=4` (`signoff sim signoff/tsense.toml tempsweep --samples 500 -j 4`, seeds 1 to 500 at each corner) | 2500 samples in 1634 s with 4 cores while other runs shared the machine; every sample within 1 C of its own line; one-point trim at most 1.259 C (ff) and within 1 C for 65.8 % (ff) to 100 % (tt) of the samples; `doc/mc/corners.csv` |
 
@@ -311,3 +312,21 @@ The specification's 90 % within 1.5 C and the paper's 98 % within 1 C of the own
 The block is a one-point-trim sensor: without a trim the corners read 14 C to 28 C off. After a trim at 27 C the
 project's goal of 1 C holds at tt only. At the other corners the slope differs from the published 2.978 mV/C by up
 to 1.35 %, which alone is 0.9 C at -40 C, and the curvature adds the rest.
+
+## VA2: the model with its resistances against temperature
+
+In run VA1 the model's Rp and Rn were constants, and the check compared them at 27 C only, where they were
+measured. The extracted block's Rp is 16 % lower at -40 C than at 27 C, and Rn 13 % lower. The fit now measures both
+at -40 C, 27 C and 85 C at 1.8 V and passes a parabola in temperature through them, and the check compares them at
+every point within 5 %, so a model with constant resistances fails at -40 C. Every point now runs the pin sweep and
+the resistance runs. The V_diff, idd and iout rows read as in run VA1.
+
+| figure | worst error | at | limit |
+|---|---|---|---|
+| V_diff | 0.015 C | 85 C, 1.6 V | 0.2 C |
+| idd | 0.062 % | 85 C, 1.6 V | 5 % |
+| iout at 0.9 V | 0.057 % | 5 C, 1.7 V | 5 % |
+| iout at 0.4 V | 0.085 % | -40 C, 1.6 V | 5 % |
+| iout at 1.6 V | 0.087 % | 85 C, 1.6 V | 5 % |
+| Rp | 0.31 % (18.59 MOhm against 18.64 MOhm) | -40 C, 1.6 V | 5 % |
+| Rn | 0.32 % (1.110 MOhm against 1.113 MOhm) | -40 C, 1.6 V | 5 % |
