@@ -372,6 +372,9 @@ def build(sizing, output=OUTPUT, reference=REFERENCE):
         x, high = columns[net], max(stops[net])
         draw.pin(top, "met3", net, draw.box(x - COLUMN_WIDTH / 2, high - PIN, x + COLUMN_WIDTH / 2, high))
 
+    # Mark the outline on prBoundary, from which the LEF abstract takes its size
+    draw.fill(top, "boundary", top.dbbox())
+
     # Write the top cell with what it places
     output = draw.write(top, output)
     box = top.dbbox()
