@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
-.PHONY: all netlist layout rings sizing cores optimise transfer signoff test pictures clean
+.PHONY: all netlist layout lef rings sizing cores optimise transfer signoff test pictures clean
 
 all: netlist layout signoff
 
@@ -14,10 +14,18 @@ netlist:
 	$(PYTHON) -m hyatherm.schematic stamp $(BLOCK)/tsense.sch $(BLOCK)/sizing.json --part cores
 	$(PYTHON) -m hyatherm.schematic netlist $(BLOCK)/tsense.sch build/netlist
 
+# Pins of the block's LEF abstract, NAME:DIRECTION:USE
+TSENSE_PINS := --pin vdd:inout:power --pin vss:inout:ground --pin vp:output --pin vn:output --pin iout:output:analog
+
 layout:
 	$(PYTHON) $(BLOCK)/ref_layout.py
 	$(PYTHON) $(BLOCK)/layout.py
+	$(PYTHON) -m hyatherm.lef build/gds/tsense.gds build/lef/tsense.lef $(TSENSE_PINS)
 	$(PYTHON) blocks/primitives/layout.py
+
+# The LEF abstract is committed, and sign-off checks that it equals the one just built
+lef: layout
+	cp build/lef/tsense.lef $(BLOCK)/tsense.lef
 
 # Every pair and PNP array inside a closed tap ring
 rings: layout
