@@ -53,15 +53,15 @@ signoff: netlist layout
 # xschem writes PNG only through an X display, so it runs under xvfb-run with a HOME of its own.
 PICTURES := doc/pictures
 
-# Print one schematic: $(1) its name, $(2) the picture's width and height
+# Print one schematic: $(1) its name, $(2) the picture's width and height, $(3) sym for a symbol
 define draw_schematic
 	home=$$(mktemp -d) && mkdir $$home/.xschem && \
 	HOME=$$home xvfb-run -a xschem --rcfile xschemrc --tcl "set dark_colorscheme 0" \
-	  --command "xschem print svg $(PICTURES)/$(1)_sch.svg $(2); \
-	    xschem print png $(PICTURES)/$(1)_sch.png $(2); xschem exit closewindow force" \
-	  $(BLOCK)/$(1).sch; status=$$?; rm -rf $$home; exit $$status
-	@test -s $(PICTURES)/$(1)_sch.svg && test -s $(PICTURES)/$(1)_sch.png
-	@echo "wrote $(PICTURES)/$(1)_sch.svg and .png"
+	  --command "xschem print svg $(PICTURES)/$(1)_$(or $(3),sch).svg $(2); \
+	    xschem print png $(PICTURES)/$(1)_$(or $(3),sch).png $(2); xschem exit closewindow force" \
+	  $(BLOCK)/$(1).$(or $(3),sch); status=$$?; rm -rf $$home; exit $$status
+	@test -s $(PICTURES)/$(1)_$(or $(3),sch).svg && test -s $(PICTURES)/$(1)_$(or $(3),sch).png
+	@echo "wrote $(PICTURES)/$(1)_$(or $(3),sch).svg and .png"
 endef
 
 PRIMITIVES := prim_mirror prim_stack prim_nring prim_pring prim_pair prim_mim prim_xres prim_pnp8
@@ -75,6 +75,8 @@ pictures: netlist layout
 	mkdir -p $(PICTURES)
 	$(call draw_schematic,tsense_ref,2400 2250)
 	$(call draw_schematic,tsense,2400 2000)
+	$(call draw_schematic,tsense,800 600,sym)
+	$(call draw_schematic,tb_tsense,1600 1000)
 
 test: netlist layout rings
 	$(PYTHON) -m pytest -v tests
