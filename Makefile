@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
-.PHONY: all netlist layout lef rings sizing cores optimise transfer signoff test pictures clean
+.PHONY: all netlist layout lef extract rings sizing cores optimise transfer signoff test pictures clean
 
 all: netlist layout signoff
 
@@ -26,6 +26,10 @@ layout:
 # The LEF abstract is committed, and sign-off checks that it equals the one just built
 lef: layout
 	cp build/lef/tsense.lef $(BLOCK)/tsense.lef
+
+# The extracted block, which the testbench's test simulates
+extract: netlist layout
+	$(SIGNOFF) extract signoff/tsense.toml tsense
 
 # Every pair and PNP array inside a closed tap ring
 rings: layout
@@ -78,7 +82,7 @@ pictures: netlist layout
 	$(call draw_schematic,tsense,800 600,sym)
 	$(call draw_schematic,tb_tsense,1600 1000)
 
-test: netlist layout rings
+test: netlist layout rings extract
 	$(PYTHON) -m pytest -v tests
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/tsense.toml
