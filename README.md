@@ -45,6 +45,28 @@ milliseconds after power-up at -40 °C, the reading is within 0.025 °C of its f
 through the published transfer function (`blocks/tsense/transfer.spice`), 40 mismatch samples at tt are off by
 0.37 °C to 4.01 °C, so the block needs a trim to reach the paper's accuracy.
 
+## Views of the block
+
+Beside its schematic and layout, tsense has the views that a design at the next level uses.
+
+| view | file | how it is made |
+|---|---|---|
+| symbol | `blocks/tsense/tsense.sym` | drawn in xschem, pins in the subckt's order vdd vss vp vn iout |
+| testbench | `blocks/tsense/tb_tsense.sch` | drawn in xschem, the block with a 1.8 V supply and iout held at 0.9 V |
+| LEF abstract | `blocks/tsense/tsense.lef` | written from `build/gds/tsense.gds` by `python3 -m hyatherm.lef` |
+
+`make layout` writes the abstract to `build/lef/tsense.lef` every time it draws the block, and `make lef` copies it
+over the committed one, which you do after every change to the layout. Sign-off refuses a committed abstract that
+differs from the one just built. The abstract is a CLASS BLOCK of 147.15 µm by 144.645 µm whose size is the outline
+on prBoundary (235/4). Each pin is the met3 column under its label, and every other piece of li1, met1, met2 and
+met3 is an obstruction, so a router cannot short into the block. vdd and vss are INOUT with USE POWER and
+GROUND, vp and vn are OUTPUT, and iout is OUTPUT with USE ANALOG because it carries a current.
+
+The testbench holds no models and no analysis. `tests/test_views.py` netlists it, adds the tt models, the
+extracted block (`make extract` writes `build/extracted/tsense.spice`) and the ON state of the reference, and
+checks that its operating point is the block's: V_diff from -450 mV to -250 mV, iout from 5 nA to 30 nA and a
+supply current under 200 nA. `make pictures` draws both views into `doc/pictures/`.
+
 ## Sign-off
 
 The project is signed off by `signoff`, a tool that must be installed on the machine (`signoff help` describes it).
@@ -60,6 +82,7 @@ You need Magic, netgen, KLayout, xschem, ngspice, the sky130A PDK under `$PDK_RO
 python3 -m pip install -e '.[test]'
 make         # build every netlist and layout, then sign off tsense
 make rings   # check that every pair and PNP array sits inside a closed tap ring
+make lef     # copy the LEF abstract of the block just built over the committed one
 make test    # unit tests, the ring check, then every signoff run
 make pictures  # redraw the schematic and layout pictures in doc/pictures (needs xvfb-run)
 ```
