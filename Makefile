@@ -4,8 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
-.PHONY: all netlist layout rings sizing cores optimise extract transfer model check-model signoff mc mc-corners \
-  test pictures clean
+.PHONY: all netlist layout lef extract rings sizing cores optimise transfer model check-model signoff mc \
+  mc-corners test pictures clean
 
 all: netlist layout signoff
 
@@ -15,10 +15,22 @@ netlist:
 	$(PYTHON) -m hyatherm.schematic stamp $(BLOCK)/tsense.sch $(BLOCK)/sizing.json --part cores
 	$(PYTHON) -m hyatherm.schematic netlist $(BLOCK)/tsense.sch build/netlist
 
+# Pins of the block's LEF abstract, NAME:DIRECTION:USE
+TSENSE_PINS := --pin vdd:inout:power --pin vss:inout:ground --pin vp:output --pin vn:output --pin iout:output:analog
+
 layout:
 	$(PYTHON) $(BLOCK)/ref_layout.py
 	$(PYTHON) $(BLOCK)/layout.py
+	$(PYTHON) -m hyatherm.lef build/gds/tsense.gds build/lef/tsense.lef $(TSENSE_PINS)
 	$(PYTHON) blocks/primitives/layout.py
+
+# The LEF abstract is committed, and sign-off checks that it equals the one just built
+lef: layout
+	cp build/lef/tsense.lef $(BLOCK)/tsense.lef
+
+# Extract the block alone, to build/extracted/tsense.spice, for the testbench and the model check
+extract: netlist layout
+	$(SIGNOFF) extract signoff/tsense.toml tsense
 
 # Every pair and PNP array inside a closed tap ring
 rings: layout
@@ -33,10 +45,6 @@ cores: netlist
 
 optimise: netlist
 	$(PYTHON) -m hyatherm.sizing.optimise
-
-# Extract the block alone, to build/extracted/tsense.spice
-extract: netlist layout
-	$(SIGNOFF) extract signoff/tsense.toml tsense
 
 # The published transfer function is committed, so it is fitted again on request only, to the extracted block
 transfer: extract
@@ -75,15 +83,15 @@ mc-corners: netlist layout
 # xschem writes PNG only through an X display, so it runs under xvfb-run with a HOME of its own.
 PICTURES := doc/pictures
 
-# Print one schematic: $(1) its name, $(2) the picture's width and height
+# Print one schematic: $(1) its name, $(2) the picture's width and height, $(3) sym for a symbol
 define draw_schematic
 	home=$$(mktemp -d) && mkdir $$home/.xschem && \
 	HOME=$$home xvfb-run -a xschem --rcfile xschemrc --tcl "set dark_colorscheme 0" \
-	  --command "xschem print svg $(PICTURES)/$(1)_sch.svg $(2); \
-	    xschem print png $(PICTURES)/$(1)_sch.png $(2); xschem exit closewindow force" \
-	  $(BLOCK)/$(1).sch; status=$$?; rm -rf $$home; exit $$status
-	@test -s $(PICTURES)/$(1)_sch.svg && test -s $(PICTURES)/$(1)_sch.png
-	@echo "wrote $(PICTURES)/$(1)_sch.svg and .png"
+	  --command "xschem print svg $(PICTURES)/$(1)_$(or $(3),sch).svg $(2); \
+	    xschem print png $(PICTURES)/$(1)_$(or $(3),sch).png $(2); xschem exit closewindow force" \
+	  $(BLOCK)/$(1).$(or $(3),sch); status=$$?; rm -rf $$home; exit $$status
+	@test -s $(PICTURES)/$(1)_$(or $(3),sch).svg && test -s $(PICTURES)/$(1)_$(or $(3),sch).png
+	@echo "wrote $(PICTURES)/$(1)_$(or $(3),sch).svg and .png"
 endef
 
 PRIMITIVES := prim_mirror prim_stack prim_nring prim_pring prim_pair prim_mim prim_xres prim_pnp8
@@ -97,6 +105,8 @@ pictures: netlist layout
 	mkdir -p $(PICTURES)
 	$(call draw_schematic,tsense_ref,2400 2250)
 	$(call draw_schematic,tsense,2400 2000)
+	$(call draw_schematic,tsense,800 600,sym)
+	$(call draw_schematic,tb_tsense,1600 1000)
 
 test: netlist layout rings extract
 	$(PYTHON) -m pytest -v tests
