@@ -43,7 +43,9 @@ V_diff deviates at most 0.34 °C from its own line at tt. |V_diff| stays at leas
 1.6 V, 1.8 V and 2.0 V, and the reading moves at most 1.07 °C/V of supply from 1.6 V to 2.0 V (sf). Two
 milliseconds after power-up at -40 °C, the reading is within 0.025 °C of its final value at every corner. Read
 through the published transfer function (`blocks/tsense/transfer.spice`), 40 mismatch samples at tt are off by
-0.37 °C to 4.01 °C, so the block needs a trim to reach the paper's accuracy.
+0.37 °C to 4.01 °C, so the block needs a trim to reach the paper's accuracy. It is a one-point-trim sensor. After
+its own offset at 27 °C is removed, 500 samples at tt read within 0.64 °C over -40 °C to 85 °C, and 500 samples
+at each other corner within 1.26 °C at worst (runs MC1 and MC2, `make mc` and `make mc-corners`).
 
 ## Views of the block
 
@@ -54,6 +56,7 @@ Beside its schematic and layout, tsense has the views that a design at the next 
 | symbol | `blocks/tsense/tsense.sym` | drawn in xschem, pins in the subckt's order vdd vss vp vn iout |
 | testbench | `blocks/tsense/tb_tsense.sch` | drawn in xschem, the block with a 1.8 V supply and iout held at 0.9 V |
 | LEF abstract | `blocks/tsense/tsense.lef` | written from `build/gds/tsense.gds` by `python3 -m hyatherm.lef` |
+| Verilog-A model | `blocks/tsense/tsense.va` | fitted to the extracted block by `make model`, compiled by OpenVAF (below) |
 
 `make layout` writes the abstract to `build/lef/tsense.lef` every time it draws the block, and `make lef` copies it
 over the committed one, which you do after every change to the layout. Sign-off refuses a committed abstract that
