@@ -445,3 +445,43 @@ extracted block.
        drops shorted dummies, so it passed.
      - The rail is a track of each mirror group's channel and is tied to the group's ring.
      - The extracted netlist of run B1 holds no floating device.
+
+Views of the block
+------------------
+
+Found while the symbol, the LEF abstract, the model and the Monte Carlo runs were built. The trim goal below is
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V-1
+     - medium
+     - After a one-point trim at 27 C, the project's goal of 1 C holds at tt (0.64 C at worst over 500 samples) but
+       not at the other corners: 1.12 C at ss, 1.26 C at ff, 1.16 C at sf and 1.11 C at fs (run MC2). The slope
+       spreads 2.952 to 3.018 mV/C over the corners against the published 2.978 mV/C, which alone reads 0.9 C off at
+       -40 C, and the curvature (own-line error up to 0.74 C) adds the rest.
+     - None yet. The datasheet states the trimmed accuracy at every corner. A second trim point, or a slope
+       published per corner from a production test, would remove the slope part.
+     - Stretch rows trim_err_mc and trim_err_corners; runs MC1 and MC2; ``tests/test_tempsweep.py`` and
+       ``tests/test_mc.py``.
+   * - V-2
+     - low
+     - The first model held Rp and Rn constant, and the check compared them at 27 C and 1.8 V only, where they
+       had been measured, so the rows could not fail. The extracted Rp is 16 % lower at -40 C.
+     - The fit measures both resistances at -40 C, 27 C and 85 C and passes a parabola through them. The check
+       compares them at every point within 5 %, so a constant resistance fails at -40 C.
+     - Run VA2; ``tests/test_model.py`` (a model with constant resistances fails).
+   * - V-3
+     - low
+     - The top cell of tsense carried no outline on prBoundary, only its core subcells did, so a LEF abstract
+       had no size of its own to take.
+     - The layout script draws the top cell's bounding box on prBoundary, and the LEF writer refuses a layout
+       without one.
+     - Checks lef and rebuilt; ``tests/test_views.py``.
