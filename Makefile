@@ -94,3 +94,16 @@ test: netlist layout rings
 
 clean:
 	rm -rf build
+
+# Datasheet of tsense from a fresh sign-off, the schematic at tt and the Monte Carlo records in doc/mc
+.PHONY: datasheet
+DATASHEET_JOBS ?= 4
+DATASHEET_SIGNOFF = $(SIGNOFF) run signoff/tsense.toml -j $(DATASHEET_JOBS)
+DATASHEET_SCHEMATIC = $(SIGNOFF) sim signoff/tsense.toml op tempsweep startup supply iref --corner tt --schematic \
+  --samples 0 -j $(DATASHEET_JOBS) --out build/signoff/schematic
+
+datasheet: netlist layout
+	$(DATASHEET_SIGNOFF)
+	$(DATASHEET_SCHEMATIC)
+	$(PYTHON) -m hyatherm.datasheet --signoff-command "$(DATASHEET_SIGNOFF)" \
+	  --schematic-command "$(DATASHEET_SCHEMATIC)"

@@ -62,6 +62,7 @@ make         # build every netlist and layout, then sign off tsense
 make rings   # check that every pair and PNP array sits inside a closed tap ring
 make test    # unit tests, the ring check, then every signoff run
 make pictures  # redraw the schematic and layout pictures in doc/pictures (needs xvfb-run)
+make datasheet  # sign off, run the schematic at tt and write the datasheet doc/datasheet.md with its plots
 ```
 
 `make sizing` sizes the reference again and rewrites `blocks/tsense/sizing.json` and its report. It runs about
