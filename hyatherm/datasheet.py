@@ -903,7 +903,7 @@ def intro(block):
     if sorted(ports) != sorted(PINS):
         raise BuildError(f"{config.path}: ports of {BLOCK} are {ports}, the pin table knows {list(PINS)}")
     functions = {
-        "vdd": f"{volts(typical.vdd)} V; the rows hold from {volts(min(vdd_values))} V to {volts(max(vdd_values))} V",
+        "vdd": f"{volts(typical.vdd)} V ({volts(min(vdd_values))} V to {volts(max(vdd_values))} V)",
         "vss": "ground and substrate",
         "vp": "output of the PTAT core, V_P",
         "vn": "output of the CTAT core, V_N",
@@ -941,12 +941,13 @@ def intro(block):
 def runs_section(block):
     sources, report = block.sources, block.sources.report
     checks = ", ".join(f"{name} {check.get('status', 'unknown')}" for name, check in report["checks"].items())
-    commit = sources.commit + (f" with {len(sources.changes)} files changed in the working tree"
-                               if sources.changes else "")
+    changed = len(sources.changes)
+    commit = sources.commit + (f" with {changed} {'file' if changed == 1 else 'files'} changed in the working tree"
+                               if changed else "")
     measured = sum(len(values) for values in block.schematic.values.values())
     rows = [
         ["sign-off", commit, sources.signoff_date, f"`{sources.signoff_command}`",
-         f"SIGNOFF {report['verdict']}; {checks}"],
+         f"SIGNOFF {report['verdict']} ({checks})"],
         ["schematic", commit, sources.schematic_date, f"`{sources.schematic_command}`",
          f"{measured} values of {len(block.schematic.values)} rows at {block.config.typical.name}"],
         ["Monte Carlo at tt", block.tt.commit, block.tt.date, f"`{block.tt.command}`",
