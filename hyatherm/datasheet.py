@@ -957,7 +957,8 @@ def runs_section(block):
     if block.corners is not None:
         rows.append(["Monte Carlo at every corner", block.corners.commit, block.corners.date,
                      f"`{block.corners.command}`", f"{len(block.corners.rows)} samples"
-                     + (f", seeds {block.corners.seeds}" if block.corners.seeds else "")])
+                     + (f", seeds {block.corners.seeds}" if block.corners.seeds else "")
+                     + (f", {block.corners.seconds} s" if block.corners.seconds else "")])
     else:
         rows.append(["Monte Carlo at every corner", "none", "none", "`make mc-corners`", "not recorded"])
     return [
@@ -990,6 +991,16 @@ def spec_section(block):
         ("Every binding row is met." if not missed else f"Rows not met: {', '.join(missed)}."),
         "",
     ]
+
+
+def corners_trim(block):
+    """The worst sample after a trim over the run at every corner, as a sentence."""
+    worst = {corner: float(block.corners.column("trim_err", corner).max()) for corner in block.corners.corners}
+    name = max(worst, key=worst.get)
+    count = len(block.corners.column("trim_err", name))
+    return (f" Over the {count} samples at each corner, the worst is {number(worst[name], 2)} C ({name}), and "
+            f"{share(block.corners.column('trim_err'), mc.TRIM_GOAL)} of all {len(block.corners.rows)} samples "
+            f"are within {mc.TRIM_GOAL:g} C.")
 
 
 def accuracy_section(block):
@@ -1057,7 +1068,12 @@ def accuracy_section(block):
             row += [str(len(spreads[0].values)), *stats_cells(spreads[0].values)]
         else:
             row += [NOT_RUN] * 4
+        if block.corners is not None:
+            row += stats_cells(block.corners.column("tf_err", corner.name))
         untrimmed_rows.append(row)
+    untrimmed_header = ["corner", "nominal (C)", "samples", "mean (C)", "3σ (C)", "greatest (C)"]
+    if block.corners is not None:
+        untrimmed_header += [f"{count} samples: {name}" for name in untrimmed_header[3:]]
     sampled = ""
     worst_others = [untrimmed_worst[corner] for corner in others if corner in untrimmed_worst]
     if worst_others:
@@ -1075,7 +1091,8 @@ def accuracy_section(block):
         f"{len(block.tt.rows)} samples at {typical.name}, so one trim at 27 C removes most of the error. After "
         f"the trim, the worst of the sign-off run's samples is {number(worst_trim[typical.name], 2)} C at "
         f"{typical.name} and {number(worst_trim[worst_corner], 2)} C at {worst_corner}, the worst corner, and the "
-        f"worst of the {len(tt_trim)} samples at {typical.name} is {number(tt_trim.max(), 2)} C.",
+        f"worst of the {len(tt_trim)} samples at {typical.name} is {number(tt_trim.max(), 2)} C."
+        + (corners_trim(block) if block.corners is not None else ""),
         "",
         "### Against the own line",
         "",
@@ -1109,10 +1126,9 @@ def accuracy_section(block):
         "### Untrimmed",
         "",
         "Read through the published transfer function with no trim, the largest error from -40 C to 85 C "
-        "(tf_err) is, without mismatch and over the sign-off run's samples at each corner:",
+        "(tf_err) is, without mismatch and over the samples at each corner:",
         "",
-        *markdown_table(["corner", "nominal (C)", "samples", "mean (C)", "3σ (C)", "greatest (C)"],
-                        untrimmed_rows),
+        *markdown_table(untrimmed_header, untrimmed_rows),
         "",
         f"Under mismatch at {typical.name}, the sign-off run's {len(abs_err)} samples (mc_abs_err) read "
         f"{number(abs_err.min())} C to {number(abs_err.max())} C off, and the {len(tf_err)} samples of the "
