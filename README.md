@@ -90,6 +90,8 @@ make lef     # copy the LEF abstract of the block just built over the committed 
 make test    # unit tests, the ring check, then every signoff run
 make pictures  # redraw the schematic and layout pictures in doc/pictures (needs xvfb-run)
 make check-model  # compare the behavioural model with the extracted block
+make datasheet  # sign off, run the schematic at tt and write the datasheet doc/datasheet.md with its plots
+make mc      # 500 mismatch samples at tt, summarised into doc/mc/tt.csv (make mc-corners: every corner)
 ```
 
 `make sizing` sizes the reference again and rewrites `blocks/tsense/sizing.json` and its report. It runs about
