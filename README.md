@@ -57,6 +57,7 @@ Beside its schematic and layout, tsense has the views that a design at the next 
 | testbench | `blocks/tsense/tb_tsense.sch` | drawn in xschem, the block with a 1.8 V supply and iout held at 0.9 V |
 | LEF abstract | `blocks/tsense/tsense.lef` | written from `build/gds/tsense.gds` by `python3 -m hyatherm.lef` |
 | Verilog-A model | `blocks/tsense/tsense.va` | fitted to the extracted block by `make model`, compiled by OpenVAF (below) |
+| datasheet | `doc/datasheet.md` | written by `make datasheet` from a sign-off run, the schematic at tt and the Monte Carlo records |
 
 `make layout` writes the abstract to `build/lef/tsense.lef` every time it draws the block, and `make lef` copies it
 over the committed one, which you do after every change to the layout. Sign-off refuses a committed abstract that
