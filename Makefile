@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BLOCK := blocks/tsense
 
 .PHONY: all netlist layout lef extract rings sizing cores optimise transfer model check-model signoff mc \
-  mc-corners test pictures clean
+  mc-corners datasheet test pictures clean
 
 all: netlist layout signoff
 
@@ -117,7 +117,6 @@ clean:
 	rm -rf build
 
 # Datasheet of tsense from a fresh sign-off, the schematic at tt and the Monte Carlo records in doc/mc
-.PHONY: datasheet
 DATASHEET_JOBS ?= 4
 DATASHEET_SIGNOFF = $(SIGNOFF) run signoff/tsense.toml -j $(DATASHEET_JOBS)
 DATASHEET_SCHEMATIC = $(SIGNOFF) sim signoff/tsense.toml op tempsweep startup supply iref --corner tt --schematic \
