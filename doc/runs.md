@@ -59,6 +59,7 @@ with a clean build of the named commit.
 | VA2 | 0b82091 | 2026-12-24 | `make check-model`, on the model that `python3 -m hyatherm.model fit` wrote at 557f8ec | the model with Rp and Rn fitted at -40, 27 and 85 C: all 42 figures within their limits, V_diff at most 0.015 C off, currents 0.087 %, resistances 0.32 % (table below) |
 | MC1 | 96f390b | 2026-12-24 | `make mc` (`signoff sim signoff/tsense.toml tempsweep --corner tt --samples 500 -j 8`, seeds 1 to 500, then `python3 -m hyatherm.benches.mc`) | 500 samples of the extracted block at tt in 153 s with 8 cores, which two helper runs shared; every sample within 1.5 C and within 1 C of its own line; one-point trim at most 0.637 C; untrimmed at most 4.69 C; `doc/mc/tt.csv` |
 | MC2 | bb0cf62 | 2026-12-24 | `make mc-corners JOBS=4` (`signoff sim signoff/tsense.toml tempsweep --samples 500 -j 4`, seeds 1 to 500 at each corner) | 2500 samples in 1634 s with 4 cores while other runs shared the machine; every sample within 1 C of its own line; one-point trim at most 1.259 C (ff) and within 1 C for 65.8 % (ff) to 100 % (tt) of the samples; `doc/mc/corners.csv` |
+| MC3 | ef615d4 | 2026-12-24 | `make mc-corners` (`signoff sim signoff/tsense.toml tempsweep --samples 500 -j 8`, seeds 1 to 500 at each corner) | MC2 again on an idle machine: 2500 samples in 701 s with 8 cores, every figure equal to MC2's; `doc/mc/corners.csv` |
 
 ## S1: start-up rows after extraction
 
@@ -291,14 +292,13 @@ so their rows check that the model carries the fitted resistors.
 | 27 C, 1.8 V | Rp | 22.2395 MOhm | 22.2395 MOhm | 0.000 % | 20 % | pass |
 | 27 C, 1.8 V | Rn | 1.2768 MOhm | 1.2768 MOhm | 0.000 % | 20 % | pass |
 
-## MC1 and MC2: accuracy over 500 mismatch samples
+## MC1, MC2 and MC3: accuracy over 500 mismatch samples
 
 Both runs sweep the extracted block from -40 C to 85 C at 1.8 V, with the seeds 1 to 500 at each corner, so sample n
 of every corner draws the same mismatch. The summary reads every sample's sweep three ways: against the sample's own
 best-fit line, through the published transfer function with no trim, and through the published slope after the
-sample's own offset at 27 C is removed (trim_err). MC1 is the tt row. MC2 started at bb0cf62, which adds only MC1's records to 96f390b, and its
-summary was written at c5b1df3, whose changes touch none of the block, its benches or the post (the header of
-`doc/mc/corners.csv` names c5b1df3).
+sample's own offset at 27 C is removed (trim_err). MC1 is the tt row, and MC3 (the same figures as MC2, on an
+idle machine) gives the five corners.
 
 | corner | samples | within 1.5 C of own line | within 1 C of own line | own line, worst (C) | untrimmed, mean and worst (C) | one-point trim, mean and worst (C) | trim within 1 C | slope (mV/C) |
 |---|---|---|---|---|---|---|---|---|
