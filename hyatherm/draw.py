@@ -137,3 +137,19 @@ def write(top, output):
 
 def region(cell, name):
     return db.Region(cell.begin_shapes_rec(index(cell.layout(), name))).merged()
+
+
+def read_top(path, error=BuildError):
+    """A layout file and its one top cell, raising error for a missing or unreadable file."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"layout {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"{path}: not a readable layout ({str(problem).splitlines()[0]})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise error(f"{path}: {len(tops)} top cells, one expected")
+    return layout, tops[0]

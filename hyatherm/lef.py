@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from hyatherm import BuildError, kit
+from hyatherm import BuildError, draw, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m hyatherm.lef"
@@ -40,19 +40,6 @@ def parse_pin(text):
     if pin.use not in USES:
         raise BuildError(f"pin {pin.name}: use {parts[2]} is none of {', '.join(USES)}")
     return pin
-
-
-def read_top(path):
-    path = kit.existing(path, "layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise BuildError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise BuildError(f"{path}: {len(tops)} top cells, one expected")
-    return layout, tops[0]
 
 
 def to_nm(layout):
@@ -137,7 +124,7 @@ def abstract(gds, pins):
     if len({pin.name for pin in pins}) != len(pins):
         raise BuildError("a pin is given twice")
     # Hold the layout to the end, because its cells are freed with it
-    layout, top = read_top(gds)
+    layout, top = draw.read_top(gds)
     box = outline(top)
     metals = {name: metal(top, name) for name in LEF_NAMES}
     ports = labelled(top, metals, [pin.name for pin in pins])

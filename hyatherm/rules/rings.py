@@ -2,11 +2,10 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from hyatherm import kit
+from hyatherm import draw, kit
 
 # GDS property attribute that marks an instance which must sit inside a closed tap ring
 TAG = 1
@@ -27,18 +26,7 @@ def tag(instance, kind):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"{path}: missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RuleError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RuleError(f"{path}: {len(tops)} top cells, one expected")
-    return layout, tops[0]
+    return draw.read_top(path, RuleError)
 
 
 def tagged(top):
