@@ -25,6 +25,7 @@ import numpy as np
 from hyatherm import BuildError
 from hyatherm.benches import mc, tempsweep
 from hyatherm.benches.settle import TRANSFER, BenchDataError, read_transfer
+from hyatherm.benches.transfer import commit_id
 
 COMMAND = "python3 -m hyatherm.datasheet"
 CONFIG = "signoff/tsense.toml"
@@ -617,13 +618,6 @@ SPEC_KEYS = ["name", "description", "limit", "unit", "schematic", "extracted", "
 
 # Runs
 
-def git_commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if done.returncode != 0 or not done.stdout.strip():
-        raise BuildError("git rev-parse --short HEAD failed, so the runs have no commit")
-    return done.stdout.strip()
-
-
 def tree_changes(out, pictures):
     """Tracked files that differ from the commit, other than the datasheet and its plots."""
     done = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
@@ -753,7 +747,7 @@ def read_block(args, config):
         operating[corner.name] = {name: figure_of(Path(args.signoff) / "spec" / "op" / corner.name, name)
                                   for name in ("idd", "iout")}
 
-    sources = Sources(git_commit(), file_date(Path(args.signoff) / "report.json"), args.signoff_command,
+    sources = Sources(commit_id(), file_date(Path(args.signoff) / "report.json"), args.signoff_command,
                       file_date(Path(args.schematic) / "spec" / "values.csv"), args.schematic_command, report,
                       tree_changes(args.out, args.pictures))
     block = Block(config, signoff, schematic, sources, transfer, sweeps, nominal, operating, tt, corners)
