@@ -1,5 +1,6 @@
 """Datasheet of tsense"""
 
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -10,13 +11,28 @@ import pytest
 from hyatherm import datasheet
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "datasheet"
+GENERATOR = ROOT / "tests" / "cases" / "datasheet" / "make_cases.py"
+
+# Folder of the generated cases, set once a session
+CASES = None
 
 # Supply current of the three op samples at tt in the case, and their statistics by hand:
 # mean (130 + 133 + 139) / 3 = 134, deviations -4, -1 and 5, sample variance (16 + 1 + 25) / 2 = 21
 SAMPLE_IDD = (130.0, 133.0, 139.0)
 MEAN = 134.0
 THREE_SIGMA = 3.0 * 21.0 ** 0.5
+
+
+@pytest.fixture(scope="session", autouse=True)
+def cases(tmp_path_factory):
+    # Write the cases afresh, because their sign-off run folders hold logs, which the project never commits
+    global CASES
+    spec = importlib.util.spec_from_file_location("datasheet_cases", GENERATOR)
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    CASES = tmp_path_factory.mktemp("datasheet_cases")
+    generator.main(CASES)
+    return CASES
 
 
 @pytest.fixture(autouse=True)

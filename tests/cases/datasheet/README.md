@@ -2,11 +2,12 @@
 
 Each folder stands for the output folder of one signoff run, as `hyatherm.datasheet` reads it: `spec/table.md`,
 `spec/values.csv`, `report.json` and a folder `spec/BENCH/CORNER[_KEY_VALUE...][_sample_N]` for each run, holding the
-`run.log` or `post.log` that the bench prints. Every file here is written by `make_cases.py` in this folder, which
-you run from the project root:
+`run.log` or `post.log` that the bench prints. The project commits no log, so the cases are not committed either.
+`tests/test_datasheet.py` writes them afresh into a temporary folder at the start of every session with
+`make_cases.py` in this folder. To look at them, you write them into a folder of your own from the project root:
 
 ```
-python3 tests/cases/datasheet/make_cases.py
+python3 tests/cases/datasheet/make_cases.py /tmp/datasheet_cases
 ```
 
 `sheet.toml` is the project's configuration (`signoff/tsense.toml` and the file it includes) cut to the corners tt,
