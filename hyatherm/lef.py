@@ -15,6 +15,9 @@ COMMAND = "python3 -m hyatherm.lef"
 # Routing layers as the kit's technology LEF names them
 LEF_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+
+# Least spacing of each metal in um (li.3, m1.2, m2.2, m3.2, m4.2), kept clear around a pin in its OBS
+SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
 USES = ("SIGNAL", "ANALOG", "POWER", "GROUND")
 
 # Work in integer nm, so that every coordinate can be checked against the 5 nm grid
@@ -157,12 +160,15 @@ def abstract(gds, pins):
             lines += [f"      LAYER {LEF_NAMES[name]} ;", *shape_lines(region, "        ")]
         lines += ["    END", f"  END {pin.name}"]
 
-    # Obstruct the rest of every metal
+    # Obstruct the whole outline on every metal that the block draws, less a gap around each pin, so that no wire
+    # of the chip runs between the block's shapes and couples into its nodes of tens of megohms
     covered = False
     for name, region in metals.items():
-        rest = region - sum((ports[pin.name].get(name, db.Region()) for pin in pins), db.Region())
-        if rest.is_empty():
+        if region.is_empty():
             continue
+        taken = sum((ports[pin.name].get(name, db.Region()) for pin in pins), db.Region()).merged()
+        gap = round(SPACING[name] / NM)
+        rest = (db.Region(box) - taken.sized(gap)) + (region - taken)
         if not covered:
             lines.append("  OBS")
             covered = True

@@ -119,7 +119,8 @@ def test_tiny_abstract_size_pins_and_cover(tmp_path):
     assert found["pins"]["a"] == ["INOUT", "POWER", [("met3", (2, 5, 4, 7))]]
     assert found["pins"]["b"] == ["OUTPUT", "ANALOG", [("met3", (14, 1, 15, 7))]]
 
-    # Compare the OBS with the drawn metal less the pins, layer by layer
+    # Compare the OBS with the outline less a gap around the pins, and with every drawn piece that is no pin
+    outline = db.Region(db.Box(-1000, -2000, 19000, 8000))
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -127,8 +128,14 @@ def test_tiny_abstract_size_pins_and_cover(tmp_path):
     for name, lef_name in lef.LEF_NAMES.items():
         drawn = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()
         obs = region(found["obs"], lef_name)
-        assert (obs ^ (drawn - region(pins, lef_name))).is_empty(), f"OBS on {lef_name} is not the metal less the pins"
+        if drawn.is_empty():
+            assert obs.is_empty(), f"OBS on {lef_name}, which the block does not draw"
+            continue
+        gap = round(lef.SPACING[name] * 1000)
+        expected = (outline - region(pins, lef_name).sized(gap)) + (drawn - region(pins, lef_name))
+        assert (obs ^ expected).is_empty(), f"OBS on {lef_name} is not the outline less the pins"
         assert (obs & region(pins, lef_name)).is_empty()
+        assert (drawn - obs - region(pins, lef_name)).is_empty(), f"metal on {lef_name} under no PIN or OBS"
     assert {layer for layer, _ in found["obs"]} == {"met1", "met2", "met3"}
 
 

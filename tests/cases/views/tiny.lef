@@ -28,15 +28,16 @@ MACRO tiny
   END b
   OBS
     LAYER met1 ;
-      RECT 1.000 1.000 6.000 2.000 ;
-      RECT 10.000 5.000 16.000 5.500 ;
-      RECT 10.000 5.500 11.000 7.000 ;
-      RECT 15.000 5.500 16.000 7.500 ;
-      RECT 10.000 7.000 15.000 7.500 ;
+      RECT -1.000 -2.000 19.000 8.000 ;
     LAYER met2 ;
-      RECT 6.000 1.000 8.000 4.000 ;
+      RECT -1.000 -2.000 19.000 8.000 ;
     LAYER met3 ;
-      RECT 8.000 3.000 10.000 4.000 ;
+      RECT -1.000 -2.000 15.300 0.700 ;
+      RECT 15.300 -2.000 19.000 7.300 ;
+      RECT -1.000 0.700 13.700 4.700 ;
+      RECT -1.000 4.700 1.700 7.300 ;
+      RECT 4.300 4.700 13.700 7.300 ;
+      RECT -1.000 7.300 19.000 8.000 ;
   END
 END tiny
 

@@ -62,9 +62,12 @@ Beside its schematic and layout, tsense has the views that a design at the next 
 `make layout` writes the abstract to `build/lef/tsense.lef` every time it draws the block, and `make lef` copies it
 over the committed one, which you do after every change to the layout. Sign-off refuses a committed abstract that
 differs from the one just built. The abstract is a CLASS BLOCK of 147.15 µm by 144.645 µm whose size is the outline
-on prBoundary (235/4). Each pin is the met3 column under its label, and every other piece of li1, met1, met2 and
-met3 is an obstruction, so a router cannot short into the block. vdd and vss are INOUT with USE POWER and
-GROUND, vp and vn are OUTPUT, and iout is OUTPUT with USE ANALOG because it carries a current.
+on prBoundary (235/4). Each pin is the met3 column under its label. li1, met1 and met2 are obstructed over the
+whole outline, and met3 too, less a gap of 0.3 µm around each pin, so you reach the pins from met4. No wire of
+your chip can then pass between the block's shapes and couple into V_P and V_N, whose output resistances are
+22 MOhm and 1.3 MOhm. The block draws nothing on met4 or above, which you may route over it. vdd and vss are
+INOUT with USE POWER and GROUND, vp and vn are OUTPUT, and iout is OUTPUT with USE ANALOG because it carries a
+current.
 
 The testbench holds no models and no analysis. `tests/test_views.py` netlists it, adds the tt models, the
 extracted block (`make extract` writes `build/extracted/tsense.spice`) and the ON state of the reference, and

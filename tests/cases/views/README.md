@@ -11,7 +11,8 @@ These files are read by `tests/test_views.py`.
 
 The tiny layout has a boundary from (-1, -2) to (19, 8) µm drawn as two overlapping halves, the met3 pins a
 (2, 5 to 4, 7) and b (14, 1 to 15, 7), one more met3 box, a met1 box and a met1 ring, and a subcell whose met2 box
-is placed at (6, 1). Its abstract was checked by hand against these coordinates. After a change to the generator's
+is placed at (6, 1). Its OBS is the whole outline on met1 and met2 and, on met3, the outline less a gap of 0.3 µm
+around each pin, cut into six rectangles. The abstract was checked by hand against these coordinates. After a change to the generator's
 format, you write `tiny.lef` again from the project root:
 
 ```
