@@ -485,3 +485,12 @@ open.
      - The layout script draws the top cell's bounding box on prBoundary, and the LEF writer refuses a layout
        without one.
      - Checks lef and rebuilt; ``tests/test_views.py``.
+   * - V-4
+     - medium
+     - The first LEF abstract obstructed only the drawn metal, about 1,100 pieces, so a router could run a wire of
+       the chip between the block's shapes on li1 to met3, over the mirrors and beside V_P and V_N, whose output
+       resistances are 22 MOhm and 1.3 MOhm.
+     - The abstract obstructs the whole outline on every metal that the block draws, less a gap of the layer's
+       spacing around each pin, and the pins are reached from met4.
+     - Checks lef and rebuilt; ``tests/test_views.py`` (the OBS of the tiny layout against the outline less the
+       pins).
