@@ -332,6 +332,17 @@ def test_swapped_symbol_pins_fail(tmp_path, first, second):
     assert faults(figures)
 
 
+@pytest.mark.parametrize("figure, value, passed", [
+    ("vdiff", -450.1, False), ("vdiff", -449.9, True), ("vdiff", -250.1, True), ("vdiff", -249.9, False),
+    ("iout", 4.99, False), ("iout", 5.01, True), ("iout", 29.99, True), ("iout", 30.01, False),
+    ("idd", 199.9, True), ("idd", 200.0, False),
+])
+def test_op_check_either_side_of_each_bound(figure, value, passed):
+    print(f"{figure} {value}: {'inside' if passed else 'past'} its bound")
+    figures = {"vdiff": -350.0, "iout": 12.5, "idd": 131.7, figure: value}
+    assert (not faults(figures)) is passed
+
+
 def test_missing_xschem_fails(monkeypatch, tmp_path):
     print("with no xschem on PATH the testbench cannot be netlisted")
     monkeypatch.setenv("PATH", str(tmp_path))
