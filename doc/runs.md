@@ -61,6 +61,7 @@ with a clean build of the named commit.
 | MC2 | bb0cf62 | 2026-12-24 | `make mc-corners JOBS=4` (`signoff sim signoff/tsense.toml tempsweep --samples 500 -j 4`, seeds 1 to 500 at each corner) | 2500 samples in 1634 s with 4 cores while other runs shared the machine; every sample within 1 C of its own line; one-point trim at most 1.259 C (ff) and within 1 C for 65.8 % (ff) to 100 % (tt) of the samples; `doc/mc/corners.csv` |
 | MC3 | ef615d4 | 2026-12-24 | `make mc-corners` (`signoff sim signoff/tsense.toml tempsweep --samples 500 -j 8`, seeds 1 to 500 at each corner) | MC2 again on an idle machine: 2500 samples in 701 s with 8 cores, every figure equal to MC2's; `doc/mc/corners.csv` |
 | DS1 | e7ce28f | 2026-12-24 | `make datasheet DATASHEET_JOBS=8` | SIGNOFF PASS for tsense, lef and rebuilt included, in 4 min 22 s for the whole target; `doc/datasheet.md` and its four plots, with the Monte Carlo records of MC1 and MC3 |
+| DS2 | 89e16d0 | 2026-12-24 | `taskset -c 2-7 make datasheet DATASHEET_JOBS=6` | DS1 again after the LEF abstract's new obstruction: SIGNOFF PASS for tsense, every figure of the datasheet as in DS1, in 5 min 42 s on 6 cores beside a CI run |
 
 ## S1: start-up rows after extraction
 
