@@ -44,7 +44,7 @@ def tiny(path, order=("a", "b"), boundary="tiny", labels=("a", "b"), off_grid=Fa
             put(layout.cell(boundary), "boundary", *halves[name])
 
     # Draw and label the pins, unequal in size and place
-    pins = {"a": ((2, 5, 4, 7), (3, 6)), "b": ((14, 1, 15, 7), (14.5, 4))}
+    pins = {"a": ((2, 5, 4, 7.001 if off_grid else 7), (3, 6)), "b": ((14, 1, 15, 7), (14.5, 4))}
     for name in order:
         box, (x, y) = pins[name]
         put(top, "met3", *box)
@@ -53,7 +53,7 @@ def tiny(path, order=("a", "b"), boundary="tiny", labels=("a", "b"), off_grid=Fa
 
     # Draw the metal that the abstract must obstruct
     put(top, "met3", 8, 3, 10, 4)
-    put(top, "met1", 1, 1, 6, 2.001 if off_grid else 2)
+    put(top, "met1", 1, 1, 6, 2)
     for x1, y1, x2, y2 in ((10, 5, 16, 5.5), (10, 7, 16, 7.5), (10, 5.5, 11, 7), (15, 5.5, 16, 7)):
         put(top, "met1", x1, y1, x2, y2)
     put(sub, "met2", 5, 0, 7, 3)
@@ -195,9 +195,10 @@ def test_metal_outside_boundary_fails(tmp_path):
         lef.abstract(gds, PINS)
 
 
-def test_off_grid_metal_fails(tmp_path):
-    print("met1 off the 5 nm grid is refused")
-    with pytest.raises(BuildError, match="2.001 um is off the 5 nm grid"):
+def test_off_grid_pin_fails(tmp_path):
+    # Metal under the obstruction is not written, so only a pin can carry an off-grid edge into the abstract
+    print("pin a off the 5 nm grid is refused")
+    with pytest.raises(BuildError, match="7.001 um is off the 5 nm grid"):
         lef.abstract(tiny(tmp_path / "tiny.gds", off_grid=True), PINS)
 
 
