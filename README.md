@@ -155,7 +155,7 @@ pfet_01v8_hvt and the native nfet_03v3_nvt, whose model bins cover L from 0.5 µ
 kit's model refuses at some corner stops with the model, size and corner named.
 
 CI (`.ci/run`) installs the Python packages, runs `make test` with an empty HOME and prints `signoff/pending` last.
-On a clean clone limited to 2 cores it took 25 min 1 s (run C11 in `doc/runs.md`), against a budget of 45 minutes.
+On a clean clone limited to 2 cores it took 25 min 6 s (run C12 in `doc/runs.md`), against a budget of 45 minutes.
 The block's sign-off simulates the extracted netlist and runs 220 temperature sweeps. 200 of them are the 40
 mismatch samples at each corner of the stretch row mc_yield_corners, which the rows mc_yield and vdiff_margin_mc
 share at tt.
