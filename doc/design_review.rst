@@ -464,12 +464,12 @@ open.
    * - V-1
      - medium
      - After a one-point trim at 27 C, the project's goal of 1 C holds at tt (0.64 C at worst over 500 samples) but
-       not at the other corners: 1.12 C at ss, 1.26 C at ff, 1.16 C at sf and 1.11 C at fs (run MC2). The slope
+       not at the other corners: 1.12 C at ss, 1.26 C at ff, 1.16 C at sf and 1.11 C at fs (run MC3). The slope
        spreads 2.952 to 3.018 mV/C over the corners against the published 2.978 mV/C, which alone reads 0.9 C off at
        -40 C, and the curvature (own-line error up to 0.74 C) adds the rest.
      - None yet. The datasheet states the trimmed accuracy at every corner. A second trim point, or a slope
        published per corner from a production test, would remove the slope part.
-     - Stretch rows trim_err_mc and trim_err_corners; runs MC1 and MC2; ``tests/test_tempsweep.py`` and
+     - Stretch rows trim_err_mc and trim_err_corners; runs MC1 and MC3; ``tests/test_tempsweep.py`` and
        ``tests/test_mc.py``.
    * - V-2
      - low

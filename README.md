@@ -45,7 +45,7 @@ milliseconds after power-up at -40 °C, the reading is within 0.025 °C of its f
 through the published transfer function (`blocks/tsense/transfer.spice`), 40 mismatch samples at tt are off by
 0.37 °C to 4.01 °C, so the block needs a trim to reach the paper's accuracy. It is a one-point-trim sensor. After
 its own offset at 27 °C is removed, 500 samples at tt read within 0.64 °C over -40 °C to 85 °C, and 500 samples
-at each other corner within 1.26 °C at worst (runs MC1 and MC2, `make mc` and `make mc-corners`).
+at each other corner within 1.26 °C at worst (runs MC1 and MC3, `make mc` and `make mc-corners`).
 
 ## Views of the block
 
