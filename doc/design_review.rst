@@ -95,7 +95,7 @@ First review
      - A linear sizing gives V_diff near 4 mV at -40 C at tt and below zero at ss, which the ADC cannot convert.
      - The sizing holds V_diff >= 50 mV at -40 C at every corner.
      - V_diff is negative over the whole range (``doc/topology.md``). ``hyatherm/sizing/cores.py`` refuses a sizing
-       with |V_diff| under 50 mV or a change of sign at any corner and supply (``tests/test_cores.py``), and the
+       with \|V_diff\| under 50 mV or a change of sign at any corner and supply (``tests/test_cores.py``), and the
        optimiser penalises one (see below); row vdiff_margin and the goal on vdiff_margin_mc hold it in
        sign-off.
 
@@ -117,7 +117,7 @@ Second review
        1.6 V, ss and -40 C it is negative.
      - The core sizing must hold V_diff >= 50 mV and the temperature reading at 1.6 V and 2.0 V, for example by
        feeding the PTAT core from a regulated rail or referring both outputs to one rail.
-     - The PTAT core runs from a rail (``doc/topology.md``). Row vdiff_margin holds |V_diff| >= 50 mV at every
+     - The PTAT core runs from a rail (``doc/topology.md``). Row vdiff_margin holds \|V_diff\| >= 50 mV at every
        corner at 1.6 V, 1.8 V and 2.0 V, and the stretch row supply_sens prints the sensitivity (run S4). The rail
        study (run R5) chose 16 native segments for it.
    * - R2-2
