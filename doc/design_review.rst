@@ -449,8 +449,8 @@ extracted block.
 Views of the block
 ------------------
 
-Found while the symbol, the LEF abstract, the model and the Monte Carlo runs were built. The trim goal below is
-open.
+Found while the symbol, the LEF abstract, the model and the Monte Carlo runs were built, and for V-5 in runs of
+slower supply ramps that are not recorded. The trim goal below is open.
 
 .. list-table::
    :header-rows: 1
@@ -494,3 +494,9 @@ open.
        spacing around each pin, and the pins are reached from met4.
      - Checks lef and rebuilt; ``tests/test_views.py`` (the OBS of the tiny layout against the outline less the
        pins).
+   * - V-5
+     - medium
+     - A ramp slower than the startup bench's 100 us releases the start-up branch before the loop holds, so a
+       reading 2 ms after power-up can be off.
+     - README and datasheet name the ramp.
+     - No bench runs a slower ramp.

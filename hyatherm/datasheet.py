@@ -1091,7 +1091,8 @@ def accuracy_section(block):
         "### Against the own line",
         "",
         "The deviation of V_diff from its own best-fit line (lin_err) is the accuracy of a part that is "
-        "calibrated at two or more temperatures. mc_yield counts the samples within "
+        "calibrated at two or more temperatures. It is taken at the 12.5 C steps of the tempsweep bench from -40 C "
+        "to 85 C, and is larger between them. mc_yield counts the samples within "
         f"{within:g} C of their own line, and the paper's figure is {mc.PAPER:g} C.",
         "",
         *markdown_table(["run", "samples", f"mc_yield (within {within:g} C)", f"within {mc.PAPER:g} C",
@@ -1177,8 +1178,9 @@ def supply_section(block):
         "",
         f"The supply sensitivity is the change of the temperature reading from 1.6 V to 2.0 V at 27 C, per volt. "
         f"It is {number(values[typical.name])} C/V at {typical.name} and at most {number(values[worst])} C/V "
-        f"({worst}), against the {bound:g} C/V of row supply_sens_max. A supply that moves by 0.1 V therefore "
-        f"moves the reading by at most {number(0.1 * values[worst], 2)} C.",
+        f"({worst}), against the {bound:g} C/V of row supply_sens_max. A supply that moves by 0.1 V at 27 C "
+        f"therefore moves the reading by at most {number(0.1 * values[worst], 2)} C. The sensitivity grows with "
+        "temperature.",
         "",
         *markdown_table(["corner", "supply sensitivity (C/V)"], [[name, number(value)] for name, value
                                                                   in values.items()]),
@@ -1207,8 +1209,9 @@ def startup_section(block):
         "value from 2 ms to 10 ms after the start, and vdiff_settle the largest departure of V_diff from its ON "
         f"value in the same window, in C through the published slope. At -40 C the current is within "
         f"{number(settle.value)} % ({where_text(settle)}) and V_diff within {number(vdiff.value)} C "
-        f"({where_text(vdiff)}) of their final values at every corner, so a reading taken 2 ms after power-up is "
-        "valid.",
+        f"({where_text(vdiff)}) of their final values at every corner, so a reading taken 2 ms after the start "
+        "of a 100 us supply ramp is valid. A slower supply ramp fails this: the start-up branch then lets go "
+        "before the loop holds, and the reference takes longer to settle, the longer the ramp.",
         "",
         *markdown_table(["row", "description", "limit", "unit", "worst", "where"], rows),
         "",

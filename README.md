@@ -38,14 +38,17 @@ common-centroid pair, MIM array, segmented xhigh_po resistor and the 1:8 PNP arr
 pictures are in `doc/primitives.md`. A pair or PNP array that a layout places must sit inside a closed tap ring,
 which `make rings` checks on every built layout.
 
-After extraction (run B1 in `doc/runs.md`), the block takes 21285 µm² and draws 132 nA at tt and 27 °C, and
-V_diff deviates at most 0.34 °C from its own line at tt. |V_diff| stays at least 114 mV over every corner at
-1.6 V, 1.8 V and 2.0 V, and the reading moves at most 1.07 °C/V of supply from 1.6 V to 2.0 V (sf). Two
-milliseconds after power-up at -40 °C, the reading is within 0.025 °C of its final value at every corner. Read
-through the published transfer function (`blocks/tsense/transfer.spice`), 40 mismatch samples at tt are off by
-0.37 °C to 4.01 °C, so the block needs a trim to reach the paper's accuracy. It is a one-point-trim sensor. After
-its own offset at 27 °C is removed, 500 samples at tt read within 0.64 °C over -40 °C to 85 °C, and 500 samples
-at each other corner within 1.26 °C at worst (runs MC1 and MC3, `make mc` and `make mc-corners`).
+After extraction (run B1 in `doc/runs.md`), the block takes 21285 µm² and draws 132 nA at tt and 27 °C. At the
+12.5 °C steps of the tempsweep bench, V_diff deviates at most 0.34 °C from its own line at tt, and more between
+them. |V_diff| stays at least 114 mV over every corner at 1.6 V, 1.8 V and 2.0 V. At 27 °C the reading moves at
+most 1.07 °C/V of supply from 1.6 V to 2.0 V (sf), and this sensitivity grows with temperature. Two milliseconds
+after the start of a 100 µs supply ramp at -40 °C, the reading is within 0.025 °C of its final value at every
+corner. A slower supply ramp fails this: the start-up branch then lets go before the loop holds, and the reference
+takes longer to settle, the longer the ramp. Read through the published transfer function
+(`blocks/tsense/transfer.spice`), 40 mismatch samples at tt are off by 0.37 °C to 4.01 °C, so the block needs a
+trim to reach the paper's accuracy. It is a one-point-trim sensor. After its own offset at 27 °C is removed, 500
+samples at tt read within 0.64 °C over -40 °C to 85 °C, and 500 samples at each other corner within 1.26 °C at
+worst (runs MC1 and MC3, `make mc` and `make mc-corners`).
 
 ## Views of the block
 
@@ -119,14 +122,16 @@ rewrites `blocks/tsense/transfer.spice`. tf_s is the least-squares slope of V_di
 is that line's value at 27 °C. The file is committed, and the tempsweep and startup benches read it, so you remake
 it only when the block changes. To fit the schematic instead, run `python3 -m hyatherm.benches.transfer` alone.
 
-`blocks/tsense/tsense.va` is a behavioural Verilog-A model of the block, for simulations of a system around it.
-V_P and V_N are polynomials in temperature and supply, each behind its own output resistance, which follows
-temperature as a parabola (22.2 MOhm on vp and 1.28 MOhm on vn at tt, 27 °C and 1.8 V, about 16 % less at
--40 °C). The supply current and the iout copy are exponentials of polynomials, and the copy also follows its pin voltage and falls smoothly to zero below about 0.1 V, as the transistor does. Outside
-1.6 V to 2.0 V the model holds the supply at the nearer bound, and every output falls to zero as the supply drops
-below about 0.1 V, so a power-up ramp starts from rest. Every coefficient is a `parameter real`, which you can
-override on the `.model` line. To use the model in ngspice, you compile it with OpenVAF and load it before the
-netlist is read (ngspice takes a relative path from the netlist's folder):
+`blocks/tsense/tsense.va` is a behavioural Verilog-A model of the block, for simulations of a system around it. V_P
+and V_N are polynomials in temperature and supply, each behind its own output resistance, which follows temperature
+as a parabola (22.2 MOhm on vp and 1.28 MOhm on vn at tt, 27 °C and 1.8 V, about 16 % less at -40 °C). The supply
+current and the iout copy are exponentials of polynomials, and the copy also follows its pin voltage and falls
+smoothly to zero below about 0.1 V, as the transistor does. Outside 1.6 V to 2.0 V the model holds the supply at
+the nearer bound, and every output falls to zero as the supply drops below about 0.1 V, so a power-up ramp starts
+from rest. The model has no start-up time, so a system simulated with it must not read the sensor before the
+block's start-up time in the datasheet. Every coefficient is a `parameter real`, which you can override on the
+`.model` line. To use the model in ngspice, you compile it with OpenVAF and load it before the netlist is read
+(ngspice takes a relative path from the netlist's folder):
 
 ```
 openvaf blocks/tsense/tsense.va -o build/model/tsense.osdi

@@ -74,7 +74,7 @@ tsense is a one-point-trim sensor. Read through the published transfer function 
 
 ### Against the own line
 
-The deviation of V_diff from its own best-fit line (lin_err) is the accuracy of a part that is calibrated at two or more temperatures. mc_yield counts the samples within 1.5 C of their own line, and the paper's figure is 1 C.
+The deviation of V_diff from its own best-fit line (lin_err) is the accuracy of a part that is calibrated at two or more temperatures. It is taken at the 12.5 C steps of the tempsweep bench from -40 C to 85 C, and is larger between them. mc_yield counts the samples within 1.5 C of their own line, and the paper's figure is 1 C.
 
 | run | samples | mc_yield (within 1.5 C) | within 1 C | mean (C) | 3σ (C) | greatest (C) |
 |---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ Under mismatch at tt and 27 C, the supply current has a mean of 131.5 nA and a 3
 
 ## Supply sensitivity
 
-The supply sensitivity is the change of the temperature reading from 1.6 V to 2.0 V at 27 C, per volt. It is 0.5990 C/V at tt and at most 1.074 C/V (sf), against the 1.5 C/V of row supply_sens_max. A supply that moves by 0.1 V therefore moves the reading by at most 0.11 C.
+The supply sensitivity is the change of the temperature reading from 1.6 V to 2.0 V at 27 C, per volt. It is 0.5990 C/V at tt and at most 1.074 C/V (sf), against the 1.5 C/V of row supply_sens_max. A supply that moves by 0.1 V at 27 C therefore moves the reading by at most 0.11 C. The sensitivity grows with temperature.
 
 | corner | supply sensitivity (C/V) |
 |---|---|
@@ -146,7 +146,7 @@ Under mismatch at tt, it has a mean of 0.6058 C/V and a 3σ of 0.1630 C/V over 4
 
 ## Start-up
 
-The start-up bench ramps the supply from 0 V in 100 us, and releases the reference from its zero-current state with the supply held. settle_err is the largest departure of the reference current from its ON value from 2 ms to 10 ms after the start, and vdiff_settle the largest departure of V_diff from its ON value in the same window, in C through the published slope. At -40 C the current is within 0.1871 % (ss, -40 C) and V_diff within 0.02476 C (ss, -40 C) of their final values at every corner, so a reading taken 2 ms after power-up is valid.
+The start-up bench ramps the supply from 0 V in 100 us, and releases the reference from its zero-current state with the supply held. settle_err is the largest departure of the reference current from its ON value from 2 ms to 10 ms after the start, and vdiff_settle the largest departure of V_diff from its ON value in the same window, in C through the published slope. At -40 C the current is within 0.1871 % (ss, -40 C) and V_diff within 0.02476 C (ss, -40 C) of their final values at every corner, so a reading taken 2 ms after the start of a 100 us supply ramp is valid. A slower supply ramp fails this: the start-up branch then lets go before the loop holds, and the reference takes longer to settle, the longer the ramp.
 
 | row | description | limit | unit | worst | where |
 |---|---|---|---|---|---|
