@@ -56,6 +56,7 @@ with a clean build of the named commit.
 | SP1 | 00e2745 | 2026-12-24 | `make netlist && python3 blocks/tsense/study/split.py` | V_diff of the schematic with the matched pairs split into halves at the widths drawn, against whole devices, -40 C to 85 C at 1.8 V: the wider device halved (B D B) moves it 21.37 mV at tt and 20.07 mV to 22.59 mV over the corners, slope +0.38 % to +0.52 %; both devices halved (B D D B) moves it 1.53 mV at tt and 0.86 mV (fs) to 2.19 mV (ff, sf), slope -0.20 % to -0.43 % |
 | C11 | 39ba9e3 | 2026-12-24 | the same as C3 | exit 0 in 25 min 1 s, of which pytest took 12 min 35 s; 408 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives and for tsense |
 | C12 | fee8e67 | 2026-12-24 | the same as C3 | exit 0 in 25 min 6 s, of which pytest took 12 min 12 s; 537 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives and for tsense, lef and rebuilt included |
+| C13 | 1324f3c | 2026-12-25 | `git clone` to a new folder in /tmp, then `taskset -c 0,1 env -u HOME bash .ci/run` (without CI=true, which nothing reads) | exit 0 in 22 min 55 s, of which pytest took 11 min 34 s; 537 passed, 1 listed miss (equation 7); SIGNOFF PASS for primitives and for tsense, lef and rebuilt included |
 | VA1 | e1315f1 | 2026-12-24 | `make check-model`, and `python3 -m pytest tests/test_model.py -v` | the behavioural model `blocks/tsense/tsense.va`, fitted by `make model` at 18a881c, against the extracted block at tt: every figure within its limit (table below), V_diff at most 0.015 C off (85 C, 1.6 V), idd 0.062 % and iout 0.057 %; 56 tests passed in 18 s |
 | VA2 | 0b82091 | 2026-12-24 | `make check-model`, on the model that `python3 -m hyatherm.model fit` wrote at 557f8ec | the model with Rp and Rn fitted at -40, 27 and 85 C: all 42 figures within their limits, V_diff at most 0.015 C off, currents 0.087 %, resistances 0.32 % (table below) |
 | MC1 | 96f390b | 2026-12-24 | `make mc` (`signoff sim signoff/tsense.toml tempsweep --corner tt --samples 500 -j 8`, seeds 1 to 500, then `python3 -m hyatherm.benches.mc`) | 500 samples of the extracted block at tt in 153 s with 8 cores, which two helper runs shared; every sample within 1.5 C and within 1 C of its own line; one-point trim at most 0.637 C; untrimmed at most 4.69 C; `doc/mc/tt.csv` |
